@@ -1,0 +1,69 @@
+Design review table
+===================
+
+The plan was reviewed once before work began (DR-1 to DR-10), and a second reading of the plan raised four more cases (R2-1 to R2-4). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 40 18
+
+   * - ID
+     - Case
+     - Covered by
+     - State
+   * - DR-1
+     - The plain degenerated pair cannot hold HD3 at -50 dB at 100 mV peak and 100 uS inside the current budget.
+     - The input stage study (doc/input_stage_study.md, ``make study``) compares three stages at tt, ss, ff, the crossings and the bias spread; the core benches core_gm and core_hd3 (``make core``) measure the chosen stage.
+     - STUDY_STATE
+   * - DR-2
+     - The tuning code moves only part of 1/Gm, so gm_code0 and gm_code31 fail with a DAC of I_UNIT (48 + code).
+     - Pass 2 of the sizer (Gm at codes 0, 16 and 31) and the gm_code0 and gm_code31 rows on the whole block.
+     - open (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31, sizer:pass2:*)
+   * - DR-3
+     - A beta-multiplier reference is PTAT, so idd fails hot and HD3 fails cold.
+     - The bias reference of the whole block with its bias and supply benches. The input stage study already sizes the stage with its bias spread (the rhigh and rlow points).
+     - open (ota_degen:spec:idd)
+   * - DR-4
+     - Tail headroom at the input trough is below the plan's figure, and ss at -40 C is worst.
+     - The study prints the least V_DS - V_dsat of every tail and load at the trough and the peak at every point, ss_cold among them; core_hd3 prints the same for the drawn cell.
+     - STUDY_STATE
+   * - DR-5
+     - The CMFB as planned has about 6 degrees of phase margin.
+     - The cmfb bench of the whole block, with a transient step as its second method.
+     - open (ota_degen:spec:cmfb_phase_margin)
+   * - DR-6
+     - The tables miss the triode region of the degeneration devices.
+     - The triode grid of the tables and its interpolation test (sizer pass 2).
+     - open (sizer:tables:sky130)
+   * - DR-7
+     - Pass 2 corrected Gm only, and the user's degen example is infeasible as first posed.
+     - Pass 2 adjusting Gm and HD3 together, with the user's degen command as a test case.
+     - open (sizer:pass2:*)
+   * - DR-8
+     - The eq. 2.10 fault would pass the check named to catch it.
+     - The crossed cancellation-gain check and the planted eq210_exponents_swapped fault.
+     - open (sizer:predicted:crossed, fault:eq210_exponents_swapped)
+   * - DR-9
+     - The replica loop would cancel a doubled degeneration device if the replica shared its sizes entry.
+     - The replica's own sizes entry and the planted degen_double_width fault.
+     - open (fault:degen_double_width)
+   * - DR-10
+     - Bad input reached the solver.
+     - Bad-input cases of the sizer (tests/cases) for -ibias 10u, -ibias 8u, -gm 100, -topology foo and -kit nokit.
+     - open (sizer:pass1:*)
+   * - R2-1
+     - The crossings study could pass a block whose tails have collapsed, because only the shortest bench ran at ss, -40 C, 1.62 V.
+     - The input stage study runs the HD3, Gm and headroom figures at both crossings (ss_cold, ff_hot). For the whole block, every crossing must run gm at codes 0, 16 and 31, hd3, supply, bias, cm, cmfb and start-up from zero, held to the table's limits.
+     - STUDY_STATE for the stage; open for the block (crossings:ota_degen)
+   * - R2-2
+     - Poly resistor spread was left out of the current budget and the stage choice until after layout.
+     - The study runs every candidate with the bias 10 % high (ss_rlow) and 10 % low (tt_rhigh, ss_rhigh, ff_rhigh), and measures the xhigh_po spread itself. The block must size idd at low resistance and HD3 and gm_code31 at high resistance.
+     - STUDY_STATE for the stage; open for the block (ota_degen:spec:idd, ota_degen:spec:gm_code31)
+   * - R2-3
+     - The spur bench passes by symmetry whatever the supply coupling, because it has no mismatch.
+     - The spur bench must run with mismatch over fixed seeds that include the worst psrr sample and print the worst tone.
+     - open (digital:counter_supply_load)
+   * - R2-4
+     - The basic and crossed equations use a different Gm and I_P from the project's definitions.
+     - Pass 1 must restate eq. 2.3, 2.10 and 2.12 to 2.16 in the project's Gm (one output) and I_P (one side), with a test that basic equals degen at R = 0 in Gm and HD3.
+     - open (sizer:pass1:basic, sizer:pass1:crossed, sizer:pass1:adaptive)

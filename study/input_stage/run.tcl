@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh study/input_stage/run.tcl CANDIDATE ?POINT ...? ?-jobs N?
+
+set root [file normalize [file join [file dirname [info script]] ../..]]
+lappend auto_path [file join $root tcl]
+package require faradsizer
+
+# STUDY POINTS
+# name process vdd temp bias_scale
+# Bias currents scale as 1/R_POLY, so a 10 % resistance spread moves them by about 10 %.
+set points {
+    tt        tt 1.80  27 1.00
+    ss        ss 1.62 100 1.00
+    ff        ff 1.98 -40 1.00
+    ss_cold   ss 1.62 -40 1.00
+    ff_hot    ff 1.62 100 1.00
+    ss_rlow   ss 1.62 100 1.10
+    tt_rhigh  tt 1.80  27 0.90
+    ss_rhigh  ss 1.62 100 0.90
+    ff_rhigh  ff 1.98 -40 0.90
+}
+
+proc usage {message} {
+    puts stderr "run.tcl: $message"
+    puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE ?POINT ...? ?-jobs N?"
+    exit 2
+}
+
+# ARGUMENTS
+set jobs 2
+set wanted {}
+set candidate ""
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set word [lindex $argv $i]
+    if {$word eq "-jobs"} {
+        set jobs [lindex $argv [incr i]]
+        if {![string is integer -strict $jobs] || $jobs < 1} {usage "-jobs takes a whole number above 0"}
+    } elseif {$candidate eq ""} {
+        set candidate $word
+    } else {
+        lappend wanted $word
+    }
+}
+if {$candidate eq ""} {usage "no candidate given"}
+set deck [file join $root study input_stage $candidate.sp]
+if {![file readable $deck]} {usage "no deck $deck"}
+set known [dict create]
+foreach {name process vdd temp scale} $points {
+    dict set known $name [dict create process $process temp $temp vdd $vdd bias_scale $scale]
+}
+if {[llength $wanted] == 0} {set wanted [dict keys $known]}
+foreach name $wanted {
+    if {![dict exists $known $name]} {usage "unknown point $name (known: [dict keys $known])"}
+}
+
+# RUNS
+set base [file join $root build study input_stage $candidate]
+set dirs {}
+foreach name $wanted {
+    set dir [file join $base $name]
+    fs::ngspice::prepare $dir $deck [dict get $known $name]
+    lappend dirs $dir
+}
+set results [fs::ngspice::run_all $dirs $jobs]
+
+# TABLE
+set keys {}
+dict for {dir result} $results {
+    foreach key [dict keys [lindex $result 0]] {
+        if {$key ni $keys} {lappend keys $key}
+    }
+}
+set csv [open [file join $base results.csv] w]
+puts $csv [join [concat point process vdd temp bias_scale $keys] ,]
+set failed 0
+puts [format "%-10s %s" point [join $keys " "]]
+foreach name $wanted {
+    lassign [dict get $results [file join $base $name]] figures errors
+    set cells {}
+    foreach key $keys {
+        lappend cells [expr {[dict exists $figures $key] ? [dict get $figures $key] : "missing"}]
+    }
+    set point [dict get $known $name]
+    puts $csv [join [concat $name [dict get $point process] [dict get $point vdd] \
+        [dict get $point temp] [dict get $point bias_scale] $cells] ,]
+    puts [format "%-10s %s" $name [join $cells " "]]
+    foreach error $errors {
+        puts "  $name: $error"
+        set failed 1
+    }
+    if {"missing" in $cells} {set failed 1}
+}
+close $csv
+puts "results in [file join $base results.csv]"
+exit $failed

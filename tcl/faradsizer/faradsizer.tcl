@@ -1,0 +1,10 @@
+package require Tcl 8.6
+
+namespace eval fs {
+    variable home [file dirname [file normalize [info script]]]
+    variable root [file normalize [file join $home .. ..]]
+}
+
+source [file join $fs::home ngspice.tcl]
+
+package provide faradsizer 0.1

@@ -1,0 +1,59 @@
+# farad-sizer
+
+farad-sizer is a Tcl package (`package require faradsizer`, namespace `fs`) that sizes linearised transconductors on SKY130 (sky130A, 1.8 V), together with the blocks it sizes. Each block is carried through benches, a Magic layout, sign-off, extraction and hand-over views. The sizer follows the thesis chapter "Design of operational transconductance amplifiers" (chapter 2, in French, kept in the shared references).
+
+Release 1 is `ota_degen`, a fully differential MOS-degenerated OTA with common-mode feedback and a 5-bit Gm code, proved in a gm-C biquad beside a 20 MHz counter. Its first cell is the input stage `ota_degen_core`, chosen by the input stage study in doc/input_stage_study.md.
+
+## Set-up
+
+Two commands do all of it on a fresh machine, from the project's root:
+
+    make          # installs what is missing, builds every netlist and layout, runs signoff run signoff/ota_degen.toml
+    make test     # installs what is missing, builds the layout, runs the tests (tests/all.tcl)
+
+Both start with `make deps` (tools/deps), which installs the Debian packages the project uses (tcllib, patch, rsync) with apt-get when they are missing, says so, and stops with a clear message when a tool outside Debian is missing.
+
+To load the package from tclsh:
+
+    lappend auto_path tcl
+    package require faradsizer
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the package, its tests and the study runner |
+| ngspice | every bench, study and test simulation (sky130A models from libs.tech/combined) |
+| magic | layouts, drawn in batch with the kit's device generators |
+| netgen | LVS, run by signoff |
+| klayout through $PYTHON_EXE | the guard-ring check, checks/guard_ring.py |
+| xschem | schematic views (later releases) |
+| openvaf | Verilog-A views (later releases) |
+| signoff | the project's sign-off command |
+
+`signoff run signoff/ota_degen.toml` is the sign-off. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of what is unmet or not yet built.
+
+## Other targets
+
+| target | what it does |
+|---|---|
+| `make layout` | draws build/ota_degen_core/ota_degen_core.gds with Magic |
+| `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff |
+| `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate |
+| `make signoff` | `signoff run signoff/ota_degen.toml` alone |
+
+CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole.
+
+## Files
+
+| folder | contents |
+|---|---|
+| tcl/faradsizer/ | the package |
+| designs/ota_degen/ | schematics of ota_degen and its cells |
+| benches/ | ngspice benches run by signoff |
+| layout/ | Magic Tcl |
+| checks/ | own checks (guard ring) |
+| study/ | study decks and their runner |
+| signoff/ | sign-off configuration, the locked specification, pending |
+| tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |
+| doc/ | design notes, studies and the review table |
