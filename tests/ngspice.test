@@ -8,22 +8,22 @@ set scratch [file join $root build tests ngspice]
 
 # PARSE
 test ngspice-parse-good {figures of a clean log} -body {
-    lassign [fs::ngspice::parse [file join $cases good.log]] figures errors
+    lassign [fs::ngspice::parse [file join $cases good.out]] figures errors
     list [dict get $figures gm_us] [dict get $figures hd3_db] $errors
 } -result {1.002e2 -53.4 {}}
 
 test ngspice-parse-garbled {a garbled figure is an error, never a number} -body {
-    lassign [fs::ngspice::parse [file join $cases garbled.log]] figures errors
+    lassign [fs::ngspice::parse [file join $cases garbled.out]] figures errors
     list [dict exists $figures hd3_db] [llength $errors]
 } -result {0 1}
 
 test ngspice-parse-error-line {an ngspice error line voids the run} -body {
-    lassign [fs::ngspice::parse [file join $cases error.log]] figures errors
+    lassign [fs::ngspice::parse [file join $cases error.out]] figures errors
     string match "Error: no such vector*" [lindex $errors 0]
 } -result 1
 
 test ngspice-parse-missing {a missing log is an error} -body {
-    lassign [fs::ngspice::parse [file join $cases nothing.log]] figures errors
+    lassign [fs::ngspice::parse [file join $cases nothing.out]] figures errors
     llength $errors
 } -result 1
 
