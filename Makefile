@@ -32,8 +32,17 @@ test: deps layout
 signoff:
 	signoff run signoff/ota_degen.toml
 
-study:
-	for candidate in $(STUDY); do tclsh study/input_stage/run.tcl $$candidate -jobs $$(nproc); done
+# The current-reuse stage once more with the standard pfet_01v8, which the cell's
+# device set holds, in place of pfet_01v8_lvt
+REUSE_STD := build/study/input_stage/reuse_std.sp
+
+study: $(REUSE_STD)
+	for candidate in $(STUDY) $(REUSE_STD); do tclsh study/input_stage/run.tcl $$candidate -jobs 4; done
+
+$(REUSE_STD): study/input_stage/reuse.sp
+	@mkdir -p $(@D)
+	sed -e '1s/.*/complementary current-reuse input stage, pfet_01v8 (made by make from reuse.sp)/' \
+	    -e 's/pfet_01v8_lvt/pfet_01v8/g' $< > $@
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh study/input_stage/run.tcl CANDIDATE ?POINT ...? ?-jobs N?
+# Usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N?
 
 set root [file normalize [file join [file dirname [info script]] ../..]]
 lappend auto_path [file join $root tcl]
@@ -22,7 +22,7 @@ set points {
 
 proc usage {message} {
     puts stderr "run.tcl: $message"
-    puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE ?POINT ...? ?-jobs N?"
+    puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N?"
     exit 2
 }
 
@@ -42,7 +42,13 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 if {$candidate eq ""} {usage "no candidate given"}
-set deck [file join $root study input_stage $candidate.sp]
+# A candidate is a deck of this folder, or a path to a deck made elsewhere
+if {[file extension $candidate] eq ".sp"} {
+    set deck [file normalize $candidate]
+    set candidate [file rootname [file tail $candidate]]
+} else {
+    set deck [file join $root study input_stage $candidate.sp]
+}
 if {![file readable $deck]} {usage "no deck $deck"}
 set known [dict create]
 foreach {name process vdd temp scale} $points {
