@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N?
+# Usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N? ?-set NAME=VALUE ...?
 
 set root [file normalize [file join [file dirname [info script]] ../..]]
 lappend auto_path [file join $root tcl]
@@ -22,12 +22,13 @@ set points {
 
 proc usage {message} {
     puts stderr "run.tcl: $message"
-    puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N?"
+    puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N? ?-set NAME=VALUE ...?"
     exit 2
 }
 
 # ARGUMENTS
 set jobs 2
+set settings {}
 set wanted {}
 set candidate ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -35,6 +36,10 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     if {$word eq "-jobs"} {
         set jobs [lindex $argv [incr i]]
         if {![string is integer -strict $jobs] || $jobs < 1} {usage "-jobs takes a whole number above 0"}
+    } elseif {$word eq "-set"} {
+        set setting [lindex $argv [incr i]]
+        if {![regexp {^([a-z_][a-z0-9_]*)=(\S+)$} $setting -> key value]} {usage "-set takes NAME=VALUE, not '$setting'"}
+        lappend settings $key $value
     } elseif {$candidate eq ""} {
         set candidate $word
     } else {
@@ -59,8 +64,26 @@ foreach name $wanted {
     if {![dict exists $known $name]} {usage "unknown point $name (known: [dict keys $known])"}
 }
 
-# RUNS
+# SETTINGS
+# A -set replaces the deck's own .param line of that name, in a copy of the deck
 set base [file join $root build study input_stage $candidate]
+if {[llength $settings]} {
+    set fh [open $deck]
+    set text [read $fh]
+    close $fh
+    foreach {key value} $settings {
+        set count [regsub -line -all "^\\.param $key=\\S+\\s*\$" $text ".param $key=$value" text]
+        if {$count != 1} {usage "the deck has $count lines '.param $key=...', not one"}
+        append base _$key$value
+    }
+    file mkdir $base
+    set deck [file join $base deck.sp]
+    set fh [open $deck w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# RUNS
 set dirs {}
 foreach name $wanted {
     set dir [file join $base $name]
