@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout test signoff study clean
+.PHONY: all build deps layout guard test signoff study clean
 
 all: build signoff
 
@@ -25,6 +25,9 @@ $(CORE_GDS): layout/ota_degen_core.tcl layout/devices.tcl layout/centroid.tcl la
 	@mkdir -p $(@D)
 	$(MAGIC) layout/ota_degen_core.tcl </dev/null > build/ota_degen_core/magic.log 2>&1 || { tail -n 30 build/ota_degen_core/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+guard: $(CORE_GDS)
+	$(PYTHON_EXE) checks/guard_ring.py $(CORE_GDS) --cell ota_degen_core
 
 test: deps layout
 	tclsh tests/all.tcl
