@@ -6,5 +6,6 @@ namespace eval fs {
 }
 
 source [file join $fs::home ngspice.tcl]
+source [file join $fs::home measure.tcl]
 
 package provide faradsizer 0.1
