@@ -40,6 +40,9 @@ signoff:
 REUSE_STD := build/study/input_stage/reuse_std.sp
 
 study: $(REUSE_STD)
+	mkdir -p build/study/xhigh_po
+	cd build/study/xhigh_po && printf 'set num_threads=1\n' > .spiceinit && \
+	    ngspice -b ../../../study/input_stage/xhigh_po_spread.sp > run.out 2>&1 && grep -E '^(corner|tt|ll|hh|lh|hl) ' run.out
 	for candidate in $(STUDY) $(REUSE_STD); do tclsh study/input_stage/run.tcl $$candidate -jobs 4; done
 
 $(REUSE_STD): study/input_stage/reuse.sp

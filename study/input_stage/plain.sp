@@ -1,7 +1,7 @@
 * plain MOS-degenerated NMOS pair, input stage study
 
 * INCLUDE/OPTIONS
-.param ip=28u
+.param ip=36u
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-17
 
 .subckt plain_stage inp inn outp outn vdeg vbn vbp vdd vss

@@ -7,17 +7,18 @@ package require faradsizer
 
 # STUDY POINTS
 # name process vdd temp bias_scale
-# Bias currents scale as 1/R_POLY, so a 10 % resistance spread moves them by about 10 %.
+# Bias currents scale as 1/R_POLY. The kit's ll and hh corners move the xhigh_po sheet
+# from 2000 to 1700 and 2300 ohm/sq, so bias_scale is 2000/1700 and 2000/2300 there.
 set points {
-    tt        tt 1.80  27 1.00
-    ss        ss 1.62 100 1.00
-    ff        ff 1.98 -40 1.00
-    ss_cold   ss 1.62 -40 1.00
-    ff_hot    ff 1.62 100 1.00
-    ss_rlow   ss 1.62 100 1.10
-    tt_rhigh  tt 1.80  27 0.90
-    ss_rhigh  ss 1.62 100 0.90
-    ff_rhigh  ff 1.98 -40 0.90
+    tt        tt 1.80  27 1.000
+    ss        ss 1.62 100 1.000
+    ff        ff 1.98 -40 1.000
+    ss_cold   ss 1.62 -40 1.000
+    ff_hot    ff 1.62 100 1.000
+    ss_rlow   ss 1.62 100 1.176
+    tt_rhigh  tt 1.80  27 0.870
+    ss_rhigh  ss 1.62 100 0.870
+    ff_rhigh  ff 1.98 -40 0.870
 }
 
 proc usage {message} {
