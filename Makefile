@@ -21,7 +21,7 @@ deps:
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS): layout/ota_degen_core.tcl layout/devices.tcl layout/centroid.tcl layout/guard.tcl layout/route.tcl
+$(CORE_GDS): designs/ota_degen/ota_degen_core.spice layout/ota_degen_core.tcl layout/devices.tcl layout/centroid.tcl layout/guard.tcl layout/route.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) layout/ota_degen_core.tcl </dev/null > build/ota_degen_core/magic.log 2>&1 || { tail -n 30 build/ota_degen_core/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
