@@ -1,0 +1,61 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require faradsizer
+set cell [file join $root designs ota_degen ota_degen_core.spice]
+set scratch [file join $root build tests core_methods]
+
+# BENCH RUNS AT TT
+# The benches as signoff runs them, on the schematic, and the DC transfer of the
+# same cell at the degeneration gate that core_gm tuned.
+set point [dict merge [fs::ngspice::corner tt] {vdd 1.80}]
+set gm_run [fs::ngspice::run [file join $scratch gm] [file join $root benches core_gm.sp] $point [list $cell]]
+
+# The HD3 bench is run once more with its signal at 1 kHz, where the cell is
+# quasi-static, so that the DC transfer must give the same HD3. At 100 kHz the
+# cell's own dynamics add about 3 dB, which the DC transfer cannot show.
+set fh [open [file join $root benches core_hd3.sp]]
+set text [read $fh]
+close $fh
+foreach {old new} {
+    "sin(0 {vpk/2} 100k)" "sin(0 {vpk/2} 1k)"
+    "sin(0 {-vpk/2} 100k)" "sin(0 {-vpk/2} 1k)"
+    "tran 2.44140625n 59.99755859375u 20u 2.44140625n" "tran 244.140625n 5999.755859375u 2000u 244.140625n"
+} {
+    if {[string first $old $text] < 0} {error "core_hd3.sp has no '$old' to slow down"}
+    set text [string map [list $old $new] $text]
+}
+file mkdir $scratch
+set fh [open [file join $scratch hd3_1khz.sp] w]
+puts -nonewline $fh $text
+close $fh
+set hd3_run [fs::ngspice::run [file join $scratch hd3] [file join $scratch hd3_1khz.sp] $point [list $cell]]
+set vdeg [dict get $gm_run vdeg_v]
+fs::ngspice::run [file join $scratch transfer] [file join $root tests cases core transfer.sp] \
+    [dict merge $point [list vdeg_set $vdeg]] [list $cell]
+set rows [fs::measure::read_columns [file join $scratch transfer transfer.txt] 2]
+set fit [fs::measure::odd_fit [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
+
+# GM
+# The .ac Gm at 100 kHz against the slope of the DC transfer at zero input
+test core-gm-slope {.ac Gm agrees with the DC slope within 2 %} -body {
+    set slope [expr {[dict get $fit a1] * 1e6}]
+    set ac [dict get $gm_run gm_us]
+    expr {[fs::measure::relative $ac $slope] < 0.02 ? "agree" : "ac $ac uS, slope $slope uS"}
+} -result agree
+
+# HD3
+# The FFT HD3 at 100 mV peak against the third harmonic of the odd fit of the
+# DC transfer over the same swing. A factor of 2 in the third harmonic is 6 dB.
+test core-hd3-fit {FFT HD3 at 1 kHz agrees with the DC fit within 1 dB} -body {
+    set fitted [fs::measure::hd3_db $fit 0.1]
+    set fft [dict get $hd3_run hd3_db]
+    expr {abs($fitted - $fft) < 1.0 ? "agree" : "fft $fft dB, fit $fitted dB"}
+} -result agree
+
+test core-gm-sense {the DC slope has the sign of the definition} -body {
+    expr {[dict get $fit a1] > 0}
+} -result 1
+
+cleanupTests
