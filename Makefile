@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard test signoff study clean
+.PHONY: all build deps layout guard core test signoff study clean
 
 all: build signoff
 
@@ -28,6 +28,11 @@ $(CORE_GDS): designs/ota_degen/ota_degen_core.spice layout/ota_degen_core.tcl la
 
 guard: $(CORE_GDS)
 	$(PYTHON_EXE) checks/guard_ring.py $(CORE_GDS) --cell ota_degen_core
+
+# The core benches at tt, ss and ff on the schematic and the extracted layout
+core: $(CORE_GDS)
+	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_bias --schematic -j 4 --out build/core/schematic
+	signoff sim signoff/ota_degen.toml core_gm core_hd3 -j 4 --out build/core/extracted
 
 test: deps layout
 	tclsh tests/all.tcl
