@@ -48,7 +48,17 @@ study: $(REUSE_STD)
 	mkdir -p build/study/xhigh_po
 	cd build/study/xhigh_po && printf 'set num_threads=1\n' > .spiceinit && \
 	    ngspice -b ../../../study/input_stage/xhigh_po_spread.sp > run.out 2>&1 && grep -E '^(corner|tt|ll|hh|lh|hl) ' run.out
-	for candidate in $(STUDY) $(REUSE_STD); do tclsh study/input_stage/run.tcl $$candidate -jobs 4; done
+	mkdir -p build/study/triode
+	cd build/study/triode && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && \
+	    { head -n 1 ../../../study/input_stage/triode.sp; \
+	      echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" tt'; \
+	      tail -n +2 ../../../study/input_stage/triode.sp; } > deck.sp && \
+	    ngspice -b deck.sp > run.out 2>&1 && grep ' = ' run.out
+	failed=""; \
+	for candidate in $(STUDY) $(REUSE_STD); do \
+	    tclsh study/input_stage/run.tcl $$candidate -jobs 4 || failed="$$failed $$candidate"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "study: points failed for$$failed"; exit 1; fi
 
 $(REUSE_STD): study/input_stage/reuse.sp
 	@mkdir -p $(@D)
