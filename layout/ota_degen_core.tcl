@@ -111,7 +111,8 @@ proc finger_split {device {step 1}} {
 
 # PLAN
 # The pair is found by its gates. Two more devices of one size that share their
-# gate and one channel terminal are interdigitated ABBA in one array.
+# gate and one channel terminal are interdigitated in one array, ABBA where the
+# finger count is even.
 proc plan_devices {devices} {
     global pair_gates supplies
     set pair [dict create]
@@ -161,7 +162,7 @@ proc plan_devices {devices} {
                 if {[dict get $first $key] ne [dict get $second $key]} {set same 0}
             }
             set count [dict get $first fingers]
-            if {!$same || ($count % 2 != 0 && $count != 1)} continue
+            if {!$same} continue
             set first_ends [list [dict get $first drain] [dict get $first source]]
             set second_ends [list [dict get $second drain] [dict get $second source]]
             set shared {}
@@ -188,8 +189,14 @@ proc plan_devices {devices} {
         set own_a [lindex [lsearch -all -inline -not -exact $first_ends $common] 0]
         set own_b [lindex [lsearch -all -inline -not -exact $second_ends $common] 0]
         set units [dict get $first fingers]
-        if {$units == 1} {
-            set strips [list $own_a $common $own_b]
+        if {$units % 2 == 1} {
+            # An odd count cannot be split ABBA, so the drains alternate a, b, a, b
+            # from one end of the array to the other.
+            set strips {}
+            for {set k 0} {$k <= $units} {incr k} {
+                if {$k > 0} {lappend strips $common}
+                lappend strips [expr {$k % 2 == 0 ? $own_a : $own_b}]
+            }
         } else {
             set strips [list $common]
             for {set unit 0} {$unit < $units} {incr unit} {
