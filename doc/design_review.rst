@@ -13,20 +13,20 @@ The plan was reviewed once before work began (DR-1 to DR-10), and a second readi
      - State
    * - DR-1
      - The plain degenerated pair cannot hold HD3 at -50 dB at 100 mV peak and 100 uS inside the current budget.
-     - The input stage study (doc/input_stage_study.md, ``make study``) compares three stages at tt, ss, ff, the crossings and the bias spread; the core benches core_gm and core_hd3 (``make core``) measure the chosen stage.
-     - STUDY_STATE
+     - The input stage study (doc/input_stage_study.md, ``make study``) compares three stages at tt, ss, ff, the crossings and the bias spread. The plain pair needs 72 uA and still misses at high sheet resistance; the flipped-voltage-follower stage holds -54.2 dB or better at every point on 35.9 uA and is drawn. The core benches core_gm and core_hd3 measure it on the schematic and after extraction (``make core``, and the stretch rows core_hd3 and core_idd in ``signoff run``).
+     - covered for the input stage; open for the whole block (ota_degen:spec:hd3)
    * - DR-2
      - The tuning code moves only part of 1/Gm, so gm_code0 and gm_code31 fail with a DAC of I_UNIT (48 + code).
      - Pass 2 of the sizer (Gm at codes 0, 16 and 31) and the gm_code0 and gm_code31 rows on the whole block.
      - open (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31, sizer:pass2:*)
    * - DR-3
      - A beta-multiplier reference is PTAT, so idd fails hot and HD3 fails cold.
-     - The bias reference of the whole block with its bias and supply benches. The input stage study already sizes the stage with its bias spread (the rhigh and rlow points).
+     - The bias reference of the whole block with its bias and supply benches. The input stage study already runs the stage with its bias spread (the rhigh and rlow points). The study also found that ngspice leaves out the xhigh_po card's temperature coefficients, which the reference must allow for.
      - open (ota_degen:spec:idd)
    * - DR-4
      - Tail headroom at the input trough is below the plan's figure, and ss at -40 C is worst.
-     - The study prints the least V_DS - V_dsat of every tail and load at the trough and the peak at every point, ss_cold among them; core_hd3 prints the same for the drawn cell.
-     - STUDY_STATE
+     - The study prints the least V_DS - V_dsat of every tail and load with the input at its trough at every point, ss_cold among them, and the input devices apart. core_bias prints the same for the drawn cell at the trough and the peak (schematic only, as it probes devices).
+     - covered for the input stage; the bias bench of the whole block is open (ota_degen:spec:idd)
    * - DR-5
      - The CMFB as planned has about 6 degrees of phase margin.
      - The cmfb bench of the whole block, with a transient step as its second method.
@@ -54,11 +54,11 @@ The plan was reviewed once before work began (DR-1 to DR-10), and a second readi
    * - R2-1
      - The crossings study could pass a block whose tails have collapsed, because only the shortest bench ran at ss, -40 C, 1.62 V.
      - The input stage study runs the HD3, Gm and headroom figures at both crossings (ss_cold, ff_hot). For the whole block, every crossing must run gm at codes 0, 16 and 31, hd3, supply, bias, cm, cmfb and start-up from zero, held to the table's limits.
-     - STUDY_STATE for the stage; open for the block (crossings:ota_degen)
+     - covered for the input stage; open for the block (crossings:ota_degen)
    * - R2-2
      - Poly resistor spread was left out of the current budget and the stage choice until after layout.
-     - The study runs every candidate with the bias 10 % high (ss_rlow) and 10 % low (tt_rhigh, ss_rhigh, ff_rhigh), and measures the xhigh_po spread itself. The block must size idd at low resistance and HD3 and gm_code31 at high resistance.
-     - STUDY_STATE for the stage; open for the block (ota_degen:spec:idd, ota_degen:spec:gm_code31)
+     - The study runs every candidate with the bias 18 % high (ss_rlow) and 13 % low (tt_rhigh, ss_rhigh, ff_rhigh), which is the xhigh_po sheet spread of the kit's ll and hh corners, and measures that spread itself. The block must size idd at low resistance and HD3 and gm_code31 at high resistance.
+     - covered for the input stage; open for the block (ota_degen:spec:idd, ota_degen:spec:gm_code31)
    * - R2-3
      - The spur bench passes by symmetry whatever the supply coupling, because it has no mismatch.
      - The spur bench must run with mismatch over fixed seeds that include the worst psrr sample and print the worst tone.

@@ -37,6 +37,9 @@ fs::ngspice::run [file join $scratch transfer] [file join $root tests cases core
 set rows [fs::measure::read_columns [file join $scratch transfer transfer.txt] 2]
 set fit [fs::measure::odd_fit [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
 
+puts [format "core at tt: .ac Gm %.3f uS, DC slope %.3f uS, FFT HD3 at 1 kHz %.2f dB, DC fit HD3 %.2f dB" \
+    [dict get $gm_run gm_us] [expr {[dict get $fit a1] * 1e6}] [dict get $hd3_run hd3_db] [fs::measure::hd3_db $fit 0.1]]
+
 # GM
 # The .ac Gm at 100 kHz against the slope of the DC transfer at zero input
 test core-gm-slope {.ac Gm agrees with the DC slope within 2 %} -body {
