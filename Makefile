@@ -44,7 +44,11 @@ signoff:
 # device set holds, in place of pfet_01v8_lvt
 REUSE_STD := build/study/input_stage/reuse_std.sp
 
-study: $(REUSE_STD)
+# The plain pair with an nfet_01v8 pair, the second review's case of tails that
+# collapse at ss, -40 C while the supply current still passes
+PLAIN_STD := build/study/input_stage/plain_std.sp
+
+study: $(REUSE_STD) $(PLAIN_STD)
 	mkdir -p build/study/xhigh_po
 	cd build/study/xhigh_po && printf 'set num_threads=1\n' > .spiceinit && \
 	    ngspice -b ../../../study/input_stage/xhigh_po_spread.sp > run.out 2>&1 && grep -E '^(corner|tt|ll|hh|lh|hl) ' run.out
@@ -58,12 +62,18 @@ study: $(REUSE_STD)
 	for candidate in $(STUDY) $(REUSE_STD); do \
 	    tclsh study/input_stage/run.tcl $$candidate -jobs 4 || failed="$$failed $$candidate"; \
 	done; \
+	tclsh study/input_stage/run.tcl $(PLAIN_STD) tt ss ss_cold -jobs 3 -set ip=20u || failed="$$failed plain_std"; \
 	if [ -n "$$failed" ]; then echo "study: points failed for$$failed"; exit 1; fi
 
 $(REUSE_STD): study/input_stage/reuse.sp
 	@mkdir -p $(@D)
 	sed -e '1s/.*/complementary current-reuse input stage, pfet_01v8 (made by make from reuse.sp)/' \
 	    -e 's/pfet_01v8_lvt/pfet_01v8/g' $< > $@
+
+$(PLAIN_STD): study/input_stage/plain.sp
+	@mkdir -p $(@D)
+	sed -e '1s/.*/plain MOS-degenerated nfet_01v8 pair (made by make from plain.sp)/' \
+	    -e 's/nfet_01v8_lvt/nfet_01v8/g' $< > $@
 
 clean:
 	rm -rf build

@@ -89,6 +89,8 @@ The plain pair at lower currents, from `tclsh study/input_stage/run.tcl plain tt
 | 32 | -49.6 | -48.9 | -50.2 | 63.7 |
 | 36 | -52.4 | -51.4 | -53.8 | 71.6 |
 
+The second review asked whether tails could collapse at ss, -40 C while the supply current still passes. `make study` also runs the plain deck with an nfet_01v8 pair in place of nfet_01v8_lvt (plain_std, made from plain.sp) at 20 uA a side, at tt, ss and ss_cold. The pair's source falls from 0.211 V at tt to 0.158 V at ss_cold, as the review said, and the tails (W/L 16/2) keep 0.047 V above V_dsat there while the supply current passes at 39.7 uA. Tails at gm/ID 12, with V_dsat near 0.16 V, would be in triode at that point, and only a bench that measures headroom or HD3 there would show it. That variant is far from the hd3 row anyway (-38 to -41 dB), and at ss its gate cannot reach 100 uS below the 1.62 V supply (87.7 uS at 1.62 V), so `make study` ends with an error for it too.
+
 ## Choice
 
 The fvf stage is drawn. It holds HD3 at -54.2 dB or better at all nine points while drawing 35.9 uA, which leaves 24 uA of the 60 uA for the bias reference, the replica loop, the DAC and the CMFB, and 17.7 uA at low sheet resistance.
