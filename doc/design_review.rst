@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed once before work began (DR-1 to DR-10), and a second reading of the plan raised four more cases (R2-1 to R2-4). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
+The design review of the plan has ten findings (DR-1 to DR-10), and the second review of the plan adds four cases (R2-1 to R2-4). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,8 @@ To load the package from tclsh:
 |---|---|
 | `make layout` | draws build/ota_degen_core/ota_degen_core.gds with Magic |
 | `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff |
-| `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate |
+| `make guard` | runs the guard-ring check, checks/guard_ring.py, on the built layout |
+| `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
 CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole.
