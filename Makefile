@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard core test signoff study clean
+.PHONY: all build deps layout guard original core test signoff study clean
 
 all: build signoff
 
@@ -33,6 +33,10 @@ guard: $(CORE_GDS)
 core: $(CORE_GDS)
 	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_bias --schematic -j 4 --out build/core/schematic
 	signoff sim signoff/ota_degen.toml core_gm core_hd3 -j 4 --out build/core/extracted
+
+# Stands in for signoff's original check, which signoff runs for cell libraries only
+original: $(CORE_GDS)
+	$(PYTHON_EXE) checks/original.py $(CORE_GDS) --cell ota_degen_core
 
 test: deps layout
 	tclsh tests/all.tcl

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from gdscheck import Failure, main, read, top_cell
 
 # GDS LAYERS
 DRAWN = {
@@ -37,13 +37,6 @@ INPUTS = ("inp", "inn")
 GROUND = "vss"
 
 
-class Failure(Exception):
-    def __init__(self, reason, status=1):
-        super().__init__(reason)
-        self.reason = reason
-        self.status = status
-
-
 def finding(text):
     print(text)
 
@@ -54,33 +47,8 @@ def where(box, dbu):
 
 # INPUT
 def load(path, name):
-    if not os.path.exists(path):
-        raise Failure("no GDS file at %s" % path, 2)
-    if not os.path.isfile(path):
-        raise Failure("%s is not a file" % path, 2)
-
-    # KLayout would also take OASIS, CIF or DXF, so the GDS header record is checked first.
-    with open(path, "rb") as stream:
-        if stream.read(4) != b"\x00\x06\x00\x02":
-            raise Failure("%s does not start with a GDS header record" % path, 2)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Failure("cannot read %s as GDS (%s)" % (path, str(error).splitlines()[0]), 2)
-
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise Failure("no cell %s in %s" % (name, path), 2)
-        return layout, cell
-    tops = list(layout.top_cells())
-    if len(tops) == 0:
-        raise Failure("%s holds no cell" % path, 2)
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise Failure("%s has %d top cells (%s), name one with --cell" % (path, len(tops), names), 2)
-    return layout, tops[0]
+    layout = read(path)
+    return layout, top_cell(layout, path, name)
 
 
 # CONNECTIVITY
@@ -246,29 +214,5 @@ def check(path, name):
     return "ring on %s at %s encloses all %d input-pair gates (%s)" % (GROUND, where(polygon.bbox(), dbu), len(pair), counts)
 
 
-class Arguments(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stdout)
-        print("guard_ring: FAIL %s" % message)
-        sys.exit(2)
-
-
-def main():
-    parser = Arguments(prog="guard_ring.py")
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    arguments = parser.parse_args()
-    try:
-        result = check(arguments.gds, arguments.cell)
-    except Failure as failure:
-        print("guard_ring: FAIL %s" % failure.reason)
-        return failure.status
-    except Exception as error:
-        print("guard_ring: FAIL check stopped: %s: %s" % (type(error).__name__, error))
-        return 3
-    print("guard_ring: PASS %s" % result)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("guard_ring", check))

@@ -26,7 +26,7 @@ To load the package from tclsh:
 | ngspice | every bench, study and test simulation (sky130A models from libs.tech/combined) |
 | magic | layouts, drawn in batch with the kit's device generators |
 | netgen | LVS, run by signoff |
-| klayout through $PYTHON_EXE | the guard-ring check, checks/guard_ring.py |
+| klayout through $PYTHON_EXE | the own layout checks in checks/ |
 | xschem | schematic views (later releases) |
 | openvaf | Verilog-A views (later releases) |
 | signoff | the project's sign-off command |
@@ -40,6 +40,7 @@ To load the package from tclsh:
 | `make layout` | draws build/ota_degen_core/ota_degen_core.gds with Magic |
 | `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff |
 | `make guard` | runs the guard-ring check, checks/guard_ring.py, on the built layout |
+| `make original` | compares the built layout with the kit's cells (checks/original.py), in place of signoff's original check, which signoff runs for cell libraries only |
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
@@ -53,7 +54,7 @@ CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, pr
 | designs/ota_degen/ | schematics of ota_degen and its cells |
 | benches/ | ngspice benches run by signoff |
 | layout/ | Magic Tcl |
-| checks/ | own checks (guard ring) |
+| checks/ | own checks (guard ring, originality) |
 | study/ | study decks and their runner |
 | signoff/ | sign-off configuration, the locked specification, pending |
 | tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |
