@@ -67,7 +67,7 @@ tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic, then a
 
 layout/ota_degen_core.tcl reads the cell's netlist and draws it in Magic with the kit's device generators, in fingers of 2 um. The follower pair is a common-centroid array (ABBA over BAAB) with a dummy at each end of each row, inside a p-tap guard ring on vss. Devices of one size that share a gate and a terminal are drawn as one interdigitated array: the degeneration pair shares one diffusion at its middle node, and the follower sources and the loads alternate their drains along their arrays. The other nfets sit in a row beside the pair, the pfets in one n-well above a routing channel, and vdd and vss run on metal 3. Every port is labelled on metal in the top cell. The drawn area is 3396.5 um2 (signoff's figure ota_degen_core.area_um2).
 
-checks/guard_ring.py finds the follower pair by the gates on inp and inn and fails unless a closed p-tap ring on vss encloses all of them. `signoff run` passes drc, lvs and pex on the cell and runs the planted fault guard_ring_removed, which empties the ring's procedure and must make the check fail.
+checks/guard_ring.py finds the follower pair by the gates on inp and inn and fails unless a closed p-tap ring on vss encloses all of them. `signoff run` passes drc, lvs and pex on the cell and runs the planted fault guard_ring_removed, which empties the ring's procedure and must make the check fail. signoff runs its original check for cell libraries only, so checks/original.py stands in (`make original`). It compares diffusion, poly and met1 of the cell with every cell of sky130_fd_sc_hd and sky130_fd_pr under the eight orientations, and on 2026-12-25 it found none equal to ota_degen_core.
 
 ## Weaknesses
 
@@ -75,4 +75,5 @@ checks/guard_ring.py finds the follower pair by the gates on inp and inn and fai
 - At 100 kHz about 3 dB of HD3 comes from the cell's dynamics, which the DC transfer does not show. The margin to -50 dB is 10.8 dB at ss after extraction and 4.2 dB at the worst study point on the schematic (ff_hot).
 - M2 and M3 of a side are drawn as separate arrays, so their 6 to 1 ratio is exposed to gradients between the two arrays.
 - The extracted cell draws 0.5 to 1.2 uA less than the schematic, and its outputs take 0.40 to 0.45 uA of common-mode current where the schematic's take -0.37 to 0.39 uA. We have not yet traced which devices' extracted diffusions cause this; the CMFB must absorb it.
+- The cell is a strip of 182 um by 18.7 um, set by the 62-finger load array in one row. The block's layout will want the loads folded into more rows.
 - Mismatch, noise and offset were not simulated. The degeneration gate must reach 1.53 V at ss after extraction, 90 mV below the 1.62 V supply, which the replica loop of ota_degen has to drive.
