@@ -31,6 +31,7 @@ set fh [open [file join $scratch hd3_1khz.sp] w]
 puts -nonewline $fh $text
 close $fh
 set hd3_run [fs::ngspice::run [file join $scratch hd3] [file join $scratch hd3_1khz.sp] $point [list $cell]]
+set bias_run [fs::ngspice::run [file join $scratch bias] [file join $root benches core_bias.sp] $point [list $cell]]
 set vdeg [dict get $gm_run vdeg_v]
 fs::ngspice::run [file join $scratch transfer] [file join $root tests cases core transfer.sp] \
     [dict merge $point [list vdeg_set $vdeg]] [list $cell]
@@ -60,5 +61,28 @@ test core-hd3-fit {FFT HD3 at 1 kHz agrees with the DC fit within 1 dB} -body {
 test core-gm-sense {the DC slope has the sign of the definition} -body {
     expr {[dict get $fit a1] > 0}
 } -result 1
+
+# HEADROOM
+# The margins come from the models' V_DS and V_dsat. Node voltages give V_DS a
+# second way (follower: gate of the feedback device less the source; feedback
+# device: the source), so the V_dsat that each margin implies must be positive
+# and below V_DS. A margin taken the wrong way round gives neither.
+test core-headroom-follower {follower margin implies a V_dsat inside V_DS} -body {
+    set vds [expr {[dict get $bias_run vgate_v] - [dict get $bias_run vsource_v]}]
+    set vdsat [expr {$vds - [dict get $bias_run follower_margin_trough_v]}]
+    expr {$vdsat > 0.02 && $vdsat < $vds ? "inside" : "V_DS $vds V, implied V_dsat $vdsat V"}
+} -result inside
+
+test core-headroom-feedback {feedback margin implies a V_dsat inside V_DS} -body {
+    set vds [dict get $bias_run vsource_v]
+    set vdsat [expr {$vds - [dict get $bias_run feedback_margin_trough_v]}]
+    expr {$vdsat > 0.02 && $vdsat < $vds ? "inside" : "V_DS $vds V, implied V_dsat $vdsat V"}
+} -result inside
+
+# The loads and mirrors sit at the 0.9 V outputs, so no margin can pass 0.9 V
+test core-headroom-outputs {source, mirror and load margin lies below the output's 0.9 V} -body {
+    set margin [dict get $bias_run headroom_trough_v]
+    expr {$margin > 0 && $margin < 0.9 ? "below" : "margin $margin V"}
+} -result below
 
 cleanupTests
