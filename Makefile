@@ -1,5 +1,3 @@
-# farad-sizer: sizer, netlists, layouts and sign-off of the blocks it sizes
-
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PDK_ROOT ?= /opt/pdk
