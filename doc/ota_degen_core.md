@@ -61,7 +61,7 @@ The headroom figures are the worse of the input's trough and peak, which are equ
 
 ## Second methods
 
-tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic, then a DC sweep of the same cell over +/- 100 mV at the tuned gate (tests/cases/core/transfer.sp). The .ac Gm must lie within 2 % of the DC slope at zero input. The HD3 bench, run with its signal slowed to 1 kHz, must lie within 1 dB of the third harmonic of an odd quintic fit of the DC transfer. On 2026-12-25 the slope was 100.002 uS against 99.999 uS, and the fit gave -66.7 dB against -66.7 dB from the FFT at 1 kHz. At 100 kHz the FFT gives -63.3 dB, so about 3 dB of the HD3 at the specified frequency comes from the cell's dynamics.
+tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic, then a DC sweep of the same cell over +/- 100 mV at the tuned gate (tests/cases/core/transfer.sp). The .ac Gm must lie within 2 % of the DC slope at zero input. The HD3 bench, run with its signal slowed to 1 kHz, must lie within 1 dB of the third harmonic of an odd quintic fit of the DC transfer. On 2026-12-25 the slope was 100.002 uS against 99.999 uS, and the fit gave -66.7 dB against -66.7 dB from the FFT at 1 kHz. At 100 kHz the FFT gives -63.3 dB, so about 3 dB of the HD3 at the specified frequency comes from the cell's dynamics. The same test runs core_bias and takes V_DS of the follower and of the feedback device from node voltages, so that the V_dsat each printed margin implies must lie between 0.02 V and V_DS, which a margin of the wrong sense cannot.
 
 ## Layout
 
