@@ -29,8 +29,10 @@ guard: $(CORE_GDS)
 
 # The core benches at tt, ss and ff on the schematic and the extracted layout
 core: $(CORE_GDS)
-	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_bias --schematic -j 4 --out build/core/schematic
-	signoff sim signoff/ota_degen.toml core_gm core_hd3 -j 4 --out build/core/extracted
+	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_bias core_margins --schematic -j 4 --out build/core/schematic
+	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_margins -j 4 --out build/core/extracted
+	tclsh benches/core_margins.tcl build/core/schematic
+	tclsh benches/core_margins.tcl build/core/extracted
 
 # Stands in for signoff's original check, which signoff runs for cell libraries only
 original: $(CORE_GDS)

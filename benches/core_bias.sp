@@ -47,12 +47,12 @@ let steps = 0
 * results live in the constant plot, as destroy all removes each analysis plot
 let gm_us = 0
 while steps < 40
-let vmid = (low + high)/2
+  let vmid = (low + high)/2
   alter vdeg dc = $&vmid
   ac lin 1 100k 100k
-let gm = real(i(vop) - i(von))/2
+  let gm = real(i(vop) - i(von))/2
   destroy all
-let steps = steps + 1
+  let steps = steps + 1
   if abs(gm - 100e-6) < 1e-8
     break
   end

@@ -32,6 +32,7 @@ puts -nonewline $fh $text
 close $fh
 set hd3_run [fs::ngspice::run [file join $scratch hd3] [file join $scratch hd3_1khz.sp] $point [list $cell]]
 set bias_run [fs::ngspice::run [file join $scratch bias] [file join $root benches core_bias.sp] $point [list $cell]]
+fs::ngspice::run [file join $scratch margins] [file join $root benches core_margins.sp] $point [list $cell]
 set vdeg [dict get $gm_run vdeg_v]
 fs::ngspice::run [file join $scratch transfer] [file join $root tests cases core transfer.sp] \
     [dict merge $point [list vdeg_set $vdeg]] [list $cell]
@@ -78,6 +79,23 @@ test core-headroom-feedback {feedback margin implies a V_dsat inside V_DS} -body
     set vdsat [expr {$vds - [dict get $bias_run feedback_margin_trough_v]}]
     expr {$vdsat > 0.02 && $vdsat < $vds ? "inside" : "V_DS $vds V, implied V_dsat $vdsat V"}
 } -result inside
+
+# The operating-point tables that make core reads on the extracted netlist give,
+# on the schematic, the margins that core_bias probes by device name.
+test core-headroom-tables {margins from the tables equal the probed ones within 1 mV} -body {
+    set schematic [fs::headroom::read_instances $cell ota_degen_core]
+    source [file join $root benches core_roles.tcl]
+    set roles [fs::headroom::roles $schematic $schematic $core_roles]
+    set tables [fs::headroom::read_show [file join $scratch margins run.log]]
+    set least [fs::headroom::margins [dict get $tables trough] $roles]
+    set pairs [list \
+        [expr {min([dict get $least source], [dict get $least mirror], [dict get $least load])}] [dict get $bias_run headroom_trough_v] \
+        [dict get $least follower] [dict get $bias_run follower_margin_trough_v] \
+        [dict get $least feedback] [dict get $bias_run feedback_margin_trough_v]]
+    set worst 0
+    foreach {table probe} $pairs {set worst [expr {max($worst, abs($table - $probe))}]}
+    expr {$worst < 1e-3 ? "agree" : "differ by $worst V: $pairs"}
+} -result agree
 
 # The loads and mirrors sit at the 0.9 V outputs, so no margin can pass 0.9 V
 test core-headroom-outputs {source, mirror and load margin lies below the output's 0.9 V} -body {

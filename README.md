@@ -38,7 +38,7 @@ To load the package from tclsh:
 | target | what it does |
 |---|---|
 | `make layout` | draws build/ota_degen_core/ota_degen_core.gds with Magic |
-| `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff |
+| `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff, and prints the headroom of every device from both (benches/core_margins.tcl) |
 | `make guard` | runs the guard-ring check, checks/guard_ring.py, on the built layout |
 | `make original` | compares the built layout with the kit's cells (checks/original.py), in place of signoff's original check, which signoff runs for cell libraries only |
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |

@@ -38,7 +38,7 @@ The hand calculation does not predict HD3. The study showed that the follower lo
 
 ## Results
 
-The benches are benches/core_gm.sp (Gm after the degeneration gate is tuned by bisection to 100 uS, and the supply current), benches/core_hd3.sp (HD3 at 100 mV peak differential, 100 kHz, with the same tuning) and benches/core_bias.sp (headroom, which needs device probes and so runs on the schematic only). The bench supplies the bias from a pfet diode carrying 2.5 uA and holds the outputs at 0.9 V. All figures come from `make core` run on 2026-12-25, which runs `signoff sim` on the schematic (build/core/schematic) and on the netlist extracted from the layout with parasitic R and C (build/core/extracted).
+The benches are benches/core_gm.sp (Gm after the degeneration gate is tuned by bisection to 100 uS, and the supply current), benches/core_hd3.sp (HD3 at 100 mV peak differential, 100 kHz, with the same tuning), benches/core_bias.sp (bias and headroom from device probes, on the schematic only) and benches/core_margins.sp (the operating point of every device, from which benches/core_margins.tcl takes the headroom on either netlist, each extracted finger taking the role of the schematic device with its model, gate and channel nets). The bench supplies the bias from a pfet diode carrying 2.5 uA and holds the outputs at 0.9 V. All figures come from `make core` run on 2026-12-25, which runs `signoff sim` on the schematic (build/core/schematic) and on the netlist extracted from the layout with parasitic R and C (build/core/extracted).
 
 | figure | view | tt | ss | ff |
 |---|---|---|---|---|
@@ -53,11 +53,14 @@ The benches are benches/core_gm.sp (Gm after the degeneration gate is tuned by b
 | output common-mode current (uA) | schematic | -0.02 | -0.37 | 0.39 |
 | | extracted | 0.45 | 0.45 | 0.40 |
 | least headroom of sources, mirrors and loads (V) | schematic | 0.692 | 0.578 | 0.736 |
+| | extracted | 0.692 | 0.578 | 0.734 |
 | follower M1 V_DS - V_dsat (V) | schematic | 0.202 | 0.151 | 0.253 |
+| | extracted | 0.195 | 0.143 | 0.249 |
 | feedback M2 V_DS - V_dsat (V) | schematic | 0.098 | 0.073 | 0.121 |
+| | extracted | 0.100 | 0.074 | 0.124 |
 | mirror ratio M3/M2 | schematic | 6.19 | 6.27 | 6.09 |
 
-The headroom figures are the worse of the input's trough and peak, which are equal for this symmetric stage. `signoff run signoff/ota_degen.toml` holds the extracted figures to the stretch rows core_gm (99 to 101 uS), core_idd (at most 40 uA, the stage's share of the block's 60 uA) and core_hd3 (at most -50 dB). The crossings and the bias spread of the kit's resistor corners were run in the input stage study only.
+The headroom figures are the worse of the input's trough and peak, which agree within 0.3 mV for this symmetric stage. On the schematic the tables of core_margins give the margins that core_bias probes, within 1 mV (tests/core_methods.test). `signoff run signoff/ota_degen.toml` holds the extracted figures to the stretch rows core_gm (99 to 101 uS), core_idd (at most 40 uA, the stage's share of the block's 60 uA) and core_hd3 (at most -50 dB). The crossings and the bias spread of the kit's resistor corners were run in the input stage study only.
 
 ## Second methods
 
@@ -74,6 +77,6 @@ checks/guard_ring.py finds the follower pair by the gates on inp and inn and fai
 - M2 is the tightest device: 0.073 V above V_dsat at ss, and 0.054 V at ss with the bias 18 % high (study point ss_rlow).
 - At 100 kHz about 3 dB of HD3 comes from the cell's dynamics, which the DC transfer does not show. The margin to -50 dB is 10.8 dB at ss after extraction and 4.2 dB at the worst study point on the schematic (ff_hot).
 - M2 and M3 of a side are drawn as separate arrays, so their 6 to 1 ratio is exposed to gradients between the two arrays.
-- The extracted cell draws 0.5 to 1.2 uA less than the schematic, and its outputs take 0.40 to 0.45 uA of common-mode current where the schematic's take -0.37 to 0.39 uA. We have not yet traced which devices' extracted diffusions cause this; the CMFB must absorb it.
+- The extracted cell draws 0.5 to 1.2 uA less than the schematic, and its outputs take 0.40 to 0.45 uA of common-mode current where the schematic's take -0.37 to 0.39 uA. An operating point of the extracted netlist at tt, with node voltages printed, shows why: the vdd wiring drops 1 to 2 mV at the pfet sources (35 uA through about 56 ohm), while the bench's bias diode sits on its own supply, and 2 mV of gate drive is 3 % of the follower current at this inversion level. In the block the bias diode must sit on the cell's own vdd beside the sources, and the vdd strap over the pfet row wants widening. The CMFB must absorb what remains.
 - The cell is a strip of 182 um by 18.7 um, set by the 62-finger load array in one row. The block's layout will want the loads folded into more rows.
 - Mismatch, noise and offset were not simulated. The degeneration gate must reach 1.53 V at ss after extraction, 90 mV below the 1.62 V supply, which the replica loop of ota_degen has to drive.
