@@ -77,6 +77,6 @@ checks/guard_ring.py finds the follower pair by the gates on inp and inn and fai
 - M2 is the tightest device: 0.073 V above V_dsat at ss, and 0.054 V at ss with the bias 18 % high (study point ss_rlow).
 - At 100 kHz about 3 dB of HD3 comes from the cell's dynamics, which the DC transfer does not show. The margin to -50 dB is 10.8 dB at ss after extraction and 4.2 dB at the worst study point on the schematic (ff_hot).
 - M2 and M3 of a side are drawn as separate arrays, so their 6 to 1 ratio is exposed to gradients between the two arrays.
-- The extracted cell draws 0.5 to 1.2 uA less than the schematic, and its outputs take 0.40 to 0.45 uA of common-mode current where the schematic's take -0.37 to 0.39 uA. An operating point of the extracted netlist at tt, with node voltages printed, shows why: the vdd wiring drops 1 to 2 mV at the pfet sources (35 uA through about 56 ohm), while the bench's bias diode sits on its own supply, and 2 mV of gate drive is 3 % of the follower current at this inversion level. In the block the bias diode must sit on the cell's own vdd beside the sources, and the vdd strap over the pfet row wants widening. The CMFB must absorb what remains.
+- The extracted cell draws 0.5 to 1.2 uA less than the schematic, and its outputs take 0.40 to 0.45 uA of common-mode current where the schematic's take -0.37 to 0.39 uA. A one-off operating point of the extracted netlist of `make core` at tt, with node voltages printed (the deck is not kept), shows why: the vdd wiring drops 1 to 2 mV at the pfet sources (35 uA through about 56 ohm), while the bench's bias diode sits on its own supply, and 2 mV of gate drive is 3 % of the follower current at this inversion level. In the block the bias diode must sit on the cell's own vdd beside the sources, and the vdd strap over the pfet row wants widening. The CMFB must absorb what remains.
 - The cell is a strip of 182 um by 18.7 um, set by the 62-finger load array in one row. The block's layout will want the loads folded into more rows.
 - Mismatch, noise and offset were not simulated. The degeneration gate must reach 1.53 V at ss after extraction, 90 mV below the 1.62 V supply, which the replica loop of ota_degen has to drive.
