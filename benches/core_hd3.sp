@@ -46,7 +46,6 @@ let gm = 0
 let steps = 0
 * results live in the constant plot, as destroy all removes each analysis plot
 let gm_us = 0
-let gm_phase_deg = 0
 while steps < 40
   let vmid = (low + high)/2
   alter vdeg dc = $&vmid

@@ -25,7 +25,7 @@ The design review of the plan has ten findings (DR-1 to DR-10), and the second r
      - open (ota_degen:spec:idd)
    * - DR-4
      - Tail headroom at the input trough is below the plan's figure, and ss at -40 C is worst.
-     - The study prints the least V_DS - V_dsat of every tail and load with the input at its trough at every point, ss_cold among them, and the input devices apart. core_bias prints the same for the drawn cell at the trough and the peak (schematic only, as it probes devices).
+     - The study prints the least V_DS - V_dsat of every tail and load with the input at its trough at every point, ss_cold among them, and the input devices apart. core_bias prints the same for the drawn cell at the trough and the peak on the schematic, and core_margins with benches/core_margins.tcl on the extracted netlist (``make core``).
      - covered for the input stage; the bias bench of the whole block is open (ota_degen:spec:idd)
    * - DR-5
      - The CMFB as planned has about 6 degrees of phase margin.

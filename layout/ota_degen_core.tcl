@@ -161,7 +161,6 @@ proc plan_devices {devices} {
             foreach key {model finger_w l fingers gate} {
                 if {[dict get $first $key] ne [dict get $second $key]} {set same 0}
             }
-            set count [dict get $first fingers]
             if {!$same} continue
             set first_ends [list [dict get $first drain] [dict get $first source]]
             set second_ends [list [dict get $second drain] [dict get $second source]]

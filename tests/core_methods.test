@@ -7,8 +7,8 @@ set cell [file join $root designs ota_degen ota_degen_core.spice]
 set scratch [file join $root build tests core_methods]
 
 # BENCH RUNS AT TT
-# The benches as signoff runs them, on the schematic, and the DC transfer of the
-# same cell at the degeneration gate that core_gm tuned.
+# The benches on the schematic, run here through fs::ngspice, and the DC transfer
+# of the same cell at the degeneration gate that core_gm tuned.
 set point [dict merge [fs::ngspice::corner tt] {vdd 1.80}]
 set gm_run [fs::ngspice::run [file join $scratch gm] [file join $root benches core_gm.sp] $point [list $cell]]
 

@@ -28,7 +28,7 @@ On each side the nfet_01v8_lvt follower M1 carries a fixed current I_B from the 
 The device figures come from study/input_stage/triode.sp, run by `make study` on 2026-12-25 at tt: the W 2 L 6 nfet_01v8_lvt at a source of 0.35 V has mu C_ox = 259 uA/V^2 and V_T = 0.517 V, and the W 8 L 0.5 follower at 2.5 uA has a gain of A_f = 0.860 over the 100 mV input swing. The follower gain is below 1 through the body effect, since the loop holds M1's current and hence its V_GS - V_T while V_T rises with the source.
 
 - Gm. The loop puts A_f v_id across the degeneration, the degeneration current flows in M2, and M3 copies it k times, so Gm = k A_f / R_deg. For Gm = 100 uS and k = 6, R_deg = 6 x 0.860 / 100 uS = 51.6 kOhm, or 25.8 kOhm a device.
-- Degeneration gate. In deep triode R = L / (mu C_ox W (V_GS - V_T)), so V_GS - V_T = 6 / (259e-6 x 2 x 25.8e3) = 0.449 V. With the sources at 0.35 V the gate sits at 0.35 + 0.517 + 0.449 = 1.32 V. The tuned gate on the schematic is 1.300 V at tt, 1.4 % lower, because the mirror runs at 6.19 rather than 6 (below).
+- Degeneration gate. In deep triode R = L / (mu C_ox W (V_GS - V_T)), so V_GS - V_T = 6 / (259e-6 x 2 x 25.8e3) = 0.449 V. With the sources at 0.35 V the gate sits at 0.35 + 0.517 + 0.449 = 1.32 V. The tuned gate on the schematic is 1.300 V at tt, 1.3 % lower. Most of the difference is the mirror, which runs at 6.19 rather than 6 (below); with k = 6.19 the same steps give 1.303 V.
 - Follower current. The peak current through the degeneration is Gm v_pk / k = 100 uS x 0.1 V / 6 = 1.67 uA. I_B = 2.5 uA, 1.5 times that, keeps M2 above 0.8 uA at the peak.
 - Output current. Each output carries k I_B = 15 uA at rest and swings by the 10 uA peak of Gm v_pk. The mirror drains sit at 0.9 V and M2's drain near 0.35 V, so M3 runs a few percent above ratio. The loads therefore take 31 fingers against the 5 of a follower source, so that the outputs leave little common-mode current for the CMFB.
 - Supply current. 2 x 2.5 uA + 2 x 2.5 uA x 31 / 5 = 36.0 uA. The schematic draws 35.9 uA at tt.
