@@ -3,7 +3,7 @@ ota_degen_core: bias, headroom of every current source and load at the input tro
 *-----------------------------------------------------------------
 * OPTIONS
 *-----------------------------------------------------------------
-.param ip=2.5u
+.param ip=4.6u
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
 
 *-----------------------------------------------------------------
@@ -20,7 +20,7 @@ vdeg vdeg 0 1.2
 
 * follower source bias, one finger group of the cell's follower sources
 ipref vbp 0 {ip}
-xpref vbp vbp vddbench vddbench sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5
+xpref vbp vbp vddbench vddbench sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
 
 *-----------------------------------------------------------------
 * DUT
@@ -91,8 +91,8 @@ let mirror_a = @m.xdut.xm3a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3a.msky130
 let mirror_b = @m.xdut.xm3b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3b.msky130_fd_pr__nfet_01v8[vdsat]
 let load_p = abs(@m.xdut.xloadp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__pfet_01v8[vdsat])
 let load_n = abs(@m.xdut.xloadn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__pfet_01v8[vdsat])
-let follower_a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let follower_b = @m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let follower_a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
+let follower_b = @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
 let feedback_a = @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
 let feedback_b = @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
 let sources = min(min(source_a, source_b), min(mirror_a, mirror_b))
@@ -114,8 +114,8 @@ let mirror_a = @m.xdut.xm3a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3a.msky130
 let mirror_b = @m.xdut.xm3b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3b.msky130_fd_pr__nfet_01v8[vdsat]
 let load_p = abs(@m.xdut.xloadp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloadp.msky130_fd_pr__pfet_01v8[vdsat])
 let load_n = abs(@m.xdut.xloadn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloadn.msky130_fd_pr__pfet_01v8[vdsat])
-let follower_a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let follower_b = @m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let follower_a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
+let follower_b = @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
 let feedback_a = @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
 let feedback_b = @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
 let sources = min(min(source_a, source_b), min(mirror_a, mirror_b))

@@ -3,7 +3,7 @@ ota_degen_core: HD3 at 100 mV peak differential and 100 kHz, Gm tuned to 100 uS
 *-----------------------------------------------------------------
 * OPTIONS
 *-----------------------------------------------------------------
-.param ip=2.5u vpk=0.1
+.param ip=4.6u vpk=0.1
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
 
 *-----------------------------------------------------------------
@@ -20,7 +20,7 @@ vdeg vdeg 0 1.2
 
 * follower source bias, one finger group of the cell's follower sources
 ipref vbp 0 {ip}
-xpref vbp vbp vddbench vddbench sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5
+xpref vbp vbp vddbench vddbench sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
 
 *-----------------------------------------------------------------
 * DUT

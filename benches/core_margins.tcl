@@ -25,17 +25,11 @@ foreach corner $corners {
     if {[catch {
         set built [fs::headroom::read_instances [file join $dir cells.spice] ota_degen_core]
         set assigned [fs::headroom::roles $schematic $built $core_roles]
-        set tables [fs::headroom::read_show [file join $dir run.log]]
+        set summary [fs::headroom::core_summary [file join $dir run.log] $assigned]
+        set dummies [llength [lsearch -all [dict values $assigned] dummy]]
         foreach point {trough peak} {
-            if {![dict exists $tables $point]} {error "[file join $dir run.log] has no $point table"}
-            set least [fs::headroom::margins [dict get $tables $point] $assigned]
-            foreach role {source mirror load follower feedback} {
-                if {![dict exists $least $role]} {error "no $role device at $corner"}
-            }
-            set headroom [expr {min([dict get $least source], [dict get $least mirror], [dict get $least load])}]
-            set dummies [llength [lsearch -all [dict values $assigned] dummy]]
-            puts [format "%-6s %-7s %12.4f %12.4f %12.4f %8d" $corner $point $headroom \
-                [dict get $least follower] [dict get $least feedback] $dummies]
+            dict with summary $point {}
+            puts [format "%-6s %-7s %12.4f %12.4f %12.4f %8d" $corner $point $headroom $follower $feedback $dummies]
         }
     } message]} {
         puts "$corner: $message"

@@ -175,6 +175,12 @@ proc plan_devices {devices} {
             break
         }
         if {$partner eq ""} {
+            set mirror [mirror_partner $first $rest $used]
+            if {$mirror ne ""} {
+                lappend arrays [mirror_array $first $mirror]
+                lappend used $first_name [dict get $mirror name]
+                continue
+            }
             lappend used $first_name
             set strips {}
             for {set j 0} {$j <= [dict get $first fingers]} {incr j} {
@@ -208,6 +214,43 @@ proc plan_devices {devices} {
             gate [dict get $first gate] strips $strips common $common]
     }
     return [dict create a $a b $b arrays $arrays]
+}
+
+# MIRRORS
+# A device whose gate and source another device of the same finger shares, with
+# two fingers against the other's even count, is drawn in one array with it: one
+# finger at each end and the larger device between them, so that both centroids
+# fall at the middle of the array.
+proc mirror_partner {device devices used} {
+    foreach other $devices {
+        set name [dict get $other name]
+        if {$name eq [dict get $device name] || $name in $used} continue
+        set same 1
+        foreach key {model finger_w l gate source} {
+            if {[dict get $device $key] ne [dict get $other $key]} {set same 0}
+        }
+        if {!$same || [dict get $device drain] eq [dict get $other drain]} continue
+        set counts [lsort -integer [list [dict get $device fingers] [dict get $other fingers]]]
+        if {[lindex $counts 0] == 2 && [lindex $counts 1] > 2 && [lindex $counts 1] % 2 == 0} {
+            return $other
+        }
+    }
+    return ""
+}
+
+proc mirror_array {first second} {
+    if {[dict get $first fingers] > [dict get $second fingers]} {
+        lassign [list $first $second] second first
+    }
+    set source [dict get $first source]
+    set strips [list [dict get $first drain]]
+    for {set j 0} {$j <= [dict get $second fingers]} {incr j} {
+        lappend strips [expr {$j % 2 == 0 ? $source : [dict get $second drain]}]
+    }
+    lappend strips [dict get $first drain]
+    return [dict create devices [list [dict get $first name] [dict get $second name]] \
+        model [dict get $first model] w [dict get $first finger_w] l [dict get $first l] \
+        gate [dict get $first gate] strips $strips common $source mirror 1]
 }
 
 # DRAWING
@@ -269,8 +312,13 @@ proc draw_core {netlist} {
     set channel_bottom [expr {$top + 0.5}]
     set channel_top [expr {$channel_bottom + [llength $nets] * $layout::track_pitch + 0.4}]
 
-    # pfet row above the channel, in one n-well
-    set pfet_left $nfet_left
+    # pfet row above the channel, in one n-well, ending over the nfet row
+    set pfet_width -0.8
+    foreach array $pfets {
+        set fingers [expr {[llength [dict get $array strips]] - 1}]
+        set pfet_width [expr {$pfet_width + 0.43 + [layout::diffusion_width [dict get $array l] $fingers] + 0.8}]
+    }
+    set pfet_left [expr {max([dict get $pair x1] + 3.0, $right - $pfet_width)}]
     set cursor $pfet_left
     set row_y [expr {$channel_top + 0.6}]
     set gate_top $row_y
@@ -344,6 +392,12 @@ proc first_pin_x {pins net} {
 proc array_summary {array} {
     set fingers [expr {[llength [dict get $array strips]] - 1}]
     set names [dict get $array devices]
+    if {[dict exists $array mirror]} {
+        set line "[join $names { }]: [dict get $array model] W [dict get $array w] L [dict get $array l]\
+            nf 2 and [expr {$fingers - 2}], one array, [lindex $names 0] at both ends"
+        if {abs([dict get $array w] - 2.0) > 1e-6} {append line " (finger width is not the tabled 2 um)"}
+        return $line
+    }
     set each [expr {$fingers / [llength $names]}]
     if {[llength $names] == 1} {
         set how "one array"

@@ -103,4 +103,10 @@ test core-headroom-outputs {source, mirror and load margin lies below the output
     expr {$margin > 0 && $margin < 0.9 ? "below" : "margin $margin V"}
 } -result below
 
+# The transfer deck takes its gate from the test. Without it the run must fail
+# rather than fall back on a gate of its own.
+test core-transfer-needs-gate {the DC transfer without vdeg_set fails} -body {
+    fs::ngspice::run [file join $scratch transfer_nogate] [file join $root tests cases core transfer.sp] $point [list $cell]
+} -returnCodes error -match glob -result "ngspice run in *transfer_nogate failed:*"
+
 cleanupTests

@@ -87,4 +87,23 @@ test headroom-margins-missing {a judged device without an operating point is an 
     fs::headroom::margins [dict create] {a load}
 } -returnCodes error -result "no operating point for a (load)"
 
+# CORE SUMMARY
+# x1 source, x2 mirror, x3 load, x4 follower, x5 feedback. The load is the least
+# of the three at the trough and the source at the peak.
+set core_assigned {x1 source x2 mirror x3 load x4 follower x5 feedback}
+test headroom-core-summary {least of sources, mirrors and loads, followers and feedback apart} -body {
+    set summary [fs::headroom::core_summary [file join $cases core.out] $core_assigned]
+    lmap point {trough peak} {
+        lmap key {headroom follower feedback} {format %.3f [dict get $summary $point $key]}
+    }
+} -result {{0.400 0.200 0.100} {0.200 0.220 0.080}}
+
+test headroom-core-nopeak {a log without the peak table is an error} -body {
+    fs::headroom::core_summary [file join $cases core_nopeak.out] $core_assigned
+} -returnCodes error -match glob -result "*core_nopeak.out has no peak table"
+
+test headroom-core-norole {a role with no device is an error} -body {
+    fs::headroom::core_summary [file join $cases core.out] {x1 source x2 mirror x3 load x4 follower x5 triode}
+} -returnCodes error -match glob -result "*core.out: no feedback device in the trough table"
+
 cleanupTests

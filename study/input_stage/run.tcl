@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N? ?-set NAME=VALUE ...?
+# Usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N? ?-set NAME=VALUE ...? ?-cell NETLIST? ?-roles FILE?
 
 set root [file normalize [file join [file dirname [info script]] ../..]]
 lappend auto_path [file join $root tcl]
@@ -23,13 +23,15 @@ set points {
 
 proc usage {message} {
     puts stderr "run.tcl: $message"
-    puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N? ?-set NAME=VALUE ...?"
+    puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N? ?-set NAME=VALUE ...? ?-cell NETLIST? ?-roles FILE?"
     exit 2
 }
 
 # ARGUMENTS
 set jobs 2
 set settings {}
+set cells {}
+set roles ""
 set wanted {}
 set candidate ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -41,6 +43,13 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         set setting [lindex $argv [incr i]]
         if {![regexp {^([a-z_][a-z0-9_]*)=(\S+)$} $setting -> key value]} {usage "-set takes NAME=VALUE, not '$setting'"}
         lappend settings $key $value
+    } elseif {$word eq "-roles"} {
+        set roles [lindex $argv [incr i]]
+        if {![file readable $roles]} {usage "no roles file '$roles'"}
+    } elseif {$word eq "-cell"} {
+        set netlist [lindex $argv [incr i]]
+        if {![file readable $netlist]} {usage "no netlist '$netlist'"}
+        lappend cells [file normalize $netlist]
     } elseif {$candidate eq ""} {
         set candidate $word
     } else {
@@ -56,6 +65,7 @@ if {[file extension $candidate] eq ".sp"} {
     set deck [file join $root study input_stage $candidate.sp]
 }
 if {![file readable $deck]} {usage "no deck $deck"}
+if {$roles ne "" && [llength $cells] != 1} {usage "-roles needs exactly one -cell"}
 set known [dict create]
 foreach {name process vdd temp scale} $points {
     dict set known $name [dict create process $process temp $temp vdd $vdd bias_scale $scale]
@@ -67,7 +77,11 @@ foreach name $wanted {
 
 # SETTINGS
 # A -set replaces the deck's own .param line of that name, in a copy of the deck
+# A deck that instantiates a cell by name is run once for each -cell netlist
 set base [file join $root build study input_stage $candidate]
+foreach netlist $cells {
+    append base _[file rootname [file tail $netlist]]
+}
 if {[llength $settings]} {
     set fh [open $deck]
     set text [read $fh]
@@ -88,10 +102,32 @@ if {[llength $settings]} {
 set dirs {}
 foreach name $wanted {
     set dir [file join $base $name]
-    fs::ngspice::prepare $dir $deck [dict get $known $name]
+    fs::ngspice::prepare $dir $deck [dict get $known $name] $cells
     lappend dirs $dir
 }
 set results [fs::ngspice::run_all $dirs $jobs]
+
+# HEADROOM
+# With -roles, the margins come from the operating-point tables of each run
+if {$roles ne ""} {
+    source $roles
+    set cell [fs::headroom::read_instances [lindex $cells 0] ota_degen_core]
+    set assigned [fs::headroom::roles $cell $cell $core_roles]
+    dict for {dir result} $results {
+        lassign $result figures errors
+        if {[catch {fs::headroom::core_summary [file join $dir run.log] $assigned} summary]} {
+            lappend errors $summary
+        } else {
+            foreach point {trough peak} {
+                dict with summary $point {}
+                dict set figures headroom_${point}_v [format %.4f $headroom]
+                dict set figures pair_margin_${point}_v [format %.4f $follower]
+                dict set figures feedback_margin_${point}_v [format %.4f $feedback]
+            }
+        }
+        dict set results $dir [list $figures $errors]
+    }
+}
 
 # TABLE
 set keys {}

@@ -8,5 +8,6 @@ namespace eval fs {
 source [file join $fs::home ngspice.tcl]
 source [file join $fs::home measure.tcl]
 source [file join $fs::home headroom.tcl]
+source [file join $fs::home mismatch.tcl]
 
 package provide faradsizer 0.1

@@ -78,9 +78,9 @@ proc fs::headroom::read_show {path {dut xdut}} {
 }
 
 # NETLIST
-# Instances of one subcircuit: instance -> {drain gate source model}, with every net
-# cut at the first '__', where the extracted netlist splits a net into its pieces.
-proc fs::headroom::read_instances {path cell} {
+# The instance lines of one subcircuit, lower case, each a list of words, with
+# continuation lines joined.
+proc fs::headroom::instance_lines {path cell} {
     if {![file readable $path]} {
         error "no netlist $path"
     }
@@ -90,7 +90,7 @@ proc fs::headroom::read_instances {path cell} {
     regsub -all {\n\+} $text " " text
 
     set inside 0
-    set instances [dict create]
+    set lines {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {![llength $words]} continue
@@ -108,14 +108,24 @@ proc fs::headroom::read_instances {path cell} {
         if {[llength $words] < 6} {
             error "$path: short instance line '$line'"
         }
-        set nets [lmap net [lrange $words 1 3] {regsub {__.*$} $net {}}]
-        dict set instances $first [list {*}$nets [lindex $words 5]]
+        lappend lines $words
     }
     if {$inside} {
         error "$path: .subckt $cell has no .ends"
     }
-    if {![dict size $instances]} {
+    if {![llength $lines]} {
         error "$path: no instance of .subckt $cell"
+    }
+    return $lines
+}
+
+# Instances of one subcircuit: instance -> {drain gate source model}, with every net
+# cut at the first '__', where the extracted netlist splits a net into its pieces.
+proc fs::headroom::read_instances {path cell} {
+    set instances [dict create]
+    foreach words [instance_lines $path $cell] {
+        set nets [lmap net [lrange $words 1 3] {regsub {__.*$} $net {}}]
+        dict set instances [lindex $words 0] [list {*}$nets [lindex $words 5]]
     }
     return $instances
 }
@@ -165,4 +175,28 @@ proc fs::headroom::margins {table roles} {
         }
     }
     return $least
+}
+
+# CORE SUMMARY
+# From a log with trough and peak tables: for each point, the least margin of the
+# current sources, mirrors and loads together, and of the followers and the
+# feedback devices apart.
+proc fs::headroom::core_summary {log assigned} {
+    set tables [read_show $log]
+    set summary [dict create]
+    foreach point {trough peak} {
+        if {![dict exists $tables $point]} {
+            error "$log has no $point table"
+        }
+        set least [margins [dict get $tables $point] $assigned]
+        foreach role {source mirror load follower feedback} {
+            if {![dict exists $least $role]} {
+                error "$log: no $role device in the $point table"
+            }
+        }
+        dict set summary $point [dict create \
+            headroom [expr {min([dict get $least source], [dict get $least mirror], [dict get $least load])}] \
+            follower [dict get $least follower] feedback [dict get $least feedback]]
+    }
+    return $summary
 }

@@ -3,7 +3,9 @@ ota_degen_core: DC transfer of the output current over +/- 100 mV differential, 
 *-----------------------------------------------------------------
 * OPTIONS
 *-----------------------------------------------------------------
-.param ip=2.5u vdeg_set=1.3
+.param ip=4.6u
+* vdeg_set comes from the test, after the tuning bench has run; a default here
+* would override it, since the later .param wins
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 *-----------------------------------------------------------------
@@ -19,7 +21,7 @@ vop outp 0 0.9
 von outn 0 0.9
 vdeg vdeg 0 {vdeg_set}
 ipref vbp 0 {ip}
-xpref vbp vbp vddbench vddbench sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5
+xpref vbp vbp vddbench vddbench sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
 
 *-----------------------------------------------------------------
 * DUT
