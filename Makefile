@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original core test signoff study clean
+.PHONY: all build deps layout guard original core shares test signoff study clean
 
 all: build signoff
 
@@ -33,6 +33,17 @@ core: $(CORE_GDS)
 	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_margins -j 4 --out build/core/extracted
 	tclsh benches/core_margins.tcl build/core/schematic
 	tclsh benches/core_margins.tcl build/core/extracted
+
+# Offset shares from 1 mV gate steps at tt, ss and ff, for the cell as drawn and
+# for the sizes it was first drawn with, on the bias of those sizes
+BEFORE := study/input_stage/core_before.spice
+BEFORE_BIAS := 2.5u,10,2,5
+
+shares:
+	for corner in tt ss ff; do \
+	    tclsh benches/offset_shares.tcl -corner $$corner -jobs 4 -out build/shares/after; \
+	    tclsh benches/offset_shares.tcl -corner $$corner -cell $(BEFORE) -bias $(BEFORE_BIAS) -jobs 4 -out build/shares/before; \
+	done
 
 # Stands in for signoff's original check, which signoff runs for cell libraries only
 original: $(CORE_GDS)
@@ -67,6 +78,10 @@ study: $(REUSE_STD) $(PLAIN_STD)
 	    tclsh study/input_stage/run.tcl $$candidate -jobs 4 || failed="$$failed $$candidate"; \
 	done; \
 	tclsh study/input_stage/run.tcl $(PLAIN_STD) tt ss ss_cold -jobs 3 -set ip=20u || failed="$$failed plain_std"; \
+	tclsh study/input_stage/run.tcl core -cell designs/ota_degen/ota_degen_core.spice -roles benches/core_roles.tcl \
+	    -jobs 4 || failed="$$failed core"; \
+	tclsh study/input_stage/run.tcl core -cell $(BEFORE) -roles benches/core_roles.tcl -jobs 4 \
+	    -set ip=2.5u -set ref_w=10 -set ref_l=2 -set ref_nf=5 || failed="$$failed core_before"; \
 	if [ -n "$$failed" ]; then echo "study: points failed for$$failed"; exit 1; fi
 
 $(REUSE_STD): study/input_stage/reuse.sp

@@ -1,15 +1,15 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/offset_shares.tcl ?-corner C? ?-cell NETLIST? ?-jobs N? ?-out DIR?
+# Usage: tclsh benches/offset_shares.tcl ?-corner C? ?-cell NETLIST? ?-bias IP,W,L,NF? ?-jobs N? ?-out DIR?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 package require faradsizer
 
 set options [dict create -corner tt -cell [file join $root designs ota_degen ota_degen_core.spice] \
-    -jobs 2 -out [file join $root build shares]]
+    -bias "" -jobs 2 -out [file join $root build shares]]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {
-        puts stderr "usage: tclsh benches/offset_shares.tcl ?-corner C? ?-cell NETLIST? ?-jobs N? ?-out DIR?"
+        puts stderr "usage: tclsh benches/offset_shares.tcl ?-corner C? ?-cell NETLIST? ?-bias IP,W,L,NF? ?-jobs N? ?-out DIR?"
         exit 2
     }
     dict set options $key $value
@@ -18,9 +18,31 @@ dict with options {}
 set point [fs::ngspice::corner ${-corner}]
 dict set point vdd [dict get $point vdd]
 
+# BENCH BIAS
+# Another cell takes the bench's bias current and diode of its own follower
+# source, written into a copy of the deck.
+set deck [file join $root benches offset_core.sp]
+file mkdir ${-out}
+if {${-bias} ne ""} {
+    lassign [split ${-bias} ,] ip w l nf
+    set fh [open $deck]
+    set text [read $fh]
+    close $fh
+    set count [regsub -line {^\.param ip=\S+$} $text ".param ip=$ip" text]
+    incr count [regsub -line {^(xpref vbp vbp \S+ \S+ sky130_fd_pr__pfet_01v8) w=\S+ l=\S+ nf=\S+$} $text "\\1 w=$w l=$l nf=$nf" text]
+    if {$count != 2} {
+        puts stderr "offset_shares.tcl: the deck's bias lines were not found"
+        exit 2
+    }
+    set deck [file join ${-out} offset_core.sp]
+    set fh [open $deck w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
 # GATE STEPS
 set rows [fs::mismatch::sensitivities [file normalize ${-cell}] ota_degen_core \
-    [file join $root benches offset_core.sp] $point [file join ${-out} ${-corner}] ${-jobs}]
+    $deck $point [file join ${-out} ${-corner}] ${-jobs}]
 set combined [fs::mismatch::combine [lmap row $rows {list [lindex $row 0] [lindex $row 4] [lindex $row 5]}]]
 set shares [dict get $combined shares]
 

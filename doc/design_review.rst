@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan has ten findings (DR-1 to DR-10), and the second review of the plan adds four cases (R2-1 to R2-4). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
+The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), and the review of the block step around the drawn input stage adds five more (DR-11 to DR-15). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,23 @@ The design review of the plan has ten findings (DR-1 to DR-10), and the second r
      - The basic and crossed equations use a different Gm and I_P from the project's definitions.
      - Pass 1 must restate eq. 2.3, 2.10 and 2.12 to 2.16 in the project's Gm (one output) and I_P (one side), with a test that basic equals degen at R = 0 in Gm and HD3.
      - open (sizer:pass1:basic, sizer:pass1:crossed, sizer:pass1:adaptive)
+   * - DR-11
+     - The drawn input stage misses the offset row: 3-sigma of 16 to 18 mV over 40 samples, 55 % of it in the follower.
+     - The stage is re-sized (doc/ota_degen_core.md). offset_core and psrr_core run over 40 samples at tt, ss and ff after extraction in ``signoff run`` (stretch rows core_offset, at most 7 mV, and core_psrr, at least 40 dB). tests/offset_methods.test holds the hand sum of the gate-step sensitivities to the sample sigma at tt, and the null search to -i_o(0)/Gm. ``make shares`` prints the device shares before and after.
+     - covered for the input stage; open for the whole block (ota_degen:spec:offset)
+   * - DR-12
+     - The degeneration gate runs out of supply at ss for 115 uS.
+     - The re-sized stage tunes 100 uS at ss with its gate lower than before, but the tuning scheme for 85 to 115 uS is a study of its own.
+     - open (study:tuning_scheme, ota_degen:spec:gm_code31)
+   * - DR-13
+     - Gm follows the poly sheet through the replica, and ngspice leaves out the xhigh_po temperature law.
+     - The tuning study and the gm rows of the block at both sheet ends. The pending reason of gm_code0 now names the low sheet resistance, where code 0 binds.
+     - open (study:tuning_scheme, ota_degen:spec:gm_code0, ota_degen:spec:gm_code31)
+   * - DR-14
+     - Supply ripple reaches the output through vdeg in a mismatched sample.
+     - psrr_core puts the bench's bias diode on the rippled supply and holds the input stage alone; vdeg is a quiet source there. The block's psrr bench with the replica loop driving vdeg covers the case.
+     - open (ota_degen:spec:psrr)
+   * - DR-15
+     - The planted faults name devices that the drawn stage does not have.
+     - The tail_mirror_1p5 and degen_double_width entries of the block, written for the stage as drawn.
+     - open (fault:tail_mirror_1p5, fault:degen_double_width)

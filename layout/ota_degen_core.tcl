@@ -217,10 +217,10 @@ proc plan_devices {devices} {
 }
 
 # MIRRORS
-# A device whose gate and source another device of the same finger shares, with
-# two fingers against the other's even count, is drawn in one array with it: one
-# finger at each end and the larger device between them, so that both centroids
-# fall at the middle of the array.
+# Two devices of the same finger that share gate and source, one of two fingers
+# and the other of an even count, are drawn as one array: one finger of the
+# smaller at each end and the larger between them, so that both centroids fall
+# at the middle of the array.
 proc mirror_partner {device devices used} {
     foreach other $devices {
         set name [dict get $other name]
@@ -312,7 +312,8 @@ proc draw_core {netlist} {
     set channel_bottom [expr {$top + 0.5}]
     set channel_top [expr {$channel_bottom + [llength $nets] * $layout::track_pitch + 0.4}]
 
-    # pfet row above the channel, in one n-well, ending over the nfet row
+    # pfet row above the channel, in one n-well, ending over the nfet row and kept
+    # clear of the pair's fan-out columns
     set pfet_width -0.8
     foreach array $pfets {
         set fingers [expr {[llength [dict get $array strips]] - 1}]

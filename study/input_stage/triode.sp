@@ -1,16 +1,16 @@
-nfet_01v8_lvt W 2 L 6 in deep triode (mu Cox, V_T, dV_T/dV_SB) and the W 8 L 0.5 follower's gain at 2.5 uA
+nfet_01v8_lvt W 4.4 L 6 in deep triode (mu Cox, V_T, dV_T/dV_SB) and the nfet_01v8 W 160 L 1 follower's gain at 4.6 uA
 * The make target puts the .lib line of the tt corner after the title.
 .temp 27
-vs s 0 0.35
+vs s 0 0.34
 vd d s 0.01
 vg g 0 1.2
-xm d g s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1
+xm d g s 0 sky130_fd_pr__nfet_01v8_lvt w=4.4 l=6 nf=2
 
 * follower as in the cell, its drain at the feedback gate's 0.73 V
 vfd fd 0 0.73
 vfg fg 0 0.9
-ifs fs 0 2.5u
-xf fd fg fs 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4
+ifs fs 0 4.6u
+xf fd fg fs 0 sky130_fd_pr__nfet_01v8 w=160 l=1 nf=80
 
 .control
 set num_threads=1
@@ -23,22 +23,22 @@ let follower_gain = 0
 dc vg 1.0 1.6 0.01
 let g = -i(vd)/0.01
 let slope = (g[40] - g[10])/0.3
-let mu_cox = slope*6/2
-let vt_v = 1.1 - g[10]/slope - 0.35
+let mu_cox = slope*6/4.4*1e6
+let vt_v = 1.1 - g[10]/slope - 0.34
 let r_at_1p30_ohm = 1/g[30]
 echo "mu_cox_ua_v2 = $&mu_cox"
 echo "vt_v = $&vt_v"
 echo "r_at_1p30_ohm = $&r_at_1p30_ohm"
 
-* body effect from the threshold 50 mV either side of 0.35 V
-alter vs dc = 0.30
+* body effect from the threshold 50 mV either side of 0.34 V
+alter vs dc = 0.29
 dc vg 1.0 1.6 0.01
 let g = -i(vd)/0.01
-let vt_low = 1.1 - g[10]/((g[40] - g[10])/0.3) - 0.30
-alter vs dc = 0.40
+let vt_low = 1.1 - g[10]/((g[40] - g[10])/0.3) - 0.29
+alter vs dc = 0.39
 dc vg 1.0 1.6 0.01
 let g = -i(vd)/0.01
-let vt_high = 1.1 - g[10]/((g[40] - g[10])/0.3) - 0.40
+let vt_high = 1.1 - g[10]/((g[40] - g[10])/0.3) - 0.39
 let eta = (vt_high - vt_low)/0.1
 echo "eta = $&eta"
 

@@ -1,10 +1,9 @@
 namespace eval fs::mismatch {}
 
-# KIT CONSTANTS
-# The threshold matching constants sw_mm_vth0_* of the kit's models_global.spice, in V um
-proc fs::mismatch::constants {{path ""}} {
+# The lines of one of the kit's model files, by default under continuous/
+proc fs::mismatch::kit_lines {path name} {
     if {$path eq ""} {
-        set path [file join [fs::ngspice::pdk_root] sky130A libs.tech combined continuous models_global.spice]
+        set path [file join [fs::ngspice::pdk_root] sky130A libs.tech combined continuous $name]
     }
     if {![file readable $path]} {
         error "no kit file $path"
@@ -12,6 +11,13 @@ proc fs::mismatch::constants {{path ""}} {
     set fh [open $path]
     set lines [split [read $fh] \n]
     close $fh
+    return [list $path $lines]
+}
+
+# KIT CONSTANTS
+# The threshold matching constants sw_mm_vth0_* of the kit's models_global.spice, in V um
+proc fs::mismatch::constants {{path ""}} {
+    lassign [kit_lines $path models_global.spice] path lines
     set constants [dict create]
     set number 0
     foreach line $lines {
@@ -31,15 +37,7 @@ proc fs::mismatch::constants {{path ""}} {
 # DEVICE EXPRESSIONS
 # The swx_vth and delvto expressions of one model's subcircuit in models_fet.spice
 proc fs::mismatch::expressions {model {path ""}} {
-    if {$path eq ""} {
-        set path [file join [fs::ngspice::pdk_root] sky130A libs.tech combined continuous models_fet.spice]
-    }
-    if {![file readable $path]} {
-        error "no kit file $path"
-    }
-    set fh [open $path]
-    set lines [split [read $fh] \n]
-    close $fh
+    lassign [kit_lines $path models_fet.spice] path lines
     set inside 0
     set found [dict create]
     foreach line $lines {

@@ -39,9 +39,10 @@ To load the package from tclsh:
 |---|---|
 | `make layout` | draws build/ota_degen_core/ota_degen_core.gds with Magic |
 | `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff, and prints the headroom of every device from both (benches/core_margins.tcl) |
+| `make shares` | prints each device's share of the input offset from 1 mV gate steps at tt, ss and ff, for the cell and for the sizes it was first drawn with (benches/offset_shares.tcl) |
 | `make guard` | runs the guard-ring check, checks/guard_ring.py, on the built layout |
 | `make original` | compares the built layout with the kit's cells (checks/original.py), in place of signoff's original check, which signoff runs for cell libraries only |
-| `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
+| `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate, and the drawn cell before and after its offset repair; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
 CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole.
@@ -55,7 +56,7 @@ CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, pr
 | benches/ | ngspice benches run by signoff |
 | layout/ | Magic Tcl |
 | checks/ | own checks (guard ring, originality) |
-| study/ | study decks and their runner |
+| study/ | study decks and their runner, and the first sizes of ota_degen_core as a record |
 | signoff/ | sign-off configuration, the locked specification, pending |
 | tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |
 | doc/ | design notes, studies and the review table |

@@ -103,6 +103,10 @@ The fvf stage is drawn. It holds HD3 at -54.2 dB or better at all nine points wh
 
 The deck also prints the HD3 of the voltage across the degeneration and of the feedback current. At ff_hot they are -51.9 and -52.3 dB against -54.2 dB at the output, so the follower loop sets HD3 there as M1 nears the edge of saturation. At ss_cold they are -66.5 and -67.5 dB against -55.4 dB, so the output mirror sets it, with M2's drain at 0.29 V against 0.9 V at M3. On the drawn cell the DC transfer gives -66.7 dB at tt while the 100 kHz FFT gives -63.3 dB, so about 3 dB of the HD3 at 100 kHz is dynamic (tests/core_methods.test).
 
+## The stage re-sized
+
+The drawn fvf stage missed the offset row (DR-11), and it was re-sized with the follower on nfet_01v8, the follower sources and loads long, and the mirror ratio at 3 (doc/ota_degen_core.md). study/input_stage/core.sp is the fvf bench with the cell taken from a netlist by `-cell` in place of a copy inside the deck, a 64-point DFT of the DC transfer beside the 100 kHz FFT, and the headroom taken from the operating-point tables with `-roles benches/core_roles.tcl`. `make study` runs it at the nine points on the re-sized cell and on study/input_stage/core_before.spice, the sizes of the fvf rows above, with that cell's bias set by `-set`. The tables are in the core note. study/input_stage/triode.sp now measures the re-sized follower and degeneration devices.
+
 ## Not run
 
 Mismatch, noise, input capacitance and large-signal steps were not run in the study. The headroom is taken at the trough only, which for these symmetric stages gives the same figure as at the peak.
