@@ -27,10 +27,13 @@ $(CORE_GDS): designs/ota_degen/ota_degen_core.spice layout/ota_degen_core.tcl la
 guard: $(CORE_GDS)
 	$(PYTHON_EXE) checks/guard_ring.py $(CORE_GDS) --cell ota_degen_core
 
-# The core benches at tt, ss and ff on the schematic and the extracted layout
+# The core benches at tt, ss and ff on the schematic and the extracted layout, and
+# the mismatch samples of the offset and PSRR benches on the schematic (signoff run
+# takes them after extraction)
 core: $(CORE_GDS)
 	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_bias core_margins --schematic -j 4 --out build/core/schematic
 	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_margins -j 4 --out build/core/extracted
+	signoff sim signoff/ota_degen.toml offset_core psrr_core --schematic -j 4 --out build/core/samples
 	tclsh benches/core_margins.tcl build/core/schematic
 	tclsh benches/core_margins.tcl build/core/extracted
 

@@ -79,7 +79,7 @@ repeat 30
   end
 end
 if abs($reached - 100) >= 0.5
-  echo "tuning stopped short of 100 uS after $tries steps"
+  echo "error: tuning stopped short of 100 uS after $tries steps"
 end
 echo "vdeg_v = $vdeg_value"
 echo "tune_steps = $tries"

@@ -38,7 +38,7 @@ To load the package from tclsh:
 | target | what it does |
 |---|---|
 | `make layout` | draws build/ota_degen_core/ota_degen_core.gds with Magic |
-| `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff, and prints the headroom of every device from both (benches/core_margins.tcl) |
+| `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff, and prints the headroom of every device from both (benches/core_margins.tcl); it also runs the 40 mismatch samples of offset_core and psrr_core on the schematic |
 | `make shares` | prints each device's share of the input offset from 1 mV gate steps at tt, ss and ff, for the cell and for the sizes it was first drawn with (benches/offset_shares.tcl) |
 | `make guard` | runs the guard-ring check, checks/guard_ring.py, on the built layout |
 | `make original` | compares the built layout with the kit's cells (checks/original.py), in place of signoff's original check, which signoff runs for cell libraries only |

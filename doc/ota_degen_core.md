@@ -65,7 +65,7 @@ The benches are benches/core_gm.sp, core_hd3.sp, core_bias.sp and core_margins.s
 - offset_core tunes vdeg to 100 uS, then searches the differential input for a differential output current below 1 pA by Newton steps on operating points. It prints vos_mv, and the output common-mode current at the null. It prints no vos_mv when either search fails.
 - psrr_core puts a 1 V ac source in series with the cell's supply, with the bench's bias diode on that same rippled supply, and prints psrr_db, the Gm at 1 MHz over the differential output current per volt of ripple. A matched cell gives no differential ripple current, so that transconductance is floored at 1e-18 A/V.
 
-The gm, hd3, idd and headroom figures come from `make core` on 2026-12-25, which runs `signoff sim` on the schematic and on the extracted RC netlist. The offset and PSRR figures come from `signoff run signoff/ota_degen.toml` (extracted) and `signoff sim ... offset_core psrr_core --schematic` on 2026-12-25, 40 samples at each corner.
+The gm, hd3, idd and headroom figures come from `make core` on 2026-12-25, which runs `signoff sim` on the schematic and on the extracted RC netlist. The offset and PSRR figures come from `signoff run signoff/ota_degen.toml` (extracted) and from the same `signoff sim ... offset_core psrr_core --schematic` that `make core` runs (build/core/samples), both on 2026-12-25, 40 samples at each corner.
 
 | figure | view | tt | ss | ff |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ The gm, hd3, idd and headroom figures come from `make core` on 2026-12-25, which
 | least PSRR of 40 samples (dB) | schematic | 95.5 | 89.9 | 96.1 |
 | | extracted | 61.0 | 61.1 | 60.7 |
 
-The first sizes gave an offset 3-sigma of 16.5 mV at tt on the schematic (`signoff sim` with the same bench), with sigma 5.55 mV, and a least PSRR of 75.2 dB. `signoff run` holds the extracted figures to the stretch rows core_offset (at most 7 mV) and core_psrr (at least 40 dB).
+signoff's 3sigma statistic on a row with a maximum only judges the mean plus 3 sigma, 3.52 mV at ff after extraction, and passes the mean minus 3 sigma, -4.57 mV, for being negative. The table gives the worse of the two, from spec/values.csv; the mean and sigma follow from the same pair, and the worst sample was read from the 40 sample logs of each corner by a one-off script that is not kept. The first sizes gave an offset 3-sigma of 16.5 mV at tt on the schematic (`signoff sim` with the same bench), with sigma 5.55 mV, and a least PSRR of 75.2 dB. `signoff run` holds the extracted figures to the stretch rows core_offset (at most 7 mV) and core_psrr (at least 40 dB).
 
 After extraction the PSRR of every sample lies between 60.7 and 62.5 dB, while the schematic's samples spread from 90 to 141 dB. The extracted cell therefore has a fixed imbalance from supply ripple that mismatch hardly changes. The most likely source is the vdd wiring, which reaches the two sides' sources and loads over different lengths of metal. The mean offset of -0.46 mV after extraction has the same kind of cause. Both pass their rows, and the block's layout should feed vdd symmetrically.
 
@@ -149,5 +149,6 @@ tests/offset_methods.test holds:
 - Every extracted sample has a PSRR near 61 dB and the extracted offset has a mean of -0.46 mV, both from the layout, not from mismatch (see Results).
 - The loads are shorter than the follower sources at the same W/L, so the load-to-source ratio moves a few percent over the corners, and the outputs take 0.26 to 0.77 uA of common-mode current, which the CMFB must absorb.
 - The extracted samples give a smaller sigma than the schematic's (1.16 against 1.40 mV at tt). After extraction each finger is a device of its own with its own threshold draw, so the same seeds give other values; both are one draw of 40.
+- signoff judges only the upper side of the offset's mean +/- 3 sigma, so a large negative mean would pass core_offset, and the block's offset row will have the same blind side. signoff's spec/values.csv keeps both sides, and the table in this note takes the worse.
 - The cell is a strip of about 205 um by 19 um.
 - ngspice leaves out the xhigh_po temperature coefficients, as before, so the study's bias points are flat over temperature.
