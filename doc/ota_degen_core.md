@@ -119,7 +119,7 @@ idd at the nine points is 36.8 to 37.2 uA, 43.7 uA at ss_rlow and 32.2 to 32.4 u
 ## What the repair cost
 
 - Supply current rose from 35.9 to 37.1 uA at tt and from 42.3 to 43.7 uA at ss_rlow, against the stage's 44 uA ceiling at low sheet resistance.
-- HD3 lost margin at most points: the worst study point is now ss_cold at -53.2 dB (mirror, M2's headroom at -40 C) and ss_rhigh at -53.8 dB, against -54.2 dB at ff_hot before. The static HD3 at tt fell from -66.7 to -61.8 dB, as the ratio of 3 puts more of the signal through M2 relative to its bias.
+- HD3 lost margin at most points: the worst study point is now ss_cold at -53.2 dB (mirror, M2's headroom at -40 C) and ss_rhigh at -53.8 dB, against -54.2 dB at ff_hot before. The HD3 of the DC transfer at tt fell from -66.7 to -61.8 dB; the runs do not separate the causes.
 - The headroom of the sources and loads fell from 0.578 to 0.268 V at ss (0.230 V at ss_rlow), as they now run at a gm/ID near 5.
 - The area grew from 3396.5 to 3849.7 um2, mostly in the follower pair.
 - The Gm bandwidth rose (12.4 to 20.8 MHz at tt), since the d1 node carries less gate than before for a better-matched mirror.
