@@ -16,7 +16,6 @@ foreach {key value} $argv {
 }
 dict with options {}
 set point [fs::ngspice::corner ${-corner}]
-dict set point vdd [dict get $point vdd]
 
 # BENCH BIAS
 # Another cell takes the bench's bias current and diode of its own follower
@@ -24,6 +23,10 @@ dict set point vdd [dict get $point vdd]
 set deck [file join $root benches offset_core.sp]
 file mkdir ${-out}
 if {${-bias} ne ""} {
+    if {[llength [split ${-bias} ,]] != 4} {
+        puts stderr "offset_shares.tcl: -bias takes IP,W,L,NF, not '${-bias}'"
+        exit 2
+    }
     lassign [split ${-bias} ,] ip w l nf
     set fh [open $deck]
     set text [read $fh]

@@ -77,7 +77,7 @@ foreach name $wanted {
 
 # SETTINGS
 # A -set replaces the deck's own .param line of that name, in a copy of the deck
-# A deck that instantiates a cell by name is run once for each -cell netlist
+# Every -cell netlist is included in each run, and names the results folder
 set base [file join $root build study input_stage $candidate]
 foreach netlist $cells {
     append base _[file rootname [file tail $netlist]]

@@ -46,7 +46,7 @@ Shares of the offset variance, from `make shares` on 2026-12-25 (schematic, nomi
 | degeneration | 0 / 0 | 1.58 / 1.06 | 0 | 0 |
 | hand sigma of the offset (mV) | | | 5.21 / 4.97 / 5.58 | 1.28 / 1.14 / 1.48 |
 
-The before columns use the first sizes with their own bias (2.5 uA, follower source W 10 L 2 nf 5). tests/offset_methods.test holds the hand sum at tt to the sigma of the 40 samples that the core_offset row judges on the schematic: 1.282 mV against 1.397 mV in the last `make test` (within the test's 25 %).
+The before columns use the first sizes with their own bias (2.5 uA, follower source W 10 L 2 nf 5). tests/offset_methods.test holds the hand sum at tt to the sigma of the 40 samples that the core_offset row judges on the schematic: 1.282 mV against 1.397 mV when `tclsh tests/offset_methods.test` ran on 2026-12-25 (within the test's 25 %). tests/all.tcl prints a file's output only when a case fails, so CI does not show these figures.
 
 ## Hand calculation
 
@@ -133,13 +133,13 @@ checks/guard_ring.py finds the follower pair by the gates on inp and inn and pas
 
 ## Second methods
 
-tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic against a DC sweep of the same cell at the tuned gate (tests/cases/core/transfer.sp): the .ac Gm must lie within 2 % of the DC slope (100.001 against 100.042 uS in the last run) and the FFT HD3 of the bench slowed to 1 kHz within 1 dB of an odd fit of the DC transfer (-61.79 against -61.82 dB). The transfer deck used to carry a default gate of its own, which overrode the tuned gate passed by the test; the old cell tuned to 1.300 V, so the comparison agreed by chance. The default is gone, and a test checks that the deck fails without the gate.
+tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic against a DC sweep of the same cell at the tuned gate (tests/cases/core/transfer.sp): the .ac Gm must lie within 2 % of the DC slope (100.001 against 100.042 uS when `tclsh tests/core_methods.test` ran on 2026-12-25) and the FFT HD3 of the bench slowed to 1 kHz within 1 dB of an odd fit of the DC transfer (-61.79 against -61.82 dB). The transfer deck used to carry a default gate of its own, which overrode the tuned gate passed by the test; the old cell tuned to 1.300 V, so the comparison agreed by chance. The default is gone, and a test checks that the deck fails without the gate.
 
 tests/offset_methods.test holds:
 
 - the hand sum of the gate steps against the sigma of the 40 schematic samples at tt, within 25 %;
 - the null search on a cell whose follower gate sits 5 mV high, which must give -5 mV within 2 %, and -i_o(0)/Gm against the null within 3 %;
-- the .ac ripple transconductance of psrr_core against a transient with 10 mV of ripple at 1 MHz (tests/cases/core/ripple.sp), within 10 %, on a cell made unequal by a 20 mV step in one follower source's gate (2.496 against 2.506 nA/V in a trial run);
+- the .ac ripple transconductance of psrr_core against a transient with 10 mV of ripple at 1 MHz (tests/cases/core/ripple.sp), within 10 %, on a cell made unequal by a 20 mV step in one follower source's gate (2.496 against 2.506 nA/V in a one-off run of the same two decks before the test was written);
 - psrr_db against 20 log10 of Gm over the ripple transconductance.
 
 ## Weaknesses
@@ -150,5 +150,6 @@ tests/offset_methods.test holds:
 - The loads are shorter than the follower sources at the same W/L, so the load-to-source ratio moves a few percent over the corners, and the outputs take 0.26 to 0.77 uA of common-mode current, which the CMFB must absorb.
 - The extracted samples give a smaller sigma than the schematic's (1.16 against 1.40 mV at tt). After extraction each finger is a device of its own with its own threshold draw, so the same seeds give other values; both are one draw of 40.
 - signoff judges only the upper side of the offset's mean +/- 3 sigma, so a large negative mean would pass core_offset, and the block's offset row will have the same blind side. signoff's spec/values.csv keeps both sides, and the table in this note takes the worse.
+- The hand sum steps the cell's devices only. The samples also draw the bench's bias diode, whose threshold moves both sides alike, so it is left out of the sum and not measured.
 - The cell is a strip of about 205 um by 19 um.
 - ngspice leaves out the xhigh_po temperature coefficients, as before, so the study's bias points are flat over temperature.
