@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original core shares test signoff study clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning clean
 
 all: build signoff
 
@@ -52,6 +52,11 @@ shares:
 original: $(CORE_GDS)
 	$(PYTHON_EXE) checks/original.py $(CORE_GDS) --cell ota_degen_core
 
+# Stands in for the thick-oxide rules that signoff's drc leaves out (HVI spacing, poly
+# across the HVI edge), from the kit's full KLayout deck with FEOL on
+thick: $(CORE_GDS)
+	$(PYTHON_EXE) checks/thick_oxide.py $(CORE_GDS) --cell ota_degen_core
+
 test: deps layout
 	tclsh tests/all.tcl
 
@@ -86,6 +91,27 @@ study: $(REUSE_STD) $(PLAIN_STD)
 	tclsh study/input_stage/run.tcl core -cell $(BEFORE) -roles benches/core_roles.tcl -jobs 4 \
 	    -set ip=2.5u -set ref_w=10 -set ref_l=2 -set ref_nf=5 || failed="$$failed core_before"; \
 	if [ -n "$$failed" ]; then echo "study: points failed for$$failed"; exit 1; fi
+
+# Degeneration candidates tuned for 80, 100 and 121 uS at the input stage study's
+# points and at tt, -40 C and 100 C, and the four-device native string at two
+# more widths and with its bias following the poly's temperature law
+TUNING := baseline native native_pair native_six poly array
+TUNING_POINTS := tt ss ff ss_cold ff_hot ss_rlow tt_rhigh ss_rhigh ff_rhigh tt_cold tt_hot
+TUNE := tclsh study/input_stage/run.tcl study/tuning/tune.sp $(TUNING_POINTS) -cell study/tuning/core.spice \
+	-roles study/tuning/roles.tcl -jobs 4
+
+tuning:
+	rm -rf build/study/tuning
+	failed=""; \
+	for candidate in $(TUNING); do \
+	    $(TUNE) -cell study/tuning/$$candidate.spice || failed="$$failed $$candidate"; \
+	done; \
+	for width in 1.5 2.1; do \
+	    $(TUNE) -cell study/tuning/native.spice -set native_w=$$width || failed="$$failed native_w$$width"; \
+	done; \
+	$(TUNE) -cell study/tuning/native.spice -set bias_law=1 || failed="$$failed native_bias_law"; \
+	tclsh study/tuning/summary.tcl build/study/tuning/*/results.csv || failed="$$failed summary"; \
+	if [ -n "$$failed" ]; then echo "tuning: points failed for$$failed"; exit 1; fi
 
 $(REUSE_STD): study/input_stage/reuse.sp
 	@mkdir -p $(@D)

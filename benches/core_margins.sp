@@ -39,7 +39,7 @@ xdut inp inn outp outn vdeg vbp vdd 0 ota_degen_core
 *-----------------------------------------------------------------
 .control
 set num_threads=1
-let low = 0.6
+let low = 0.3
 let high = @vsupply[dc]
 let vmid = high
 let gm = 0

@@ -4,7 +4,7 @@ set core_roles {
     xm1a follower xm1b follower
     xiba source xibb source
     xm2a feedback xm2b feedback
-    xdega triode xdegb triode
+    xdega1 triode xdega2 triode xdegb2 triode xdegb1 triode
     xm3a mirror xm3b mirror
     xloadp load xloadn load
 }

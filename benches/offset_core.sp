@@ -41,7 +41,7 @@ xdut inp inn outp outn vdeg vbp vdd 0 ota_degen_core
 set num_threads=1
 * results live in the constant plot, as destroy all removes each analysis plot
 let target = 100e-6
-let low = 0.6
+let low = 0.3
 let high = @vsupply[dc]
 let f_low = 0
 let f_high = 0
@@ -52,7 +52,7 @@ let gm = 0
 let gm_us = 0
 
 * the degeneration gate, by regula falsi with the Illinois step between
-* 0.6 V and the supply, for 100 uS at 100 kHz
+* 0.3 V and the supply, for 100 uS at 100 kHz
 alter vdeg dc = $&low
 ac lin 1 100k 100k
 let f_low = real(i(vop) - i(von))/2 - target

@@ -1,21 +1,41 @@
 namespace eval layout {
     variable device_cells [dict create]
     variable top_cell ""
+
+    # Kind, Magic diffusion type and gate edge to poly contact centre, as each
+    # generator draws them. The native device is thick oxide, but its generator
+    # keeps the 1.8 V contact and extension rules, so only the diffusion differs.
+    variable models {
+        sky130_fd_pr__nfet_01v8     {n ndiff 0.275}
+        sky130_fd_pr__nfet_01v8_lvt {n ndiff 0.275}
+        sky130_fd_pr__nfet_03v3_nvt {n mvndiff 0.275}
+        sky130_fd_pr__pfet_01v8     {p pdiff 0.32}
+        sky130_fd_pr__pfet_01v8_lvt {p pdiff 0.32}
+        sky130_fd_pr__pfet_01v8_hvt {p pdiff 0.32}
+    }
 }
 
 # DEVICE TYPES
-proc layout::device_kind {model} {
-    switch -- $model {
-        sky130_fd_pr__nfet_01v8 - sky130_fd_pr__nfet_01v8_lvt {return n}
-        sky130_fd_pr__pfet_01v8 - sky130_fd_pr__pfet_01v8_lvt - sky130_fd_pr__pfet_01v8_hvt {return p}
-    }
-    error "no finger array for model $model"
+proc layout::model_entry {model} {
+    variable models
+    if {![dict exists $models $model]} {error "no finger array for model $model"}
+    return [dict get $models $model]
 }
 
-# Gate edge to poly contact centre, as the generators draw it
+proc layout::device_kind {model} {
+    return [lindex [model_entry $model] 0]
+}
+
+proc layout::diffusion_type {model} {
+    return [lindex [model_entry $model] 1]
+}
+
+proc layout::thick_oxide {model} {
+    return [string match mv* [diffusion_type $model]]
+}
+
 proc layout::gate_contact_offset {model} {
-    if {[device_kind $model] eq "p"} {return 0.32}
-    return 0.275
+    return [lindex [model_entry $model] 2]
 }
 
 proc layout::finger_pitch {l} {
@@ -49,23 +69,38 @@ proc layout::device_cell {model w l fingers gate_side} {
     box values 0 0 0 0
     sky130::${model}_draw $parameters
 
-    # diffusion found where the sizes say it is
-    set diffusion [expr {[device_kind $model] eq "n" ? "ndiff" : "pdiff"}]
-    box values -100000i -100000i 100000i 100000i
-    select clear
-    select area $diffusion
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
+    # diffusion and gate contacts found where the sizes say they are
     variable grid
+    lassign [drawn_box [diffusion_type $model]] x1 y1 x2 y2
     set drawn_width [expr {($x2 - $x1) * $grid}]
     set drawn_height [expr {($y2 - $y1) * $grid}]
     if {abs($drawn_width - [diffusion_width $l $fingers]) > 0.001 || abs($drawn_height - $w) > 0.001} {
-        error "$name: generator drew diffusion $drawn_width x $drawn_height um, expected\
+        error "$name: generator drew [diffusion_type $model] $drawn_width x $drawn_height um, expected\
             [diffusion_width $l $fingers] x $w um"
+    }
+    lassign [drawn_box pc] - contact_y1 - contact_y2
+    set contact_y [expr {($contact_y1 + $contact_y2) * $grid / 2.0}]
+    set expected_y [expr {$gate_side eq "top" ? $y2 * $grid + [gate_contact_offset $model] \
+        : $y1 * $grid - [gate_contact_offset $model]}]
+    if {abs($contact_y - $expected_y) > 0.001} {
+        error "$name: generator drew the gate contacts at y = $contact_y um, expected $expected_y um"
     }
     load $top_cell -silent
     dict set device_cells $key [list $name $x1 $y1]
     return [list $name $x1 $y1]
+}
+
+# Bounding box of one Magic type in the edit cell, in internal units. An empty
+# selection reports a box of one unit at the origin.
+proc layout::drawn_box {type} {
+    box values -100000i -100000i 100000i 100000i
+    select clear
+    select area $type
+    set bounds [select bbox]
+    select clear
+    lassign $bounds x1 y1 x2 y2
+    if {$x2 - $x1 <= 1 && $y2 - $y1 <= 1} {error "generator drew no $type"}
+    return $bounds
 }
 
 # FINGERS
@@ -104,8 +139,9 @@ proc layout::fingers {model w l fingers x y gate_side} {
 # strip_nets names the net of every source/drain strip, left to right, so a pair
 # sharing its gate and one terminal can be interdigitated. The gate contacts are
 # strapped on metal 1 and brought out by a column left of the diffusion; every
-# strip and the gate column become pins on the side away from the gate.
-proc layout::finger_array {model w l strip_nets gate_net x y gate_side} {
+# strip and the gate column become pins on the side away from the gate, except
+# strips on the unpinned nets, which the diffusion alone joins.
+proc layout::finger_array {model w l strip_nets gate_net x y gate_side {unpinned {}}} {
     set fingers [expr {[llength $strip_nets] - 1}]
     set geometry [fingers $model $w $l $fingers $x $y $gate_side]
     set gate_y [dict get $geometry gate_y]
@@ -122,6 +158,7 @@ proc layout::finger_array {model w l strip_nets gate_net x y gate_side} {
     }
     set pins [list [list $gate_net $column_x $gate_y $side]]
     foreach net $strip_nets strip_x [dict get $geometry strips] {
+        if {$net in $unpinned} continue
         lappend pins [list $net $strip_x $pin_y $side]
     }
     dict set geometry pins $pins

@@ -25,11 +25,13 @@ proc layout::guard_ring {x1 y1 x2 y2} {
 }
 
 # TIE STRIPS
-# kind is ptap (substrate, vss) or ntap (n-well, vdd); the caller draws the well
+# kind is ptap or mvptap (substrate, vss; mvptap for thick oxide) or ntap (n-well,
+# vdd); the caller draws the well
 proc layout::tie_strip {kind x1 x2 y} {
     variable tap_half
     switch -- $kind {
         ptap {set diffusion psd; set contact psc}
+        mvptap {set diffusion mvpsd; set contact mvpsc}
         ntap {set diffusion nsd; set contact nsc}
         default {error "unknown tie kind $kind"}
     }

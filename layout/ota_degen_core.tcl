@@ -112,8 +112,8 @@ proc finger_split {device {step 1}} {
 # PLAN
 # The pair is found by its gates. Two more devices of one size that share their
 # gate and one channel terminal are interdigitated in one array, ABBA where the
-# finger count is even.
-proc plan_devices {devices} {
+# finger count is even. Longer series strings are found first.
+proc plan_devices {devices ports} {
     global pair_gates supplies
     set pair [dict create]
     set rest {}
@@ -148,10 +148,24 @@ proc plan_devices {devices} {
         error "input pair has [dict get $a fingers] fingers a side; ABBA over BAAB needs a multiple of 4"
     }
 
+    # a string takes the place of its first device in the netlist
     set arrays {}
     set used {}
+    set names [lmap device $rest {dict get $device name}]
+    set string_at [dict create]
+    foreach string [series_strings $rest $devices $ports] {
+        set members [dict get $string devices]
+        lappend used {*}$members
+        set first_index [lindex [lsort -integer [lmap name $members {lsearch -exact $names $name}]] 0]
+        dict set string_at [lindex $names $first_index] $string
+    }
+
     foreach first $rest {
         set first_name [dict get $first name]
+        if {[dict exists $string_at $first_name]} {
+            lappend arrays [dict get $string_at $first_name]
+            continue
+        }
         if {$first_name in $used} continue
         set partner ""
         foreach second $rest {
@@ -216,6 +230,76 @@ proc plan_devices {devices} {
     return [dict create a $a b $b arrays $arrays]
 }
 
+# SERIES STRINGS
+# Three or more single-finger devices of one model, size, gate and body, joined
+# end to end by nets that no other terminal or port touches, share one diffusion
+# in string order. Their inner strips get no pins, since the diffusion joins them.
+proc series_strings {candidates devices ports} {
+    set uses [dict create]
+    foreach device $devices {
+        foreach key {drain gate source body} {
+            dict lappend uses [dict get $device $key] [list [dict get $device name] $key]
+        }
+    }
+    set singles [dict create]
+    foreach device $candidates {
+        if {[dict get $device fingers] != 1 || [dict get $device drain] eq [dict get $device source]} continue
+        dict set singles [dict get $device name] $device
+    }
+
+    # links through inner nets
+    set links [dict create]
+    dict for {net terminals} $uses {
+        if {$net in $ports || [llength $terminals] != 2} continue
+        lassign $terminals first second
+        lassign $first name_a key_a
+        lassign $second name_b key_b
+        if {$key_a ni {drain source} || $key_b ni {drain source} || $name_a eq $name_b} continue
+        if {![dict exists $singles $name_a] || ![dict exists $singles $name_b]} continue
+        set same 1
+        foreach key {model finger_w l gate body} {
+            if {[dict get $singles $name_a $key] ne [dict get $singles $name_b $key]} {set same 0}
+        }
+        if {!$same} continue
+        dict lappend links $name_a [list $net $name_b]
+        dict lappend links $name_b [list $net $name_a]
+    }
+
+    # walks from the end met first in the netlist
+    set strings {}
+    set seen {}
+    foreach device $candidates {
+        set name [dict get $device name]
+        if {$name in $seen || ![dict exists $links $name] || [llength [dict get $links $name]] != 1} continue
+        set link_net [lindex [dict get $links $name] 0 0]
+        set outer [expr {[dict get $device drain] eq $link_net ? [dict get $device source] : [dict get $device drain]}]
+        set members {}
+        set strips [list $outer]
+        set inner {}
+        while 1 {
+            lappend members $name
+            set current [dict get $singles $name]
+            set far [expr {[dict get $current drain] eq $outer ? [dict get $current source] : [dict get $current drain]}]
+            lappend strips $far
+            set next ""
+            foreach link [dict get $links $name] {
+                lassign $link net other
+                if {$net eq $far} {set next $other}
+            }
+            if {$next eq ""} break
+            lappend inner $far
+            set name $next
+            set outer $far
+        }
+        lappend seen {*}$members
+        if {[llength $members] < 3} continue
+        lappend strings [dict create devices $members model [dict get $device model] \
+            w [dict get $device finger_w] l [dict get $device l] gate [dict get $device gate] \
+            strips $strips inner $inner series 1]
+    }
+    return $strings
+}
+
 # MIRRORS
 # Two devices of the same finger that share gate and source, one of two fingers
 # and the other of an even count, are drawn as one array: one finger of the
@@ -261,7 +345,7 @@ proc draw_core {netlist} {
     foreach supply $supplies {
         if {$supply ni $ports} {error "$cell has no port $supply"}
     }
-    set plan [plan_devices [dict get $circuit devices]]
+    set plan [plan_devices [dict get $circuit devices] $ports]
 
     set layout::top_cell ${cell}_parts
     load $layout::top_cell -silent
@@ -280,23 +364,53 @@ proc draw_core {netlist} {
     set drawn [list [size_summary [list [dict get $a name] [dict get $b name]] [dict get $a model] \
         [dict get $a finger_w] [dict get $a l] [dict get $a fingers] "common centroid with 4 dummies"]]
 
-    # nfet row beside the pair
+    # nfet row beside the pair, thick oxide at its far end
     set cursor [expr {[dict get $pair x2] + 1.0}]
     set nfet_left $cursor
     set top [dict get $pair y2]
+    set nfets {}
+    set thick {}
     foreach array [dict get $plan arrays] {
-        if {[layout::device_kind [dict get $array model]] ne "n"} continue
+        set model [dict get $array model]
+        if {[layout::device_kind $model] ne "n"} continue
+        if {[layout::thick_oxide $model]} {
+            lappend thick $array
+        } else {
+            lappend nfets $array
+        }
+    }
+    set thick_left ""
+    foreach array [concat $nfets $thick] {
+        if {$thick_left eq "" && [layout::thick_oxide [dict get $array model]]} {set thick_left $cursor}
         set offset [layout::gate_contact_offset [dict get $array model]]
+        set unpinned [expr {[dict exists $array inner] ? [dict get $array inner] : {}}]
         set geometry [layout::finger_array [dict get $array model] [dict get $array w] [dict get $array l] \
-            [dict get $array strips] [dict get $array gate] [expr {$cursor + 0.43}] [expr {0.56 + $offset}] bottom]
+            [dict get $array strips] [dict get $array gate] [expr {$cursor + 0.43}] [expr {0.56 + $offset}] \
+            bottom $unpinned]
         lappend pins {*}[dict get $geometry pins]
         set cursor [expr {[dict get $geometry x2] + 0.8}]
         set top [expr {max($top, [dict get $geometry far_y])}]
         lappend drawn [array_summary $array]
     }
     set right [expr {$cursor - 0.8}]
-    if {$right > $nfet_left} {
-        layout::tie_strip ptap [expr {$nfet_left - 0.2}] [expr {$right + 0.2}] 0.0
+
+    # substrate ties under the row
+    # Thick-oxide arrays get a thick-oxide tap of their own, so that the marker
+    # grown round it merges with the one round their diffusion and also covers
+    # the gate poly out to its contacts. Magic widens the marker round a narrow tap
+    # by up to about 0.5 um, so the thin tap stops 0.8 um short of the thick one to
+    # keep 0.18 um clear of the marker.
+    set ties {}
+    if {$thick_left eq ""} {
+        if {$right > $nfet_left} {lappend ties [list ptap [expr {$nfet_left - 0.2}] [expr {$right + 0.2}]]}
+    } else {
+        if {$thick_left - 0.8 > $nfet_left} {
+            lappend ties [list ptap [expr {$nfet_left - 0.2}] [expr {$thick_left - 0.8}]]
+        }
+        lappend ties [list mvptap $thick_left [expr {$right + 0.2}]]
+    }
+    foreach tie $ties {
+        layout::tie_strip {*}$tie 0.0
     }
 
     # channel
@@ -355,8 +469,8 @@ proc draw_core {netlist} {
     layout::rect m3 $left_edge [expr {$vdd_y - 0.4}] $right_edge [expr {$vdd_y + 0.4}]
     lassign $ring ring_x1 ring_y1 ring_x2
     stacks_along $ring_x1 $ring_x2 $ring_y1
-    if {$right > $nfet_left} {
-        stacks_along [expr {$nfet_left - 0.2}] [expr {$right + 0.2}] 0.0
+    foreach tie $ties {
+        stacks_along [lindex $tie 1] [lindex $tie 2] 0.0
     }
     if {[dict exists $tracks vss]} {
         set x [expr {$left_edge + 0.3}]
@@ -393,6 +507,11 @@ proc first_pin_x {pins net} {
 proc array_summary {array} {
     set fingers [expr {[llength [dict get $array strips]] - 1}]
     set names [dict get $array devices]
+    if {[dict exists $array series]} {
+        set strips [dict get $array strips]
+        return [size_summary $names [dict get $array model] [dict get $array w] [dict get $array l] 1 \
+            "one diffusion in series from [lindex $strips 0] to [lindex $strips end]"]
+    }
     if {[dict exists $array mirror]} {
         set line "[join $names { }]: [dict get $array model] W [dict get $array w] L [dict get $array l]\
             nf 2 and [expr {$fingers - 2}], one array, [lindex $names 0] at both ends"

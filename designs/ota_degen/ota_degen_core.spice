@@ -13,9 +13,13 @@ xibb d1b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
 xm2a s1a d1a vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=3.55 nf=2
 xm2b s1b d1b vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=3.55 nf=2
 
-* degeneration
-xdega s1a vdeg mid vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=6 nf=2
-xdegb mid vdeg s1b vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=6 nf=2
+* degeneration, four native thick-oxide devices in series
+* A threshold near zero leaves the gate 0.5 V or more below vdd for 121 uS at
+* every study point, and the split into four keeps each channel's swing small.
+xdega1 s1a vdeg da vss sky130_fd_pr__nfet_03v3_nvt w=1.8 l=0.9
+xdega2 da vdeg mid vss sky130_fd_pr__nfet_03v3_nvt w=1.8 l=0.9
+xdegb2 mid vdeg db vss sky130_fd_pr__nfet_03v3_nvt w=1.8 l=0.9
+xdegb1 db vdeg s1b vss sky130_fd_pr__nfet_03v3_nvt w=1.8 l=0.9
 
 * output mirrors, 3 to 1
 xm3a outp d1a vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=3.55 nf=6

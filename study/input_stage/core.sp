@@ -49,7 +49,7 @@ set settle = 20u
 set stop = 59.99755859375u
 
 * tune vdeg for 100 uS
-set low = 0.6
+set low = 0.3
 let top = @vsupply[dc]
 set high = "$&top"
 set tries = 0

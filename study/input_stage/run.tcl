@@ -21,6 +21,12 @@ set points {
     ff_rhigh  ff 1.98 -40 0.870
 }
 
+# Run only when named, by the tuning study
+set extra_points {
+    tt_cold   tt 1.80 -40 1.000
+    tt_hot    tt 1.80 100 1.000
+}
+
 proc usage {message} {
     puts stderr "run.tcl: $message"
     puts stderr "usage: tclsh study/input_stage/run.tcl CANDIDATE|DECK.sp ?POINT ...? ?-jobs N? ?-set NAME=VALUE ...? ?-cell NETLIST? ?-roles FILE?"
@@ -65,12 +71,14 @@ if {[file extension $candidate] eq ".sp"} {
     set deck [file join $root study input_stage $candidate.sp]
 }
 if {![file readable $deck]} {usage "no deck $deck"}
-if {$roles ne "" && [llength $cells] != 1} {usage "-roles needs exactly one -cell"}
+if {$roles ne "" && [llength $cells] == 0} {usage "-roles needs a -cell"}
 set known [dict create]
-foreach {name process vdd temp scale} $points {
-    dict set known $name [dict create process $process temp $temp vdd $vdd bias_scale $scale]
+foreach {name process vdd temp scale} [concat $points $extra_points] {
+    dict set known $name [dict create process $process temp $temp vdd $vdd bias_scale $scale celsius $temp]
 }
-if {[llength $wanted] == 0} {set wanted [dict keys $known]}
+if {[llength $wanted] == 0} {
+    foreach {name process vdd temp scale} $points {lappend wanted $name}
+}
 foreach name $wanted {
     if {![dict exists $known $name]} {usage "unknown point $name (known: [dict keys $known])"}
 }
@@ -78,7 +86,7 @@ foreach name $wanted {
 # SETTINGS
 # A -set replaces the deck's own .param line of that name, in a copy of the deck
 # Every -cell netlist is included in each run, and names the results folder
-set base [file join $root build study input_stage $candidate]
+set base [file join $root build study [file tail [file dirname $deck]] $candidate]
 foreach netlist $cells {
     append base _[file rootname [file tail $netlist]]
 }
@@ -108,7 +116,8 @@ foreach name $wanted {
 set results [fs::ngspice::run_all $dirs $jobs]
 
 # HEADROOM
-# With -roles, the margins come from the operating-point tables of each run
+# With -roles, the margins come from the operating-point tables of each run and
+# the devices of the first -cell
 if {$roles ne ""} {
     source $roles
     set cell [fs::headroom::read_instances [lindex $cells 0] ota_degen_core]

@@ -1,10 +1,10 @@
-nfet_01v8_lvt W 4.4 L 6 in deep triode (mu Cox, V_T, dV_T/dV_SB) and the nfet_01v8 W 160 L 1 follower's gain at 4.6 uA
+nfet_03v3_nvt W 1.8 L 0.9 in deep triode (mu Cox, V_T, dV_T/dV_SB) and the nfet_01v8 W 160 L 1 follower's gain at 4.6 uA
 * The make target puts the .lib line of the tt corner after the title.
 .temp 27
 vs s 0 0.34
 vd d s 0.01
-vg g 0 1.2
-xm d g s 0 sky130_fd_pr__nfet_01v8_lvt w=4.4 l=6 nf=2
+vg g 0 0.8
+xm d g s 0 sky130_fd_pr__nfet_03v3_nvt w=1.8 l=0.9
 
 * follower as in the cell, its drain at the feedback gate's 0.73 V
 vfd fd 0 0.73
@@ -20,25 +20,25 @@ let vt_high = 0
 let follower_gain = 0
 
 * two gate voltages 0.3 V apart, 10 mV across the channel
-dc vg 1.0 1.6 0.01
+dc vg 0.5 1.1 0.01
 let g = -i(vd)/0.01
 let slope = (g[40] - g[10])/0.3
-let mu_cox = slope*6/4.4*1e6
-let vt_v = 1.1 - g[10]/slope - 0.34
-let r_at_1p30_ohm = 1/g[30]
+let mu_cox = slope*0.9/1.8*1e6
+let vt_v = 0.6 - g[10]/slope - 0.34
+let r_at_0p80_ohm = 1/g[30]
 echo "mu_cox_ua_v2 = $&mu_cox"
 echo "vt_v = $&vt_v"
-echo "r_at_1p30_ohm = $&r_at_1p30_ohm"
+echo "r_at_0p80_ohm = $&r_at_0p80_ohm"
 
 * body effect from the threshold 50 mV either side of 0.34 V
 alter vs dc = 0.29
-dc vg 1.0 1.6 0.01
+dc vg 0.5 1.1 0.01
 let g = -i(vd)/0.01
-let vt_low = 1.1 - g[10]/((g[40] - g[10])/0.3) - 0.29
+let vt_low = 0.6 - g[10]/((g[40] - g[10])/0.3) - 0.29
 alter vs dc = 0.39
-dc vg 1.0 1.6 0.01
+dc vg 0.5 1.1 0.01
 let g = -i(vd)/0.01
-let vt_high = 1.1 - g[10]/((g[40] - g[10])/0.3) - 0.39
+let vt_high = 0.6 - g[10]/((g[40] - g[10])/0.3) - 0.39
 let eta = (vt_high - vt_low)/0.1
 echo "eta = $&eta"
 

@@ -9,5 +9,6 @@ source [file join $fs::home ngspice.tcl]
 source [file join $fs::home measure.tcl]
 source [file join $fs::home headroom.tcl]
 source [file join $fs::home mismatch.tcl]
+source [file join $fs::home tuning.tcl]
 
 package provide faradsizer 0.1

@@ -1,0 +1,116 @@
+ota_degen_core: degeneration gate for Gm of 80 and 121 uS, and its room below vdd
+
+*-----------------------------------------------------------------
+* OPTIONS
+*-----------------------------------------------------------------
+.param ip=4.6u
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9
+
+*-----------------------------------------------------------------
+* FORCE
+*-----------------------------------------------------------------
+vsupply vdd 0 {vdd}
+vbench vddbench 0 {vdd}
+vcm cm 0 0.9
+vinp inp cm dc 0 ac 0.5
+vinn inn cm dc 0 ac -0.5
+vop outp 0 0.9
+von outn 0 0.9
+vdeg vdeg 0 1.2
+
+* follower source bias, one finger group of the cell's follower sources
+ipref vbp 0 {ip}
+xpref vbp vbp vddbench vddbench sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
+
+*-----------------------------------------------------------------
+* DUT
+*-----------------------------------------------------------------
+xdut inp inn outp outn vdeg vbp vdd 0 ota_degen_core
+
+*-----------------------------------------------------------------
+* MEASURES
+*-----------------------------------------------------------------
+* 80 and 121 uS are the ends of the tuning window, 85 and 115 uS with 5 %
+* margin past each. Gm is half the difference of the currents into vop and von
+* at 100 kHz. A target that the gate cannot reach between 0 V and vdd prints an
+* error and none of its figures.
+
+*-----------------------------------------------------------------
+* CONTROL
+*-----------------------------------------------------------------
+.control
+set num_threads=1
+* results live in the constant plot, as destroy all removes each analysis plot
+let top = @vsupply[dc]
+let target = 0
+let low = 0
+let high = 0
+let f_low = 0
+let f_high = 0
+let f = 0
+let side = 0
+let steps = 0
+let vmid = 0
+let room = 0
+let gm_us = 0
+
+foreach label 80 121
+  let target = $label*1e-6
+
+* the gate by regula falsi with the Illinois step between 0 V and vdd
+  let low = 0
+  let high = top
+  alter vdeg dc = $&low
+  ac lin 1 100k 100k
+  let f_low = real(i(vop) - i(von))/2 - target
+  destroy all
+  alter vdeg dc = $&high
+  ac lin 1 100k 100k
+  let f_high = real(i(vop) - i(von))/2 - target
+  destroy all
+  let steps = 2
+  let side = 0
+  let f = f_high
+  if f_low*f_high < 0
+    while steps < 40
+      let vmid = high - f_high*(high - low)/(f_high - f_low)
+      alter vdeg dc = $&vmid
+      ac lin 1 100k 100k
+      let f = real(i(vop) - i(von))/2 - target
+      destroy all
+      let steps = steps + 1
+      if abs(f) < 1e-8
+        break
+      end
+      if f > 0
+        let high = vmid
+        let f_high = f
+        if side = 1
+          let f_low = f_low/2
+        end
+        let side = 1
+      else
+        let low = vmid
+        let f_low = f
+        if side = -1
+          let f_high = f_high/2
+        end
+        let side = -1
+      end
+    end
+  end
+
+  if abs(f) < 1e-8
+    let room = top - vmid
+    let gm_us = (f + target)*1e6
+    echo "vdeg_{$label}_v = $&vmid"
+    echo "room_{$label}_v = $&room"
+    echo "gm_{$label}_us = $&gm_us"
+    echo "tune_steps_$label = $&steps"
+  else
+    let gm_us = (f + target)*1e6
+    echo "error: $label uS not reached with the gate between 0 V and vdd, $&gm_us uS after $&steps steps"
+  end
+end
+.endc
+.end

@@ -1,0 +1,12 @@
+<?xml version="1.0" encoding="utf-8"?>
+<klayout-macro>
+ <description/>
+ <category>drc</category>
+ <autorun>false</autorun>
+ <interpreter>dsl</interpreter>
+ <dsl-interpreter-name>drc-dsl-xml</dsl-interpreter-name>
+ <text>source($input)
+FEOL = false
+puts "no report is written"
+</text>
+</klayout-macro>

@@ -42,6 +42,8 @@ To load the package from tclsh:
 | `make shares` | prints each device's share of the input offset from 1 mV gate steps at tt, ss and ff, for the cell and for the sizes it was first drawn with (benches/offset_shares.tcl) |
 | `make guard` | runs the guard-ring check, checks/guard_ring.py, on the built layout |
 | `make original` | compares the built layout with the kit's cells (checks/original.py), in place of signoff's original check, which signoff runs for cell libraries only |
+| `make thick` | runs the kit's full KLayout deck with its FEOL rules on and judges its thick-oxide rules on the built layout (checks/thick_oxide.py), in place of signoff's drc, which leaves those rules out |
+| `make tuning` | runs the tuning study (study/tuning/) for every degeneration candidate at the eleven points and prints one line a candidate with its least room below vdd, least gate voltage and worst HD3 (doc/tuning_study.md) |
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate, and the drawn cell before and after its offset repair; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
@@ -55,8 +57,8 @@ CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, pr
 | designs/ota_degen/ | schematics of ota_degen and its cells |
 | benches/ | ngspice benches run by signoff |
 | layout/ | Magic Tcl |
-| checks/ | own checks (guard ring, originality) |
-| study/ | study decks and their runner, and the first sizes of ota_degen_core as a record |
+| checks/ | own checks (guard ring, originality, thick-oxide rules) |
+| study/ | study decks and their runner, the tuning study's candidates, and the first sizes of ota_degen_core as a record |
 | signoff/ | sign-off configuration, the locked specification, pending |
 | tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |
 | doc/ | design notes, studies and the review table |
