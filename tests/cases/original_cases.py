@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+from gds_shapes import box, write
+
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 DIFF, POLY, MET1, MET2 = (65, 20), (66, 20), (68, 20), (69, 20)
 LIBRARIES = ["sky130_fd_sc_hd", "sky130_fd_pr"]
@@ -50,16 +52,6 @@ def move_one(cell, layer, step):
     shapes.transform(shape, db.Trans(step, 0))
     if (merged(cell, layer) ^ before).is_empty():
         raise SystemExit("moving a %d/%d shape left %s unchanged" % (layer + (cell.name,)))
-
-
-def box(cell, layer, left, bottom, right, top):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(left, bottom, right, top))
-
-
-def write(layout, directory, name):
-    path = os.path.join(directory, name + ".gds")
-    layout.write(path)
-    print(path)
 
 
 # CASES

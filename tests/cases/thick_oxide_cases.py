@@ -6,20 +6,12 @@ import sys
 
 import klayout.db as db
 
+from gds_shapes import box, write
+
 HVI, DIFF, TAP, POLY = (75, 20), (65, 20), (65, 44), (66, 20)
 PSDM, NSDM = (94, 20), (93, 44)
 DECK = os.path.join("sky130A", "libs.tech", "klayout", "drc", "sky130A.lydrc")
 HERE = os.path.dirname(os.path.abspath(__file__))
-
-
-def box(cell, layer, left, bottom, right, top):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(left, bottom, right, top))
-
-
-def write(layout, directory, name):
-    path = os.path.join(directory, name + ".gds")
-    layout.write(path)
-    print(path)
 
 
 def new_cell(name):
