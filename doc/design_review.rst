@@ -73,12 +73,12 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - covered for the input stage; open for the whole block (ota_degen:spec:offset)
    * - DR-12
      - The degeneration gate runs out of supply at ss for 115 uS.
-     - The re-sized stage tunes 100 uS at ss with its gate lower than before, but the tuning scheme for 85 to 115 uS is a study of its own.
-     - open (study:tuning_scheme, ota_degen:spec:gm_code31)
+     - The tuning study (doc/tuning_study.md, ``make tuning``) tuned six degeneration schemes for 80, 100 and 121 uS at eleven points and chose four native thick-oxide devices in series: the gate stays 0.52 V or more below vdd and 0.59 V or more above vss over the window. core_tune holds vdd - vdeg at 80 and 121 uS to at least 0.25 V after extraction at tt, ss and ff in ``signoff run`` (stretch rows core_tune_room_80, core_tune_room_121, with core_tune_floor at 0.3 V). tests/core_tune.test checks the gates against the DC slope of the cell.
+     - covered for the input stage; open for the block (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31)
    * - DR-13
      - Gm follows the poly sheet through the replica, and ngspice leaves out the xhigh_po temperature law.
-     - The tuning study and the gm rows of the block at both sheet ends. The pending reason of gm_code0 now names the low sheet resistance, where code 0 binds.
-     - open (study:tuning_scheme, ota_degen:spec:gm_code0, ota_degen:spec:gm_code31)
+     - The tuning study applies the xhigh_po card's temperature law, with the point's sheet, in its deck's own control code: to the poly resistor of the poly candidate, and in one run of the chosen scheme to the bias current as well. tests/core_tune.test holds the deck's factor to the card's law worked by hand at ss_rhigh. The gm rows of the block at both sheet ends remain; the pending reason of gm_code0 names the low sheet resistance, where code 0 binds.
+     - covered in the tuning study; open for the block (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31)
    * - DR-14
      - Supply ripple reaches the output through vdeg in a mismatched sample.
      - psrr_core puts the bench's bias diode on the rippled supply and holds the input stage alone; vdeg is a quiet source there. The block's psrr bench with the replica loop driving vdeg covers the case.

@@ -105,7 +105,7 @@ The deck also prints the HD3 of the voltage across the degeneration and of the f
 
 ## The stage re-sized
 
-The drawn fvf stage missed the offset row (DR-11), and it was re-sized with the follower on nfet_01v8, the follower sources and loads long, and the mirror ratio at 3 (doc/ota_degen_core.md). study/input_stage/core.sp is the fvf bench with the cell taken from a netlist by `-cell` in place of a copy inside the deck, a 64-point DFT of the DC transfer beside the 100 kHz FFT, and the headroom taken from the operating-point tables with `-roles benches/core_roles.tcl`. `make study` runs it at the nine points on the re-sized cell and on study/input_stage/core_before.spice, the sizes of the fvf rows above, with that cell's bias set by `-set`. The tables are in the core note. study/input_stage/triode.sp now measures the re-sized follower and degeneration devices.
+The drawn fvf stage missed the offset row (DR-11), and it was re-sized with the follower on nfet_01v8, the follower sources and loads long, and the mirror ratio at 3 (doc/ota_degen_core.md). study/input_stage/core.sp is the fvf bench with the cell taken from a netlist by `-cell` in place of a copy inside the deck, a 64-point DFT of the DC transfer beside the 100 kHz FFT, and the headroom taken from the operating-point tables with `-roles benches/core_roles.tcl`. `make study` runs it at the nine points on the re-sized cell and on study/input_stage/core_before.spice, the sizes of the fvf rows above, with that cell's bias set by `-set`. The tables are in the core note. study/input_stage/triode.sp measures the follower and one degeneration device of the cell as it now stands, which since the tuning study (doc/tuning_study.md) is a native nfet_03v3_nvt. The runner also knows tt_cold and tt_hot, which it runs only when they are named, for that study.
 
 ## Not run
 
