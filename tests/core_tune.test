@@ -21,6 +21,8 @@ foreach target {80 121} {
     set fit [fs::measure::odd_fit [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
     dict set slopes $target [expr {[dict get $fit a1] * 1e6}]
 }
+set hd3 [fs::ngspice::run [file join $scratch hd3] [file join $root benches core_hd3.sp] $point [list $cell]]
+set gm [fs::ngspice::run [file join $scratch gm] [file join $root benches core_gm.sp] $point [list $cell]]
 set study_cells [list [file join $root study tuning core.spice] [file join $root study tuning native.spice]]
 set study [dict create]
 foreach {name process vdd temp scale} {tt tt 1.80 27 1.0 ss_rhigh ss 1.62 100 0.87} {
@@ -57,6 +59,18 @@ test core-tune-study {the tuning study finds the gates that core_tune finds} -bo
         lappend out [expr {abs($bench - $deck) < 2e-3 ? "agree" : "$target uS: bench $bench V, study $deck V"}]
     }
     set out
+} -result {agree agree}
+
+# The study's HD3 at 100 uS and its supply current against core_hd3 and core_gm.
+# Their benches differ in how the input is driven, so the HD3 is held to 0.5 dB,
+# well inside the 6 dB of a factor of 2 in the third harmonic.
+test core-tune-study-hd3 {the tuning study's HD3 and idd at tt match the core benches} -body {
+    set bench [dict get $hd3 hd3_db]
+    set deck [dict get $study tt hd3_at_100]
+    set supply [dict get $gm idd_ua]
+    set drawn [dict get $study tt idd_ua]
+    list [expr {abs($bench - $deck) < 0.5 ? "agree" : "bench $bench dB, study $deck dB"}] \
+        [expr {[fs::measure::relative $drawn $supply] < 0.01 ? "agree" : "bench $supply uA, study $drawn uA"}]
 } -result {agree agree}
 
 # The card's law by hand, tnom 25 C, taken to 27 C at the same sheet:
