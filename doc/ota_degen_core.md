@@ -147,7 +147,7 @@ checks/guard_ring.py finds the follower pair by the gates on inp and inn and pas
 
 tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic against a DC sweep of the same cell at the tuned gate (tests/cases/core/transfer.sp): the .ac Gm must lie within 2 % of the DC slope (100.007 against 99.974 uS when `tclsh tests/core_methods.test` ran on 2026-12-25 on the native degeneration) and the FFT HD3 of the bench slowed to 1 kHz within 1 dB of an odd fit of the DC transfer (-73.70 against -73.44 dB). With the nfet_01v8_lvt degeneration the same run gave -61.79 against -61.82 dB. The native string has made the quasi-static transfer about 12 dB more linear at tt, while HD3 at 100 kHz improved by 3.7 dB only (-63.4 against -59.7 dB), so the cell's own dynamics now set HD3 at 100 kHz. The transfer deck used to carry a default gate of its own, which overrode the tuned gate passed by the test; the old cell tuned to 1.300 V, so the comparison agreed by chance. The default is gone, and a test checks that the deck fails without the gate.
 
-tests/core_tune.test runs core_tune at tt and the DC transfer at each gate it found. The DC slope must lie within 2 % of the target (80.03 and 120.89 uS at gates of 0.6929 and 0.8489 V when `tclsh tests/core_tune.test` ran on 2026-12-25), and the tuning study's own deck must find the same gates within 2 mV.
+tests/core_tune.test runs core_tune at tt and the DC transfer at each gate it found. The DC slope must lie within 2 % of the target (80.03 and 120.89 uS at gates of 0.6929 and 0.8489 V when `tclsh tests/core_tune.test` ran on 2026-12-25), and the tuning study's own deck must find the same gates within 2 mV and give the HD3 of core_hd3 within 0.5 dB.
 
 tests/offset_methods.test holds:
 

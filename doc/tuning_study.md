@@ -99,7 +99,7 @@ The -60 dB stretch at 100 uS holds at tt, ss and ff (-63.4, -61.1 and -61.7 dB) 
 
 ## Checks of the study
 
-tests/core_tune.test runs core_tune at tt, the DC transfer of the cell at each gate it found, and the study deck at tt and ss_rhigh. It holds the DC slope to 80 and 121 uS within 2 %, the study's gates to the bench's within 2 mV, and the study's poly factor at ss_rhigh to the card's law worked by hand (0.946015). tests/tuning.test covers the summary: both orders of every worst pick, each bar at its value and just past it, and missing or garbled results files.
+tests/core_tune.test runs core_tune at tt, the DC transfer of the cell at each gate it found, and the study deck at tt and ss_rhigh. It holds the DC slope to 80 and 121 uS within 2 %, the study's gates to the bench's within 2 mV, the study's HD3 at 100 uS and supply current to core_hd3 and core_gm within 0.5 dB and 1 %, and the study's poly factor at ss_rhigh to the card's law worked by hand (0.946015). tests/tuning.test covers the summary: both orders of every worst pick, each bar at its value and just past it, and missing or garbled results files.
 
 ## Not run
 
