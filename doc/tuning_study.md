@@ -28,12 +28,12 @@ The points are the nine of the input stage study and tt at 1.8 V, -40 C (tt_cold
 | native | native.spice | four nfet_03v3_nvt W 1.8 L 0.9 in series (chosen); also run at W 1.5 and 2.1 |
 | native_pair | native_pair.spice | two nfet_03v3_nvt W 0.9 L 0.9 in series |
 | native_six | native_six.spice | six nfet_03v3_nvt W 2.7 L 0.9 in series |
-| poly | poly.spice | an xhigh_po W 0.69 L 1.7 on each side, about a third of the resistance at tt, and two nfet_01v8_lvt W 8 L 6 nf 2 |
+| poly | poly.spice | an xhigh_po W 0.69 L 1.7 on each side (2.5 squares, near 5 kOhm at tt) and two nfet_01v8_lvt W 8 L 6 nf 2 |
 | array | array.spice | a fixed nfet_01v8_lvt pair W 5.5 L 6 nf 2 and five binary units (W 0.42 to 6.72, L 20, in series pairs) whose gates switch between vdeg and vss with the code; code 0, 16 and 31 give 80, 100 and 121 uS, and controlled sources stand in for the switches |
 
 ## Results
 
-All figures come from `make tuning` run on 2026-12-25 (results in build/study/tuning/CANDIDATE/results.csv; the summary lines are printed by study/tuning/summary.tcl). Room is vdd less the gate. The least saturation margin is the feedback device M2 at ss_rlow in every row (0.058 V), as in the core note.
+All figures come from `make tuning` run on 2026-12-25 (results in build/study/tuning/CANDIDATE/results.csv; the summary lines are printed by study/tuning/summary.tcl). Room is vdd less the gate. The least saturation margin is that of the feedback device M2 at ss_rlow, 0.058 V as in the core note, in every row but two: 0.037 V with the bias following the poly law, and -0.639 V, of the follower, for poly at tt_cold, at the second operating point described below.
 
 | candidate | least room (V) | least gate (V) | worst HD3 at 100 uS (dB) | worst HD3 at 80 or 121 uS at tt, ss, ff (dB) | worst HD3 at 80 or 121 uS (dB) | meets |
 |---|---|---|---|---|---|---|
@@ -68,10 +68,10 @@ The baseline at the same points, for comparison:
 | point | gate 80 uS | gate 100 uS | gate 121 uS | room 121 uS | HD3 80 uS | HD3 100 uS | HD3 121 uS |
 |---|---|---|---|---|---|---|---|
 | tt | 1.172 | 1.256 | 1.346 | 0.454 | -57.2 | -59.7 | -56.9 |
-| ss | 1.345 | 1.480 | not reached (119.1 uS at vdd) | 0 | -60.4 | -61.0 | -54.0 |
+| ss | 1.345 | 1.480 | not reached, 119.1 uS at vdd | 0 | -60.4 | -61.0 | -54.0 at 119.1 uS |
 | ff_hot | 1.314 | 1.441 | 1.584 | 0.036 | -66.4 | -55.6 | -44.8 |
-| ss_rlow | 1.334 | 1.468 | not reached | 0 | -56.6 | -57.8 | -58.6 |
-| ss_rhigh | 1.354 | 1.490 | not reached | 0 | -61.9 | -53.8 | -42.9 |
+| ss_rlow | 1.334 | 1.468 | not reached, 120.9 uS at vdd | 0 | -56.6 | -57.8 | -58.6 at 120.9 uS |
+| ss_rhigh | 1.354 | 1.490 | not reached, 117.7 uS at vdd | 0 | -61.9 | -53.8 | -42.9 at 117.7 uS |
 | tt_hot | 1.329 | 1.460 | 1.608 | 0.192 | -63.7 | -60.0 | -49.5 |
 
 ## Choice
@@ -91,7 +91,7 @@ The other schemes fail:
 
 ## HD3 at the window ends
 
-At 121 uS the peak current through the degeneration, Gm v_pk / k = 121 uS x 0.1 V / 3.09 = 3.9 uA, approaches the follower current. At high sheet resistance I_B is 4.6 x 0.87 = 4.0 uA, so M2 nearly cuts off on the peaks whatever the degeneration. Every scheme gives -40.0 to -43.4 dB at ss_rhigh and -43.8 to -47.2 dB at ff_hot. At tt, ss and ff the chosen scheme gives -52.3 dB or better at both ends. HD3 at the code ends is a stretch row of the block (hd3_code_ends), and these figures say it will be met at the corners and missed at high sheet resistance and at 100 C unless I_B grows there.
+At 121 uS the peak current through the degeneration, Gm v_pk / k = 121 uS x 0.1 V / 3.09 = 3.9 uA, approaches the follower current. At high sheet resistance I_B is 4.6 x 0.87 = 4.0 uA, so M2 nearly cuts off on the peaks whatever the degeneration. The schemes that reach 121 uS at ss_rhigh give -40.0 to -41.0 dB there, and every scheme gives -43.8 to -47.2 dB at ff_hot. At tt, ss and ff the chosen scheme gives -52.3 dB or better at both ends. HD3 at the code ends is a stretch row of the block (hd3_code_ends), and these figures say it will be met at the corners and missed at high sheet resistance and at 100 C unless I_B grows there.
 
 We did not raise I_B. The stage draws 43.7 uA at ss_rlow against its 44 uA ceiling in the block's budget. The bias_law run shows the other side of the same limit: with the bias following the poly law, HD3 at 121 uS improves by 8 to 16 dB at ss, ff_hot, ss_rhigh and tt_hot, but falls by 6.5 dB at ss_rlow, where 6.4 uA of bias leaves M2 0.037 V above V_dsat. At ff_rhigh (-40 C, high sheet) I_B falls to 3.4 uA, HD3 at 100 uS is -49.9 dB and at 121 uS -26.1 dB, and the stage draws 51.7 uA at ss_rlow. The block's reference must therefore hold its current flat over temperature, or rise at cold, never follow the poly downward.
 
