@@ -81,6 +81,7 @@ We chose four native devices in series at W 1.8 L 0.9. It meets both bars with 0
 - The native threshold (0.074 V at tt with 0.34 V on the source, from study/input_stage/triode.sp) lets the same channel resistance come from a gate about 0.5 V lower than the nfet_01v8_lvt's (0.767 against 1.256 V at tt for 100 uS). Over the window and all points the gate moves from 0.589 to 1.100 V.
 - Four in series rather than two improves the worst HD3 at 100 uS from -51.5 to -52.9 dB and at 80 uS from -51.9 to -53.4 dB, since each channel takes a quarter of the swing. Six in series gain another 0.4 dB for half as many devices again.
 - The width sets where the gate sits in its range. At W 1.5 the room at ss_rhigh for 121 uS falls to 0.338 V, and at W 2.1 the gate at ff for 80 uS falls to 0.565 V and HD3 there to -51.7 dB, because a low overdrive makes the channel less linear at -40 C. W 1.8 lies between.
+- On the two bars alone the six-device string has slightly more margin than the four (0.013 V of room, 0.002 V of floor and 0.4 dB of HD3), and W 2.1 has more room and HD3 margin but less floor. We took the four at W 1.8 because it keeps HD3 at 80 uS at -53.4 dB or better where W 2.1 falls to -51.7 dB, and because the six at W 2.7 would need fingers wider than the 2.6 um that the layout generator draws.
 - The thick-oxide device brings its own layout rules. The generator draws it with the kit's Magic generator in one diffusion with a thick-oxide substrate tap (doc/ota_degen_core.md).
 
 The other schemes fail:
