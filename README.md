@@ -47,7 +47,7 @@ To load the package from tclsh:
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate, and the drawn cell before and after its offset repair; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
-CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole.
+CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole. On two cores (`taskset -c 0,1` on a clean clone, 2026-12-25) it took 51 minutes against its limit of 60, of which signoff's spec check took 46: the three extracted core_hd3 runs take about 14 minutes each and the 240 extracted mismatch samples about 9 seconds each. On eight cores it took 20 minutes.
 
 ## Files
 
