@@ -51,7 +51,7 @@ set original::generated [original::run {tests cases original_cases.py} $original
 
 test original-0.1 {cases are generated} -body {
     set original::generated
-} -match glob -result {0: *emptykit/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds}
+} -match glob -result {0: *empty_libraries/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds}
 
 # BUILT LAYOUT
 test original-1.1 {built ota_degen_core passes} -body {
@@ -102,7 +102,7 @@ test original-4.5 {missing kit library fails} -body {
 } -match glob -result {2: original: FAIL no kit library at */nokit/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds}
 
 test original-4.6 {kit library without cells fails} -body {
-    original::check_kit [file join $original::cases emptykit] $original::built --cell ota_degen_core
-} -match glob -result {2: original: FAIL kit library */emptykit/*/sky130_fd_sc_hd.gds holds no cell}
+    original::check_kit [file join $original::cases empty_libraries] $original::built --cell ota_degen_core
+} -match glob -result {2: original: FAIL kit library */empty_libraries/*/sky130_fd_sc_hd.gds holds no cell}
 
 cleanupTests

@@ -81,7 +81,7 @@ set thick::generated [thick::last [list $thick::python [file join $thick::root t
 
 test thick-0.1 {cases are generated} -body {
     set thick::generated
-} -match glob -result {0: *partialkit/sky130A/libs.tech/klayout/drc/sky130A.lydrc}
+} -match glob -result {0: *partial_deck/sky130A/libs.tech/klayout/drc/sky130A.lydrc}
 
 # BUILT LAYOUT
 test thick-1.1 {built ota_degen_core passes} -body {
@@ -167,25 +167,25 @@ test thick-8.1 {missing deck fails} -body {
 } -match glob -result {2: thick_oxide: FAIL no KLayout deck at */nokit/sky130A/libs.tech/klayout/drc/sky130A.lydrc}
 
 test thick-8.2 {deck that stops with an error fails} -body {
-    thick::with_env [list PDK_ROOT [file join $thick::cases crashingkit]] {
+    thick::with_env [list PDK_ROOT [file join $thick::cases crashing_deck]] {
         thick::last [thick::check [file join $thick::cases thick_tap_180.gds]]
     }
 } -result {2: thick_oxide: FAIL deck stopped with exit status 1}
 
 test thick-8.3 {deck that runs past the time limit fails} -body {
-    thick::with_env [list PDK_ROOT [file join $thick::cases sleepingkit] THICK_OXIDE_TIMEOUT 3] {
+    thick::with_env [list PDK_ROOT [file join $thick::cases sleeping_deck] THICK_OXIDE_TIMEOUT 3] {
         thick::last [thick::check [file join $thick::cases thick_tap_180.gds]]
     }
 } -result {2: thick_oxide: FAIL deck did not finish within 3 s}
 
 test thick-8.4 {deck that writes no report fails} -body {
-    thick::with_env [list PDK_ROOT [file join $thick::cases silentkit]] {
+    thick::with_env [list PDK_ROOT [file join $thick::cases silent_deck]] {
         thick::last [thick::check [file join $thick::cases thick_tap_180.gds]]
     }
 } -match glob -result {2: thick_oxide: FAIL deck wrote no report at */thick_tap_180.lyrdb}
 
 test thick-8.5 {deck that runs only hvi.1 and hvi.2 fails} -body {
-    thick::with_env [list PDK_ROOT [file join $thick::cases partialkit]] {
+    thick::with_env [list PDK_ROOT [file join $thick::cases partial_deck]] {
         thick::last [thick::check [file join $thick::cases thick_tap_180.gds]]
     }
 } -match glob -result {2: thick_oxide: FAIL report lacks 30 thick-oxide rules (hvi.4, hvnwell.8, *), so the deck did not run them}

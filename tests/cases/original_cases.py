@@ -98,10 +98,10 @@ def main():
     print(path)
 
     # KIT FOLDERS
-    # nokit holds no library at all, emptykit holds libraries without a single cell.
+    # nokit holds no library at all, and empty_libraries holds libraries without a single cell.
     os.makedirs(os.path.join(directory, "nokit"), exist_ok=True)
     for library in LIBRARIES:
-        path = kit_library(os.path.join(directory, "emptykit"), library)
+        path = kit_library(os.path.join(directory, "empty_libraries"), library)
         os.makedirs(os.path.dirname(path), exist_ok=True)
         db.Layout().write(path)
         print(path)

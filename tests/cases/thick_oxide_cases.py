@@ -98,11 +98,11 @@ def main():
         output.write(b"\x00\x06\x00\x02\x02\x58" + bytes(stream.getrandbits(8) for _ in range(4090)))
     print(path)
 
-    # KIT FOLDERS
-    # nokit holds no deck, the others hold one of the small decks in tests/cases/thick_oxide.
+    # PDK FOLDERS
+    # nokit holds no deck, and each of the others one of the small decks in tests/cases/thick_oxide.
     os.makedirs(os.path.join(directory, "nokit"), exist_ok=True)
     for name in ("crashing", "sleeping", "silent", "partial"):
-        path = os.path.join(directory, name + "kit", DECK)
+        path = os.path.join(directory, name + "_deck", DECK)
         os.makedirs(os.path.dirname(path), exist_ok=True)
         shutil.copyfile(os.path.join(HERE, "thick_oxide", name + ".lydrc"), path)
         print(path)
