@@ -60,7 +60,7 @@ study/input_stage/triode.sp, run by `make study` on 2026-12-25 at tt, gives for 
 
 ## Degeneration
 
-The tuning study chose four nfet_03v3_nvt devices of W 1.8 L 0.9 in series. The native device's threshold near zero puts the gate for 80 to 121 uS between 0.59 and 1.10 V at every study point, so the replica loop has 0.52 V or more below vdd and 0.29 V or more above the 0.3 V floor. With four in series each channel takes a quarter of the swing. The devices are thick oxide and rated for 3.3 V, far above what they see here. Their threshold mismatch (7.2 mV sigma each, from the kit's delvto) does not move the offset, since no DC current flows through the string at the null, but it moves Gm, which the replica loop tunes out.
+The tuning study chose four nfet_03v3_nvt devices of W 1.8 L 0.9 in series. The native device's threshold near zero puts the gate for 80 to 121 uS between 0.59 and 1.10 V at every study point, so the replica loop has 0.52 V or more below vdd and 0.29 V or more above the 0.3 V floor. With four in series each channel takes a quarter of the swing. The devices are thick oxide and rated for 3.3 V, far above what they see here. Their threshold mismatch (7.2 mV sigma each, from the kit's delvto, as `make shares` printed it on 2026-12-25) does not move the offset, since no DC current flows through the string at the null, but it moves Gm, which the replica loop tunes out.
 
 benches/core_tune.sp tunes the gate for 80 and 121 uS and prints the gate and vdd less the gate at each. `signoff run` holds the room to at least 0.25 V at both ends and the gate for 80 uS to at least 0.3 V after extraction at tt, ss and ff (stretch rows core_tune_room_80, core_tune_room_121 and core_tune_floor).
 
@@ -72,7 +72,7 @@ The benches are benches/core_gm.sp, core_hd3.sp, core_bias.sp and core_margins.s
 - psrr_core puts a 1 V ac source in series with the cell's supply, with the bench's bias diode on that same rippled supply, and prints psrr_db, the Gm at 1 MHz over the differential output current per volt of ripple. A matched cell gives no differential ripple current, so that transconductance is floored at 1e-18 A/V.
 - core_tune, described above.
 
-The gm, hd3, idd and headroom figures come from `make core` on 2026-12-25, which runs `signoff sim` on the schematic and on the extracted RC netlist. The offset and PSRR figures come from `signoff run signoff/ota_degen.toml` (extracted) and from the same `signoff sim ... offset_core psrr_core --schematic` that `make core` runs (build/core/samples), both on 2026-12-25, 40 samples at each corner.
+The gm, hd3, idd and headroom figures come from `make core` on 2026-12-25, which runs `signoff sim` on the schematic and on the extracted RC netlist. The core_tune figures, and the offset and PSRR figures after extraction, come from `signoff run signoff/ota_degen.toml`. The schematic offset and PSRR figures come from the `signoff sim ... offset_core psrr_core --schematic` that `make core` runs (build/core/samples). All ran on 2026-12-25, with 40 samples at each corner.
 
 | figure | view | tt | ss | ff |
 |---|---|---|---|---|
@@ -139,13 +139,13 @@ idd at the nine points is 36.8 to 37.2 uA, 43.7 uA at ss_rlow and 32.2 to 32.4 u
 
 ## Layout
 
-layout/ota_degen_core.tcl reads the cell's netlist and draws it in Magic with the kit's device generators. The follower pair is a common-centroid array (ABBA over BAAB) with a dummy at each end of each row, inside a p-tap guard ring on vss, now 20 fingers a slot. M2 and M3 of each side are one array of 8 fingers with M2's two fingers at its ends and M3's six between them, so both centroids fall at the middle of the array; the two sides' arrays are translated copies, not mirror images, so a gradient moves both sides' ratios alike. The four degeneration devices are one diffusion of four fingers with strips s1a, da, mid, db and s1b, so the two halves are mirror images about mid and the inner nodes need no wiring. The generator finds such a series string in the netlist (three or more single-finger devices of one size and gate joined by nets that nothing else touches) and places it at the far end of the nfet row. It is drawn by the kit's own Magic generator for nfet_03v3_nvt, which keeps the 1.8 V contact and poly extension sizes, and it sits on a thick-oxide substrate tap of its own, so that the thick-oxide region grown round the tap merges with the one round the device and covers the gate poly out to its contacts. The thin-oxide tap of the rest of the row stops 0.8 um short of it, which keeps the 0.18 um that the kit's rules ask between thick oxide and thin diffusion or tap. The follower sources and the loads are each one interdigitated array with the drains alternating, and the pfet row now ends over the nfet row instead of starting at it. The generator prints a drawn area of 3383.4 um2 (3849.7 um2 with the nfet_01v8_lvt degeneration), and signoff's figure ota_degen_core.area_um2 is 3387.1 um2, because the thick-oxide region that Magic grows reaches 0.02 um past the vss rail. The block has 20,000 um2. Finger widths of 2.2 um on M2 and M3 and of 1.8 um on the degeneration are flagged by the generator as not the tabled 2 um.
+layout/ota_degen_core.tcl reads the cell's netlist and draws it in Magic with the kit's device generators. The follower pair is a common-centroid array (ABBA over BAAB) with a dummy at each end of each row, inside a p-tap guard ring on vss, now 20 fingers a slot. M2 and M3 of each side are one array of 8 fingers with M2's two fingers at its ends and M3's six between them, so both centroids fall at the middle of the array; the two sides' arrays are translated copies, not mirror images, so a gradient moves both sides' ratios alike. The four degeneration devices are one diffusion of four fingers with strips s1a, da, mid, db and s1b, so the two halves are mirror images about mid and the inner nodes need no wiring. The generator finds such a series string in the netlist (three or more single-finger devices of one size and gate joined by nets that nothing else touches) and places it at the far end of the nfet row. It is drawn by the kit's own Magic generator for nfet_03v3_nvt, which keeps the 1.8 V contact and poly extension sizes, and it sits on a thick-oxide substrate tap of its own, so that the thick-oxide region grown round the tap merges with the one round the device and covers the gate poly out to its contacts. The thin-oxide tap of the rest of the row stops 0.8 um short of it, which keeps the 0.18 um that the kit's rules ask between thick oxide and thin diffusion or tap. The follower sources and the loads are each one interdigitated array with the drains alternating, and the pfet row now ends over the nfet row instead of starting at it. The generator prints a drawn area of 3383.4 um2 (`make layout`, 2026-12-25) (3849.7 um2 with the nfet_01v8_lvt degeneration), and signoff's figure ota_degen_core.area_um2 is 3387.1 um2, because the thick-oxide region that Magic grows reaches 0.02 um past the vss rail. The block has 20,000 um2. Finger widths of 2.2 um on M2 and M3 and of 1.8 um on the degeneration are flagged by the generator as not the tabled 2 um.
 
 checks/guard_ring.py finds the follower pair by the gates on inp and inn and passes with all 160 gates inside the ring (`make guard` on 2026-12-25). checks/original.py found no kit cell equal to the cell (`make original` on 2026-12-25). checks/thick_oxide.py runs the kit's full KLayout deck, sky130A.lydrc, with its FEOL rules on and finds none of its 32 thick-oxide rules broken (`make thick` on 2026-12-25). It stands in because signoff's drc leaves those rules out (layout:thick_oxide in signoff/pending). `signoff run` passes drc, lvs and pex on the cell and catches the planted guard_ring_removed fault.
 
 ## Second methods
 
-tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic against a DC sweep of the same cell at the tuned gate (tests/cases/core/transfer.sp): the .ac Gm must lie within 2 % of the DC slope (100.007 against 99.974 uS when `tclsh tests/core_methods.test` ran on 2026-12-25 on the native degeneration) and the FFT HD3 of the bench slowed to 1 kHz within 1 dB of an odd fit of the DC transfer (-73.70 against -73.44 dB). With the nfet_01v8_lvt degeneration the same run gave -61.79 against -61.82 dB. The native string has made the quasi-static transfer about 12 dB more linear at tt, while HD3 at 100 kHz improved by 3.7 dB only (-63.4 against -59.7 dB), so the cell's own dynamics now set HD3 at 100 kHz. The transfer deck used to carry a default gate of its own, which overrode the tuned gate passed by the test; the old cell tuned to 1.300 V, so the comparison agreed by chance. The default is gone, and a test checks that the deck fails without the gate.
+tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic against a DC sweep of the same cell at the tuned gate (tests/cases/core/transfer.sp): the .ac Gm must lie within 2 % of the DC slope (100.007 against 99.974 uS when `tclsh tests/core_methods.test` ran on 2026-12-25 on the native degeneration) and the FFT HD3 of the bench slowed to 1 kHz within 1 dB of an odd fit of the DC transfer (-73.70 against -73.44 dB). With the nfet_01v8_lvt degeneration the same run gave -61.79 against -61.82 dB. The native string has made the quasi-static transfer about 12 dB more linear at tt, while HD3 at 100 kHz improved by 3.7 dB only (core_hd3 on the schematic in `make core`, -63.4 dB now against -59.7 dB with the nfet_01v8_lvt degeneration), so the cell's own dynamics now set HD3 at 100 kHz. The transfer deck used to carry a default gate of its own, which overrode the tuned gate passed by the test; the old cell tuned to 1.300 V, so the comparison agreed by chance. The default is gone, and a test checks that the deck fails without the gate.
 
 tests/core_tune.test runs core_tune at tt and the DC transfer at each gate it found. The DC slope must lie within 2 % of the target (80.03 and 120.89 uS at gates of 0.6929 and 0.8489 V when `tclsh tests/core_tune.test` ran on 2026-12-25), and the tuning study's own deck must find the same gates within 2 mV and give the HD3 of core_hd3 within 0.5 dB.
 

@@ -78,7 +78,7 @@ The baseline at the same points, for comparison:
 
 We chose four native devices in series at W 1.8 L 0.9. It meets both bars with 0.27 V to spare on the room, 0.29 V on the gate's floor and 2.9 dB on HD3 at 100 uS.
 
-- The native threshold (0.074 V at tt with 0.34 V on the source, from study/input_stage/triode.sp) lets the same channel resistance come from a gate about 0.5 V lower than the nfet_01v8_lvt's (0.767 against 1.256 V at tt for 100 uS). Over the window and all points the gate moves from 0.589 to 1.100 V.
+- The native threshold (0.074 V at tt with 0.34 V on the source, from study/input_stage/triode.sp in `make study` on 2026-12-25) lets the same channel resistance come from a gate about 0.5 V lower than the nfet_01v8_lvt's (0.767 against 1.256 V at tt for 100 uS). Over the window and all points the gate moves from 0.589 to 1.100 V.
 - Four in series rather than two improves the worst HD3 at 100 uS from -51.5 to -52.9 dB and at 80 uS from -51.9 to -53.4 dB, since each channel takes a quarter of the swing. Six in series gain another 0.4 dB for half as many devices again.
 - The width sets where the gate sits in its range. At W 1.5 the room at ss_rhigh for 121 uS falls to 0.338 V, and at W 2.1 the gate at ff for 80 uS falls to 0.565 V and HD3 there to -51.7 dB, because a low overdrive makes the channel less linear at -40 C. W 1.8 lies between.
 - On the two bars alone the six-device string has slightly more margin than the four (0.013 V of room, 0.002 V of floor and 0.4 dB of HD3), and W 2.1 has more room and HD3 margin but less floor. We took the four at W 1.8 because it keeps HD3 at 80 uS at -53.4 dB or better where W 2.1 falls to -51.7 dB, and because the six at W 2.7 would need fingers wider than the 2.6 um that the layout generator draws.
@@ -87,7 +87,7 @@ We chose four native devices in series at W 1.8 L 0.9. It meets both bars with 0
 The other schemes fail:
 
 - **baseline**: 121 uS is out of reach at ss, ss_rlow and ss_rhigh (119.1 uS with the gate at 1.62 V at ss), and at ff_hot it needs the gate 36 mV from vdd.
-- **poly**: the resistor's share spreads from 0.72 times its tt value (ss_rlow, 100 C) to 1.37 times (ff_rhigh, -40 C) with the sheet and the card's law, and the MOS part must make up the whole spread. At ss_rhigh 121 uS is out of reach. At tt_cold the search for 100 uS stopped after 40 steps at 50.3 uS, and its HD3 of -38.8 dB is at that Gm, not at 100 uS. A sweep of the gate at ff in the same deck gave 91.0 uS at 1.06 V, 40.8 uS at 1.08 V and 99.3 uS at 1.10 V, with the feedback gate at 0.846 V at 1.08 V against 0.735 V on either side, so the operating point there is a second solution that the simulator found at isolated gate voltages. We did not follow this further, since the room alone rules the scheme out.
+- **poly**: the resistor's share spreads from 0.72 times its tt value (ss_rlow, 100 C) to 1.37 times (ff_rhigh, -40 C) with the sheet and the card's law, and the MOS part must make up the whole spread. At ss_rhigh 121 uS is out of reach. At tt_cold the search for 100 uS stopped after 40 steps at 50.3 uS, and its HD3 of -38.8 dB is at that Gm, not at 100 uS. A one-off sweep of the gate at ff in a copy of the same run's deck (not kept) gave 91.0 uS at 1.06 V, 40.8 uS at 1.08 V and 99.3 uS at 1.10 V, with the feedback gate at 0.846 V at 1.08 V against 0.735 V on either side, so the operating point there is a second solution that the simulator found at isolated gate voltages. We did not follow this further, since the room alone rules the scheme out.
 - **array**: the gate carries only process, temperature and sheet, so it stays between 0.98 and 1.25 V for the whole window. But at -40 C that is a low overdrive for nfet_01v8_lvt, and HD3 at 100 uS is -47.6 dB at ss_cold, -48.6 dB at tt_cold and -49.4 dB at ff. A wider fixed part would lower the gate further and make this worse. The units would also need five code inputs and their switches in the cell.
 
 ## HD3 at the window ends
