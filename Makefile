@@ -8,11 +8,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw clean
 
 all: build signoff
 
-build: deps layout
+build: deps layout build/tables/sky130/squarelaw.csv
 
 deps:
 	@tools/deps
@@ -122,6 +122,14 @@ $(PLAIN_STD): study/input_stage/plain.sp
 	@mkdir -p $(@D)
 	sed -e '1s/.*/plain MOS-degenerated nfet_01v8 pair (made by make from plain.sp)/' \
 	    -e 's/nfet_01v8_lvt/nfet_01v8/g' $< > $@
+
+# Square-law constants of nfet_01v8 and pfet_01v8 for the sizer's first pass. CI
+# rebuilds them under build/ and signoff's rebuilt check holds the committed copy to it.
+squarelaw:
+	tclsh tables/sky130/fit_squarelaw.tcl
+
+build/tables/sky130/squarelaw.csv: tables/sky130/fit_squarelaw.tcl tcl/faradsizer/lawfit.tcl
+	tclsh tables/sky130/fit_squarelaw.tcl -out $@ -runs build/tables/squarelaw_rebuilt
 
 clean:
 	rm -rf build

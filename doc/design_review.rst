@@ -41,16 +41,16 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - open (sizer:pass2:*)
    * - DR-8
      - The eq. 2.10 fault would pass the check named to catch it.
-     - The crossed cancellation-gain check and the planted eq210_exponents_swapped fault.
-     - open (sizer:predicted:crossed, fault:eq210_exponents_swapped)
+     - The unit test ``sizer-crossed-cancels`` in tests/sizer_pass1.test expands the transfer of pass 1's crossed sizes at ratio 2 and 4 without the eq. 2.10 code and holds its cubic coefficient under 1 % of one pair's. Pass 1's predicted HD3 leaves the cubic term out, so it rests on the cancellation (doc/sizer.md). The crossed cancellation-gain check against simulation and the planted eq210_exponents_swapped fault are still to come.
+     - covered for the unit test without the patch; open for the check, and for the unit test with the patch, which comes with the fault (sizer:predicted:crossed, fault:eq210_exponents_swapped)
    * - DR-9
      - The replica loop would cancel a doubled degeneration device if the replica shared its sizes entry.
      - The replica's own sizes entry and the planted degen_double_width fault.
      - open (fault:degen_double_width)
    * - DR-10
      - Bad input reached the solver.
-     - Bad-input cases of the sizer (tests/cases) for -ibias 10u, -ibias 8u, -gm 100, -topology foo and -kit nokit.
-     - open (sizer:pass1:*)
+     - The bad-input cases of tests/cases/sizer/bad_requests.txt, run by tests/sizer_pass1.test, among them -ibias 10u, -ibias 8u, -gm 100, -topology foo and -kit nokit. Each must fail with one line naming the option, leave its folder empty and stop tclsh with a non-zero exit. Newton's residual test belongs to pass 2.
+     - covered for pass 1; open for the residual (sizer:pass2:*)
    * - R2-1
      - The crossings study could pass a block whose tails have collapsed, because only the shortest bench ran at ss, -40 C, 1.62 V.
      - The input stage study runs the HD3, Gm and headroom figures at both crossings (ss_cold, ff_hot). For the whole block, every crossing must run gm at codes 0, 16 and 31, hd3, supply, bias, cm, cmfb and start-up from zero, held to the table's limits.

@@ -10,5 +10,8 @@ source [file join $fs::home measure.tcl]
 source [file join $fs::home headroom.tcl]
 source [file join $fs::home mismatch.tcl]
 source [file join $fs::home tuning.tcl]
+source [file join $fs::home fit.tcl]
+source [file join $fs::home lawfit.tcl]
+source [file join $fs::home squarelaw.tcl]
 
 package provide faradsizer 0.1

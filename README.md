@@ -13,10 +13,13 @@ Two commands do all of it on a fresh machine, from the project's root:
 
 Both start with `make deps` (tools/deps), which installs the Debian packages the project uses (tcllib, patch, rsync) with apt-get when they are missing, says so, and stops with a clear message when a tool outside Debian is missing.
 
-To load the package from tclsh:
+To load the package from tclsh, in the project's root:
 
     lappend auto_path tcl
     package require faradsizer
+    fs::size ota -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1
+
+`fs::size` prints the sizes and predicted figures and returns them as a dict. Only its first pass, the chapter's square-law design, is written so far (doc/sizer.md).
 
 ## Tools
 
@@ -45,15 +48,19 @@ To load the package from tclsh:
 | `make thick` | runs the kit's full KLayout deck with its FEOL rules on and judges its thick-oxide rules on the built layout (checks/thick_oxide.py), in place of signoff's drc, which leaves those rules out |
 | `make tuning` | runs the tuning study (study/tuning/) for every degeneration candidate at the eleven points and prints one line a candidate with its least room below vdd, least gate voltage and worst HD3 (doc/tuning_study.md) |
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate, and the drawn cell before and after its offset repair; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
+| `make squarelaw` | fits the square-law constants of nfet_01v8 and pfet_01v8 from ngspice sweeps into tables/sky130/squarelaw.csv (tables/sky130/fit_squarelaw.tcl), which the sizer's first pass reads |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
 CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole. On two cores (`taskset -c 0,1` on a clean clone, 2026-12-25) it took 51 minutes against its limit of 60, of which signoff's spec check took 46: the three extracted core_hd3 runs take about 14 minutes each and the 240 extracted mismatch samples about 9 seconds each. On eight cores it took 20 minutes.
+
+`make build` rebuilds the square-law constants under build/tables/sky130/ (two ngspice sweeps, a few seconds), and signoff's rebuilt check holds the committed tables/sky130/squarelaw.csv to that copy.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | tcl/faradsizer/ | the package |
+| tables/sky130/ | generated device tables of the sizer and their generator |
 | designs/ota_degen/ | schematics of ota_degen and its cells |
 | benches/ | ngspice benches run by signoff |
 | layout/ | Magic Tcl |
