@@ -6,6 +6,8 @@ package require faradsizer
 set cases [file join $root tests cases sizer]
 set constants [file join $root tables sky130 squarelaw.csv]
 set nfet sky130_fd_pr__nfet_01v8
+set scratch [file join $root build tests sizer]
+file mkdir $scratch
 
 proc close_to {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -246,19 +248,21 @@ foreach line $requests {
     }
     lassign [lmap field [split [string map {" | " \x1f} $line] \x1f] {string trim $field}] name arguments message
     test sizer-bad-$name "fs::size ota $arguments" -setup {
-        set folder [makeDirectory sizer_bad_$name]
+        set folder [file join $scratch bad_$name]
+        file delete -force $folder
+        file mkdir $folder
         set here [pwd]
         cd $folder
     } -body {
         set code [catch {quiet {*}$arguments} result]
-        set written [glob -nocomplain -directory $folder *]
         set script "lappend auto_path [list [file join $root tcl]]; package require faradsizer; fs::size ota $arguments"
         set status [catch {exec [info nameofexecutable] << $script} output]
+        set written [glob -nocomplain -directory $folder *]
         list $code [string match $message $result] [string first \n $result] $written $status \
             [string match $message [lindex [split $output \n] 0]]
     } -cleanup {
         cd $here
-        removeDirectory sizer_bad_$name
+        file delete -force $folder
     } -result {1 1 -1 {} 1 1}
 }
 
