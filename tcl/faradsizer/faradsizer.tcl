@@ -5,6 +5,11 @@ namespace eval fs {
     variable root [file normalize [file join $home .. ..]]
 }
 
+# A plain decimal number; Tcl's own test would also take Inf, NaN and hex
+proc fs::number {text} {
+    regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text
+}
+
 source [file join $fs::home ngspice.tcl]
 source [file join $fs::home measure.tcl]
 source [file join $fs::home headroom.tcl]

@@ -1,9 +1,5 @@
 namespace eval fs::fit {}
 
-proc fs::fit::number {text} {
-    regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text
-}
-
 # Least-squares polynomial of DEGREE through the points, coefficients from the
 # constant term up. The abscissae are scaled to [-1, 1] before the normal equations
 # are formed, because millivolt inputs raised to the fifth power leave them singular.
@@ -19,7 +15,7 @@ proc fs::fit::poly {xs ys degree} {
     }
     set scale 0.0
     foreach x $xs y $ys {
-        if {![number $x] || ![number $y]} {
+        if {![fs::number $x] || ![fs::number $y]} {
             error "point '$x' '$y' is not a pair of numbers"
         }
         set scale [expr {max($scale, abs($x))}]
@@ -125,7 +121,7 @@ proc fs::fit::dft_ratio {samples {harmonic 3}} {
     }
     set total 0.0
     foreach value $samples {
-        if {![number $value]} {
+        if {![fs::number $value]} {
             error "sample '$value' is not a number"
         }
         set total [expr {$total + abs($value)}]

@@ -12,8 +12,14 @@ namespace eval fs::lawfit {
     variable columns {device l_um mu_cox_ua_v2 vt_v}
 }
 
-proc fs::lawfit::number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+proc fs::lawfit::lines {path what} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set fh [open $path]
+    set lines [split [string trimright [::read $fh] \n] \n]
+    close $fh
+    return $lines
 }
 
 # SWEEP DECK
@@ -64,12 +70,7 @@ proc fs::lawfit::read_sweep {path} {
     variable lengths
     variable step
     variable supply
-    if {![file readable $path]} {
-        error "no sweep output $path"
-    }
-    set fh [open $path]
-    set lines [split [string trimright [::read $fh] \n] \n]
-    close $fh
+    set lines [lines $path "sweep output"]
 
     set names [list v-sweep]
     set index 0
@@ -94,7 +95,7 @@ proc fs::lawfit::read_sweep {path} {
             error "$path:$number: [llength $values] values for [llength $names] columns"
         }
         foreach value $values {
-            if {![number $value]} {
+            if {![fs::number $value]} {
                 error "$path:$number: '$value' is not a number"
             }
         }
@@ -121,13 +122,13 @@ proc fs::lawfit::fit {vgs ids l w} {
     }
     foreach name {vgs ids} {
         foreach value [set $name] {
-            if {![number $value]} {
+            if {![fs::number $value]} {
                 error "$name value '$value' is not a number"
             }
         }
     }
     foreach name {l w} {
-        if {![number [set $name]] || [set $name] <= 0} {
+        if {![fs::number [set $name]] || [set $name] <= 0} {
             error "$name = '[set $name]' is not a positive size"
         }
     }
@@ -193,12 +194,7 @@ proc fs::lawfit::fit {vgs ids l w} {
 # Returns a dict device -> list of {l_um mu_cox vt}, sorted by L, mu_cox in A/V^2.
 proc fs::lawfit::read {path} {
     variable columns
-    if {![file readable $path]} {
-        error "no constants file $path"
-    }
-    set fh [open $path]
-    set lines [split [string trimright [::read $fh] \n] \n]
-    close $fh
+    set lines [lines $path "constants file"]
 
     set first [lindex $lines 0]
     if {![string match #* $first] || ![string match -nocase *generated* $first]} {
@@ -225,7 +221,7 @@ proc fs::lawfit::read {path} {
         set row [dict create]
         foreach column $header value $values {
             set value [string trim $value]
-            if {$column ne "device" && ![number $value]} {
+            if {$column ne "device" && ![fs::number $value]} {
                 error "$path:$number: $column is '$value'"
             }
             dict set row $column $value
@@ -260,7 +256,7 @@ proc fs::lawfit::at {path device l} {
     if {![dict exists $table $device]} {
         error "no device $device in $path"
     }
-    if {![number $l]} {
+    if {![fs::number $l]} {
         error "L '$l' is not a number"
     }
     set rows [dict get $table $device]

@@ -50,7 +50,7 @@ proc fs::squarelaw::spice_value {text} {
 }
 
 proc fs::squarelaw::plain_value {text} {
-    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+    if {![fs::number $text]} {
         error "'$text' is not a number"
     }
     return [expr {double($text)}]
