@@ -300,8 +300,29 @@ test sizer-basic-bound-shadowed {past the basic range, u is already above 1} -bo
         [string match "-ibias 20 uA: u = Gm v_pk / I_P = 1.414 is not below 1*" $message]
 } -result {1 1}
 
-test sizer-gm-edges {Gm of 10 mS is taken, 10.1 mS is not} -body {
-    list [catch {quiet -topology basic -gm 10m -ibias 10m}] [catch {quiet -topology basic -gm 10.1m -ibias 10m}]
+test sizer-gm-edges {Gm of 100 nS and 10 mS is taken, 99 nS and 10.1 mS are not} -body {
+    list [catch {quiet -topology basic -gm 100n -ibias 1u}] [catch {quiet -topology basic -gm 10m -ibias 10m}] \
+        [catch {quiet -topology basic -gm 99n -ibias 1u}] [catch {quiet -topology basic -gm 10.1m -ibias 10m}]
+} -result {0 0 1 1}
+
+test sizer-ratio-edges {a ratio of 1.001 and 100 is taken, 100.1 is not} -body {
+    list [catch {quiet -topology crossed -gm 100u -ratio 1.001}] [catch {quiet -topology crossed -gm 100u -ratio 100}] \
+        [catch {quiet -topology crossed -gm 100u -ratio 100.1}]
+} -result {0 0 1}
+
+test sizer-vin-pk-edges {a peak input of 1.8 V is taken, 1.81 V is not} -body {
+    list [catch {quiet -topology basic -gm 100u -ibias 10m -vin_pk 1.8}] \
+        [catch {quiet -topology basic -gm 100u -ibias 10m -vin_pk 1.81}]
+} -result {0 1}
+
+test sizer-ibias-edges {side currents of 10 nA and 10 mA are taken, 9.9 nA and 10.1 mA are not} -body {
+    list [catch {quiet -topology basic -gm 100u -ibias 10n}] [catch {quiet -topology basic -gm 100u -ibias 10m}] \
+        [catch {quiet -topology basic -gm 100u -ibias 9.9n}] [catch {quiet -topology basic -gm 100u -ibias 10.1m}]
+} -result {0 0 1 1}
+
+test sizer-hd3-edges {an HD3 of -0.01 dB is taken, -200 dB is not} -body {
+    list [catch {quiet -topology degen -gm 100u -vin_pk 100m -hd3 -0.01}] \
+        [catch {quiet -topology degen -gm 100u -vin_pk 100m -hd3 -200}]
 } -result {0 1}
 
 test sizer-lmin-edges {L of 0.15 and 8 um are taken} -body {

@@ -11,7 +11,7 @@ namespace eval fs::squarelaw {
         vin_pk  {value 1e-4 1.8 V}
         hd3     {number -200 0 dB}
         lmin    {number 0 1e3 um}
-        ratio   {number 1 100 {I_P1/I_P2}}
+        ratio   {number 1 100 {}}
         kit     {word}
     }
     variable accepted {
@@ -133,19 +133,19 @@ proc fs::squarelaw::request {topology arguments} {
                 plain_value $text
             }
         } value]} {
-            if {$kind eq "number"} {
+            if {$kind eq "number" && $unit ne ""} {
                 append value " (in $unit)"
             }
             error "-$name $text: $value"
         }
         dict set request $name $value
-        check_range $name $text $value $least $greatest $unit
+        check_range $name $text $value $least $greatest
     }
     check_length $request
     return $request
 }
 
-proc fs::squarelaw::check_range {name text value least greatest unit} {
+proc fs::squarelaw::check_range {name text value least greatest} {
     switch -- $name {
         gm {
             if {$value < $least || $value > $greatest} {
