@@ -128,7 +128,7 @@ $(PLAIN_STD): study/input_stage/plain.sp
 squarelaw:
 	tclsh tables/sky130/fit_squarelaw.tcl
 
-build/tables/sky130/squarelaw.csv: tables/sky130/fit_squarelaw.tcl tcl/faradsizer/lawfit.tcl
+build/tables/sky130/squarelaw.csv: tables/sky130/fit_squarelaw.tcl tcl/faradsizer/lawfit.tcl tcl/faradsizer/ngspice.tcl
 	tclsh tables/sky130/fit_squarelaw.tcl -out $@ -runs build/tables/squarelaw_rebuilt
 
 clean:

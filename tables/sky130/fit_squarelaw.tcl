@@ -33,10 +33,10 @@ proc main {devices runs out} {
     set dirs [dict create]
     foreach device $devices {
         set dir [file join $runs $device]
-        file delete -force $dir
-        file mkdir $dir
-        write_file [file join $dir deck.sp] [fs::lawfit::deck $device]
-        write_file [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+        set deck [file join $runs $device.sp]
+        file mkdir $runs
+        write_file $deck [fs::lawfit::deck $device]
+        fs::ngspice::prepare $dir $deck {process tt temp 27}
         dict set dirs $device $dir
     }
 

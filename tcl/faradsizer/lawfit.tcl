@@ -23,8 +23,8 @@ proc fs::lawfit::lines {path what} {
 }
 
 # SWEEP DECK
-# One deck a device, an instance with its own drain source at every length of the
-# grid. The gate source holds |V_GS| for either polarity, because the pfet's source
+# One deck a device, without models or temperature (fs::ngspice::prepare adds them),
+# and an instance with its own drain source at every length of the grid. The gate source holds |V_GS| for either polarity, because the pfet's source
 # and body sit on the supply and its gate and drain hang below it.
 proc fs::lawfit::deck {device} {
     variable lengths
@@ -36,8 +36,6 @@ proc fs::lawfit::deck {device} {
         error "$device is neither an nfet nor a pfet"
     }
     set lines [list "square-law sweep of $device, W $width um, |V_DS| $vds V, V_SB 0"]
-    lappend lines ".lib \"[fs::ngspice::pdk_root]/sky130A/libs.tech/combined/sky130.lib.spice\" tt"
-    lappend lines ".temp 27"
     if {$polarity eq "n"} {
         lappend lines "vgs g 0 0"
     } else {
