@@ -8,11 +8,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw hd3long clean
 
 all: build signoff
 
-build: deps layout build/tables/sky130/squarelaw.csv
+HD3_LONG := build/study/hd3long/core_hd3_long.sp
+
+build: deps layout build/tables/sky130/squarelaw.csv $(HD3_LONG)
 
 deps:
 	@tools/deps
@@ -28,12 +30,12 @@ guard: $(CORE_GDS)
 	$(PYTHON_EXE) checks/guard_ring.py $(CORE_GDS) --cell ota_degen_core
 
 # The core benches at tt, ss and ff on the schematic and the extracted layout, and
-# the mismatch samples of the offset and PSRR benches on the schematic (signoff run
+# the mismatch samples of the offset and PSRR bench on the schematic (signoff run
 # takes them after extraction)
 core: $(CORE_GDS)
 	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_bias core_margins --schematic -j 4 --out build/core/schematic
 	signoff sim signoff/ota_degen.toml core_gm core_hd3 core_margins -j 4 --out build/core/extracted
-	signoff sim signoff/ota_degen.toml offset_core psrr_core --schematic -j 4 --out build/core/samples
+	signoff sim signoff/ota_degen.toml mismatch_core --schematic -j 4 --out build/core/samples
 	tclsh benches/core_margins.tcl build/core/schematic
 	tclsh benches/core_margins.tcl build/core/extracted
 
@@ -57,7 +59,7 @@ original: $(CORE_GDS)
 thick: $(CORE_GDS)
 	$(PYTHON_EXE) checks/thick_oxide.py $(CORE_GDS) --cell ota_degen_core
 
-test: deps layout
+test: deps layout $(HD3_LONG)
 	tclsh tests/all.tcl
 
 signoff:
@@ -133,3 +135,18 @@ build/tables/sky130/squarelaw.csv: tables/sky130/fit_squarelaw.tcl tcl/faradsize
 
 clean:
 	rm -rf build
+
+# The HD3 bench in its long form, two settling and four measured periods of 4096
+# points each, beside the short form that signoff runs, on the schematic at tt, ss
+# and ff and on the extracted netlist at tt and ss
+$(HD3_LONG): benches/core_hd3.sp
+	@mkdir -p $(@D)
+	sed -e '1s/.*/ota_degen_core: HD3 at 100 mV peak differential and 100 kHz, Gm tuned to 100 uS, long form (made by make from core_hd3.sp)/' \
+	    -e 's/^let settle = 1$$/let settle = 2/' -e 's/^let periods = 1$$/let periods = 4/' -e 's/^let points = 128$$/let points = 4096/' $< > $@
+	test $$(grep -cE '^let (settle = 2|periods = 4|points = 4096)$$' $@) = 3
+
+hd3long: $(HD3_LONG) $(CORE_GDS)
+	signoff sim signoff/ota_degen.toml core_hd3 core_hd3_long --schematic -j $$(nproc) --out build/hd3long/schematic
+	signoff sim signoff/ota_degen.toml core_hd3 core_hd3_long --corner tt,ss -j $$(nproc) --out build/hd3long/extracted
+	tclsh study/hd3long/compare.tcl build/hd3long/schematic
+	tclsh study/hd3long/compare.tcl build/hd3long/extracted

@@ -20,7 +20,7 @@ set point [fs::ngspice::corner ${-corner}]
 # BENCH BIAS
 # Another cell takes the bench's bias current and diode of its own follower
 # source, written into a copy of the deck.
-set deck [file join $root benches offset_core.sp]
+set deck [file join $root benches mismatch_core.sp]
 file mkdir ${-out}
 if {${-bias} ne ""} {
     if {[llength [split ${-bias} ,]] != 4} {
@@ -37,7 +37,7 @@ if {${-bias} ne ""} {
         puts stderr "offset_shares.tcl: the deck's bias lines were not found"
         exit 2
     }
-    set deck [file join ${-out} offset_core.sp]
+    set deck [file join ${-out} mismatch_core.sp]
     set fh [open $deck w]
     puts -nonewline $fh $text
     close $fh

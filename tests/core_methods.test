@@ -19,9 +19,7 @@ set fh [open [file join $root benches core_hd3.sp]]
 set text [read $fh]
 close $fh
 foreach {old new} {
-    "sin(0 {vpk/2} 100k)" "sin(0 {vpk/2} 1k)"
-    "sin(0 {-vpk/2} 100k)" "sin(0 {-vpk/2} 1k)"
-    "tran 2.44140625n 59.99755859375u 20u 2.44140625n" "tran 244.140625n 5999.755859375u 2000u 244.140625n"
+    ".param ip=4.6u vpk=0.1 fin=100k" ".param ip=4.6u vpk=0.1 fin=1k"
 } {
     if {[string first $old $text] < 0} {error "core_hd3.sp has no '$old' to slow down"}
     set text [string map [list $old $new] $text]

@@ -12,7 +12,7 @@ file mkdir $scratch
 # GATE STEPS AT TT
 # 1 mV in series with one gate at a time, each run through the offset bench on
 # the schematic, nominal models
-set rows [fs::mismatch::sensitivities $cell ota_degen_core [file join $root benches offset_core.sp] \
+set rows [fs::mismatch::sensitivities $cell ota_degen_core [file join $root benches mismatch_core.sp] \
     $point [file join $scratch steps] $jobs]
 set hand [fs::mismatch::combine [lmap row $rows {list [lindex $row 0] [lindex $row 4] [lindex $row 5]}]]
 
@@ -20,11 +20,11 @@ set hand [fs::mismatch::combine [lmap row $rows {list [lindex $row 0] [lindex $r
 # The 40 samples that the core_offset row judges, drawn by signoff on the
 # schematic, each read from its own run log
 set samples [file join $scratch samples]
-exec signoff sim [file join $root signoff ota_degen.toml] offset_core --corner tt --schematic \
+exec signoff sim [file join $root signoff ota_degen.toml] mismatch_core --corner tt --schematic \
     --samples 40 -j $jobs --out $samples >@ stdout 2>@ stderr
 set offsets {}
 for {set sample 1} {$sample <= 40} {incr sample} {
-    set log [file join $samples spec offset_core tt_sample_$sample run.log]
+    set log [file join $samples spec mismatch_core tt_sample_$sample run.log]
     lassign [fs::ngspice::parse $log] figures errors
     if {[llength $errors]} {error "$log: [join $errors {; }]"}
     lappend offsets [expr {[fs::ngspice::figure $figures vos_mv $log] * 1e-3}]
@@ -63,7 +63,7 @@ set stepped [file join $scratch follower_5mv.spice]
 set fh [open $stepped w]
 puts $fh [fs::mismatch::with_step $text ota_degen_core xm1a 5e-3]
 close $fh
-set null_run [fs::ngspice::run [file join $scratch null] [file join $root benches offset_core.sp] $point [list $stepped]]
+set null_run [fs::ngspice::run [file join $scratch null] [file join $root benches mismatch_core.sp] $point [list $stepped]]
 
 test offset-null-sense {a follower gate 5 mV high gives an offset of -5 mV within 2 %} -body {
     set vos [dict get $null_run vos_mv]
@@ -83,7 +83,7 @@ set unequal [file join $scratch source_20mv.spice]
 set fh [open $unequal w]
 puts $fh [fs::mismatch::with_step $text ota_degen_core xiba 20e-3]
 close $fh
-set psrr_run [fs::ngspice::run [file join $scratch psrr] [file join $root benches psrr_core.sp] $point [list $unequal]]
+set psrr_run [fs::ngspice::run [file join $scratch psrr] [file join $root benches mismatch_core.sp] $point [list $unequal]]
 set ripple_run [fs::ngspice::run [file join $scratch ripple] [file join $root tests cases core ripple.sp] \
     [dict merge $point [list vdeg_set [dict get $psrr_run vdeg_v]]] [list $unequal]]
 

@@ -119,3 +119,30 @@ proc fs::measure::relative {value reference} {
     }
     return [expr {abs(double($value) - $reference) / abs(double($reference))}]
 }
+
+# HD3 FORMS
+# The short HD3 form against the long one, point by point, from a signoff sim
+# folder that ran both benches. Each row is point, short, long and their gap in dB;
+# a point that only one form ran, a run that failed or a log without hd3_db is an
+# error naming the log.
+proc fs::measure::hd3_forms {folder {short core_hd3} {long core_hd3_long}} {
+    set points [lsort [glob -nocomplain -tails -types d -directory [file join $folder spec $long] *]]
+    if {![llength $points]} {
+        error "no runs of $long under [file join $folder spec]"
+    }
+    set rows {}
+    foreach point $points {
+        set row [list $point]
+        foreach bench [list $short $long] {
+            set log [file join $folder spec $bench $point run.log]
+            lassign [fs::ngspice::parse $log] figures errors
+            if {[llength $errors]} {
+                error "$log: [join $errors {; }]"
+            }
+            lappend row [fs::ngspice::figure $figures hd3_db $log]
+        }
+        lappend row [expr {[lindex $row 1] - [lindex $row 2]}]
+        lappend rows $row
+    }
+    return $rows
+}

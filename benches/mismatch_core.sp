@@ -1,15 +1,19 @@
-ota_degen_core: input offset, the differential input that nulls the differential output current, Gm tuned to 100 uS
+ota_degen_core: input offset and PSRR at 1 MHz of one mismatch sample, Gm tuned to 100 uS
 
 *-----------------------------------------------------------------
 * OPTIONS
 *-----------------------------------------------------------------
 .param ip=4.6u
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
+* KLU factors the extracted netlist two to three times faster than Sparse. At its
+* default pivot ratio it fails the first transient step there; at 0.1 it does not.
+.option klu pivrel=0.1
 
 *-----------------------------------------------------------------
 * FORCE
 *-----------------------------------------------------------------
 vsupply vdd 0 {vdd}
+vripple vdd ripple dc 0 ac 0
 vcm cm 0 0.9
 vinp inp cm dc 0 ac 0.5
 vinn inn cm dc 0 ac -0.5
@@ -17,21 +21,25 @@ vop outp 0 0.9
 von outn 0 0.9
 vdeg vdeg 0 1.2
 
-* follower source bias on the cell's own supply
+* follower source bias on the rippled supply, as the cell's own bias will be
 ipref vbp 0 {ip}
-xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
+xpref vbp vbp ripple ripple sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
 
 *-----------------------------------------------------------------
 * DUT
 *-----------------------------------------------------------------
-xdut inp inn outp outn vdeg vbp vdd 0 ota_degen_core
+xdut inp inn outp outn vdeg vbp ripple 0 ota_degen_core
 
 *-----------------------------------------------------------------
 * MEASURES
 *-----------------------------------------------------------------
-* The differential output current is half the difference of the currents into
-* vop and von. Newton steps on the input, each an operating point, with the
-* tuned Gm as the slope; the null must fall below 1 pA within 8 steps, and
+* Every transconductance is half the difference of the currents into vop and
+* von. The tuning runs at 100 kHz and 1 MHz together, so the signal Gm at 1 MHz
+* comes with it. The ripple transconductance has 1 V of ripple in series with the
+* supply and the inputs at ac 0. A matched cell gives no differential ripple
+* current at all, so it is floored at 1e-18 A/V to keep psrr_db finite.
+* The null takes a linear step from the tuned Gm, then secant steps, each an
+* operating point; the output current must fall below 1 pA within 8 points, and
 * vos_mv is printed only then.
 
 *-----------------------------------------------------------------
@@ -48,27 +56,35 @@ let f_high = 0
 let f = 0
 let side = 0
 let steps = 2
+let vmid = 0
 let gm = 0
 let gm_us = 0
+let gm_1meg = 0
+let gm_1meg_high = 0
+let gdd = 0
 
 * the degeneration gate, by regula falsi with the Illinois step between
 * 0.3 V and the supply, for 100 uS at 100 kHz
 alter vdeg dc = $&low
-ac lin 1 100k 100k
-let f_low = real(i(vop) - i(von))/2 - target
+ac dec 1 100k 1meg
+let f_low = real(i(vop)[0] - i(von)[0])/2 - target
+let gm_1meg = mag(i(vop)[1] - i(von)[1])/2
 destroy all
 alter vdeg dc = $&high
-ac lin 1 100k 100k
-let f_high = real(i(vop) - i(von))/2 - target
+ac dec 1 100k 1meg
+let f_high = real(i(vop)[0] - i(von)[0])/2 - target
+let gm_1meg_high = mag(i(vop)[1] - i(von)[1])/2
 destroy all
 let vmid = high
 let f = f_high
+let gm_1meg = gm_1meg_high
 if f_low*f_high < 0
   while steps < 40
     let vmid = high - f_high*(high - low)/(f_high - f_low)
     alter vdeg dc = $&vmid
-    ac lin 1 100k 100k
-    let f = real(i(vop) - i(von))/2 - target
+    ac dec 1 100k 1meg
+    let f = real(i(vop)[0] - i(von)[0])/2 - target
+    let gm_1meg = mag(i(vop)[1] - i(von)[1])/2
     destroy all
     let steps = steps + 1
     if abs(f) < 1e-8
@@ -94,14 +110,29 @@ end
 let gm = f + target
 let gm_us = gm*1e6
 
+* ripple
+alter vinp ac = 0
+alter vinn ac = 0
+alter vripple ac = 1
+ac lin 1 1meg 1meg
+let gdd = mag(i(vop) - i(von))/2
+destroy all
+let gdd_floor = max(gdd, 1e-18)
+let psrr_db = db(gm_1meg/gdd_floor)
+let gm_1meg_us = gm_1meg*1e6
+let gdd_na = gdd*1e9
+
 * null search
 let vid = 0
 let io = 0
 let iocm = 0
 let io_zero = 0
+let vid_last = 0
+let io_last = 0
+let slope = gm
 let residual = 1
-let newton = 0
-while newton < 8
+let points = 0
+while points < 8
   let half = vid/2
   alter vinp dc = $&half
   let half = -vid/2
@@ -110,30 +141,38 @@ while newton < 8
   let io = (i(vop) - i(von))/2
   let iocm = (i(vop) + i(von))*1e6
   destroy all
-  if newton = 0
+  if points = 0
     let io_zero = io*1e9
+  else
+    let slope = (io - io_last)/(vid - vid_last)
   end
   let residual = abs(io)
-  let newton = newton + 1
+  let points = points + 1
   if residual < 1e-12
     break
   end
-  let vid = vid - io/gm
+  let vid_last = vid
+  let io_last = io
+  let vid = vid - io/slope
 end
+
 echo "vdeg_v = $&vmid"
 echo "tune_steps = $&steps"
 echo "gm_us = $&gm_us"
-echo "null_steps = $&newton"
+echo "gm_1meg_us = $&gm_1meg_us"
+echo "gdd_na_per_v = $&gdd_na"
+echo "null_steps = $&points"
 echo "io_zero_na = $&io_zero"
 if abs(f) >= 1e-8
-  echo "tuning stopped $&f A/V from 100 uS after $&steps steps"
+  echo "error: tuning stopped $&f A/V from 100 uS after $&steps steps"
 else
+  echo "psrr_db = $&psrr_db"
   if residual < 1e-12
     let vos_mv = vid*1e3
     echo "vos_mv = $&vos_mv"
     echo "iout_cm_null_ua = $&iocm"
   else
-    echo "null search stopped at $&residual A after $&newton steps"
+    echo "error: null search stopped at $&residual A after $&points points"
   end
 end
 .endc
