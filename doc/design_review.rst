@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), and the review of the block step around the drawn input stage adds five more (DR-11 to DR-15). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
+The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), the review of the block step around the drawn input stage adds five more (DR-11 to DR-15), and the review of the block around the re-sized stage adds four (DR-16 to DR-19). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - open (sizer:pass1:basic, sizer:pass1:crossed, sizer:pass1:adaptive)
    * - DR-11
      - The drawn input stage misses the offset row: 3-sigma of 16 to 18 mV over 40 samples, 55 % of it in the follower.
-     - The stage is re-sized (doc/ota_degen_core.md). offset_core and psrr_core run over 40 samples at tt, ss and ff after extraction in ``signoff run`` (stretch rows core_offset, at most 7 mV, and core_psrr, at least 40 dB). tests/offset_methods.test holds the hand sum of the gate-step sensitivities to the sample sigma at tt, and the null search to -i_o(0)/Gm. ``make shares`` prints the device shares before and after.
+     - The stage is re-sized (doc/ota_degen_core.md). mismatch_core, one deck for offset and PSRR, runs over 40 samples at tt, ss and ff after extraction in ``signoff run`` (stretch rows core_offset, at most 7 mV, and core_psrr, at least 40 dB). tests/offset_methods.test holds the hand sum of the gate-step sensitivities to the sample sigma at tt, and the null search to -i_o(0)/Gm. ``make shares`` prints the device shares before and after.
      - covered for the input stage; open for the whole block (ota_degen:spec:offset)
    * - DR-12
      - The degeneration gate runs out of supply at ss for 115 uS.
@@ -81,9 +81,25 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - covered in the tuning study; open for the block (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31)
    * - DR-14
      - Supply ripple reaches the output through vdeg in a mismatched sample.
-     - psrr_core puts the bench's bias diode on the rippled supply and holds the input stage alone; vdeg is a quiet source there. The block's psrr bench with the replica loop driving vdeg covers the case.
+     - mismatch_core puts the bench's bias diode on the rippled supply and holds the input stage alone; vdeg is a quiet source there. The block's psrr bench with the replica loop driving vdeg covers the case.
      - open (ota_degen:spec:psrr)
    * - DR-15
      - The planted faults name devices that the drawn stage does not have.
      - The tail_mirror_1p5 and degen_double_width entries of the block, written for the stage as drawn.
      - open (fault:tail_mirror_1p5, fault:degen_double_width)
+   * - DR-16
+     - The code window misses gm_code31 at ss, because R_G's temperature law goes straight into Gm.
+     - The replica loop and DAC of the bias step, with a and m set against gm_code0 and gm_code31 at tt, ss and ff and at the two crossings of transistors against passives.
+     - open (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31, crossings:ota_degen)
+   * - DR-17
+     - The replica reads R_deg wrongly with its lower end at the follower-source level.
+     - A bench of the replica's error against a held vdeg at tt, ss and ff and codes 0 and 31, and Gm at code 16 over 40 mismatch samples, both with the replica loop.
+     - open (ota_degen:spec:gm)
+   * - DR-18
+     - The current budget leaves out the vbp diode.
+     - The supply bench of the block at ss, code 31 and at the low-sheet crossing, printing each branch's current, with the vbp diode at a quarter of I_B.
+     - open (ota_degen:spec:idd, ota_degen:spec:idd_code_ends)
+   * - DR-19
+     - The block's signoff run cannot fit CI: an extracted core_hd3 run took 10 to 14 minutes and the mismatch rows ran two decks a sample.
+     - doc/ci_time.md. core_hd3 runs one settling and one measured period of 128 points, and its core benches factor with KLU at a pivot ratio of 0.1. An extracted core_hd3 run at tt fell from 588 to 2.7 CPU seconds in one side-by-side run. The short form reads within 0.03 dB of the long one at tt, ss and ff on the schematic and at tt and ss extracted (``make hd3long``), and tests/hd3_form.test holds it to the long form at tt within 0.3 dB, reads its floor on a linear stand-in below -100 dB and checks that a window of no whole number of periods is refused. Offset and PSRR share mismatch_core, one model load a sample. The timed ``.ci/run`` on two cores and the projection for release 1 are in doc/ci_time.md.
+     - covered

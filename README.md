@@ -41,7 +41,7 @@ To load the package from tclsh, in the project's root:
 | target | what it does |
 |---|---|
 | `make layout` | draws build/ota_degen_core/ota_degen_core.gds with Magic |
-| `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff, and prints the headroom of every device from both (benches/core_margins.tcl); it also runs the 40 mismatch samples of offset_core and psrr_core on the schematic |
+| `make core` | runs the core benches with `signoff sim` on the schematic and on the extracted netlist at tt, ss and ff, and prints the headroom of every device from both (benches/core_margins.tcl); it also runs the 40 mismatch samples of mismatch_core on the schematic |
 | `make shares` | prints each device's share of the input offset from 1 mV gate steps at tt, ss and ff, for the cell and for the sizes it was first drawn with (benches/offset_shares.tcl) |
 | `make guard` | runs the guard-ring check, checks/guard_ring.py, on the built layout |
 | `make original` | compares the built layout with the kit's cells (checks/original.py), in place of signoff's original check, which signoff runs for cell libraries only |
@@ -49,11 +49,12 @@ To load the package from tclsh, in the project's root:
 | `make tuning` | runs the tuning study (study/tuning/) for every degeneration candidate at the eleven points and prints one line a candidate with its least room below vdd, least gate voltage and worst HD3 (doc/tuning_study.md) |
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate, and the drawn cell before and after its offset repair; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make squarelaw` | fits the square-law constants of nfet_01v8 and pfet_01v8 from ngspice sweeps into tables/sky130/squarelaw.csv (tables/sky130/fit_squarelaw.tcl), which the sizer's first pass reads |
+| `make hd3long` | runs core_hd3 beside its long form (two settling and four measured periods of 4096 points, which make writes from core_hd3.sp) on the schematic at tt, ss and ff and on the extracted netlist at tt and ss, and fails when the two differ by more than 0.3 dB (study/hd3long/compare.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
-CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole. On two cores (`taskset -c 0,1` on a clean clone, 2026-12-25) it took 51 minutes against its limit of 60, of which signoff's spec check took 46: the three extracted core_hd3 runs take about 14 minutes each and the 240 extracted mismatch samples about 9 seconds each. On eight cores it took 20 minutes.
+CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1.
 
-`make build` rebuilds the square-law constants under build/tables/sky130/ (two ngspice sweeps, a few seconds), and signoff's rebuilt check holds the committed tables/sky130/squarelaw.csv to that copy.
+`make build` rebuilds the square-law constants under build/tables/sky130/ (two ngspice sweeps, a few seconds), and signoff's rebuilt check holds the committed tables/sky130/squarelaw.csv to that copy. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test.
 
 ## Files
 
