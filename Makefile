@@ -137,14 +137,15 @@ clean:
 	rm -rf build
 
 # The HD3 bench in its long form, two settling and four measured periods of 4096
-# points each, beside the short form that signoff runs, on the schematic at tt, ss
-# and ff and on the extracted netlist at tt and ss
+# points each
 $(HD3_LONG): benches/core_hd3.sp
 	@mkdir -p $(@D)
 	sed -e '1s/.*/ota_degen_core: HD3 at 100 mV peak differential and 100 kHz, Gm tuned to 100 uS, long form (made by make from core_hd3.sp)/' \
 	    -e 's/^let settle = 1$$/let settle = 2/' -e 's/^let periods = 1$$/let periods = 4/' -e 's/^let points = 128$$/let points = 4096/' $< > $@
 	test $$(grep -cE '^let (settle = 2|periods = 4|points = 4096)$$' $@) = 3
 
+# The long form beside the short one that signoff runs, on the schematic at tt, ss
+# and ff and on the extracted netlist at tt and ss
 hd3long: $(HD3_LONG) $(CORE_GDS)
 	signoff sim signoff/ota_degen.toml core_hd3 core_hd3_long --schematic -j $$(nproc) --out build/hd3long/schematic
 	signoff sim signoff/ota_degen.toml core_hd3 core_hd3_long --corner tt,ss -j $$(nproc) --out build/hd3long/extracted

@@ -6,7 +6,8 @@ ota_degen_core: degeneration gate for Gm of 80 and 121 uS, and its room below vd
 .param ip=4.6u
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
 * KLU factors the extracted netlist two to three times faster than Sparse. At its
-* default pivot ratio it fails the first transient step there; at 0.1 it does not.
+* default pivot ratio a transient there stops within its first nanoseconds; at 0.1
+* it runs and every figure equals Sparse's.
 .option klu pivrel=0.1
 
 *-----------------------------------------------------------------
