@@ -7,7 +7,7 @@ ota_degen_core: operating point of every device at the input trough and peak, Gm
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
 * KLU factors the extracted netlist two to three times faster than Sparse. At its
 * default pivot ratio a transient there stops within its first nanoseconds; at 0.1
-* it runs and every figure equals Sparse's.
+* it runs, and gives Sparse's figures where doc/ci_time.md compares the two.
 .option klu pivrel=0.1
 
 *-----------------------------------------------------------------
