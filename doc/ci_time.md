@@ -38,7 +38,7 @@ Each run is one ngspice process with one thread. Its seconds are taken from its 
 | psrr_core | 120 | 5.9, 17.6 | 407 | | | |
 | mismatch_core | | | | 120 | 2.8, 5.8 | 175 |
 
-Every row kept its limits, corners, samples and statistics, and every figure came out as before: core_offset 5.5438 mV (3-sigma at ff), core_psrr 68.527 dB (ss sample 24), core_hd3 -57.39 dB at ss against -57.40 dB, core_tune's rooms 0.786 and 0.522 V. The rows core_offset and core_psrr read the same 120 runs of mismatch_core.
+Every row kept its limits, corners, samples and statistics. core_offset (5.5438 mV, 3-sigma at ff), core_psrr (68.527 dB, ss sample 24), core_idd (36.803 uA) and core_tune's rooms (0.786 and 0.522 V at ss) came out as before to every printed digit, core_gm moved within the gate search's tolerance (99.994 to 100.000 uS before, 100.000 to 100.003 uS after), and core_hd3 by the gap between the forms (-57.401 dB at ss before, -57.390 dB after). The rows core_offset and core_psrr read the same 120 runs of mismatch_core.
 
 ## Where the extracted transient spent its time
 
