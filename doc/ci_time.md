@@ -8,6 +8,7 @@ Both timed runs below are `CI=true taskset -c 0,1 bash .ci/run` on a clean clone
 |---|---|---|
 | before | 1c9fd84 (b36daf8 with the locked limits copied) | 2050 s (34.2 min) |
 | after | 2072f4b | 395 s (6.6 min) |
+| after, last commit of the repair | be8ef90 (comments and documents only since 2072f4b) | 402 s (6.7 min) |
 
 The README used to give 51 minutes for the same run at 6f7e49a; that run shared its two cores with other work, and we could not repeat it.
 
@@ -132,5 +133,6 @@ With make test at twice today's 193 s for the block's own tests, make build at 3
 ## Not run
 
 - The full CI on eight cores after the change, and a run on a fresh machine whose installs are not yet there.
+- `ac lin 2 100k 1meg` gave one frequency point in ngspice 45, so mismatch_core asks for `ac dec 1 100k 1meg`, which gives 100 kHz and 1 MHz exactly.
 - The spur and biquad benches do not exist; their lines in the projection are assumptions, not measurements.
 - The stand-in for the block is three stages side by side, without the CMFB and replica loops, whose feedback can cost Newton iterations that the stand-in does not show.
