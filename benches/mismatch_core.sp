@@ -61,7 +61,6 @@ let vmid = 0
 let gm = 0
 let gm_us = 0
 let gm_1meg = 0
-let gm_1meg_high = 0
 let gdd = 0
 
 * the degeneration gate, by regula falsi with the Illinois step between
@@ -69,16 +68,14 @@ let gdd = 0
 alter vdeg dc = $&low
 ac dec 1 100k 1meg
 let f_low = real(i(vop)[0] - i(von)[0])/2 - target
-let gm_1meg = mag(i(vop)[1] - i(von)[1])/2
 destroy all
 alter vdeg dc = $&high
 ac dec 1 100k 1meg
 let f_high = real(i(vop)[0] - i(von)[0])/2 - target
-let gm_1meg_high = mag(i(vop)[1] - i(von)[1])/2
+let gm_1meg = mag(i(vop)[1] - i(von)[1])/2
 destroy all
 let vmid = high
 let f = f_high
-let gm_1meg = gm_1meg_high
 if f_low*f_high < 0
   while steps < 40
     let vmid = high - f_high*(high - low)/(f_high - f_low)

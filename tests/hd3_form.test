@@ -89,9 +89,9 @@ test hd3-window-two {two whole periods are read, with the harmonics in bins 2 an
 
 # FORM COMPARISON
 # study/hd3long/compare.tcl on written run folders
-proc compare {name} {
+proc compare {name args} {
     global root cases
-    set status [catch {exec tclsh [file join $root study hd3long compare.tcl] [file join $cases $name] 2>@1} output]
+    set status [catch {exec tclsh [file join $root study hd3long compare.tcl] [file join $cases $name] {*}$args 2>@1} output]
     return [list $status $output]
 }
 
@@ -112,6 +112,7 @@ test hd3-forms-apart-reversed {a gap of -0.3001 dB fails} -body {
 
 foreach {name pattern} {
     lonely "*core_hd3/tt/run.log*no log*"
+    short_only "*core_hd3/ff has no run of core_hd3_long*"
     nofigure "*printed no 'hd3_db'*"
     garbled "*unparsed figure*"
     refused "*not a whole number*"
@@ -123,5 +124,15 @@ foreach {name pattern} {
         list $status [string match $pattern $output]
     } -result {1 1}
 }
+
+test hd3-forms-limit {a garbled limit is refused} -body {
+    lassign [compare agree 0.3dB] status output
+    list $status [string match "*must be a positive number*" $output]
+} -result {1 1}
+
+test hd3-forms-limit-zero {a limit of zero is refused} -body {
+    lassign [compare agree 0] status output
+    list $status [string match "*must be a positive number*" $output]
+} -result {1 1}
 
 cleanupTests

@@ -10,6 +10,10 @@ lassign $argv folder limit
 if {$limit eq ""} {
     set limit 0.3
 }
+if {![fs::number $limit] || $limit <= 0} {
+    puts stderr "hd3 forms: the limit '$limit' must be a positive number of dB"
+    exit 2
+}
 if {[catch {fs::measure::hd3_forms $folder} rows]} {
     puts stderr "hd3 forms: $rows"
     exit 1

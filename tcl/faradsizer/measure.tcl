@@ -130,6 +130,11 @@ proc fs::measure::hd3_forms {folder {short core_hd3} {long core_hd3_long}} {
     if {![llength $points]} {
         error "no runs of $long under [file join $folder spec]"
     }
+    foreach point [glob -nocomplain -tails -types d -directory [file join $folder spec $short] *] {
+        if {$point ni $points} {
+            error "[file join $folder spec $short $point] has no run of $long beside it"
+        }
+    }
     set rows {}
     foreach point $points {
         set row [list $point]

@@ -43,7 +43,7 @@ Every row kept its limits, corners, samples and statistics. core_offset (5.5438 
 
 ## Where the extracted transient spent its time
 
-We took the extracted core_hd3 at tt apart in one-thread ngspice runs with `rusage everything`, from the deck and netlist that `signoff sim signoff/ota_degen.toml core_hd3 --corner tt` wrote, with the bisection and the transient run apart at the gate that the bisection found (0.7698 V).
+We took the extracted core_hd3 at tt apart in one-thread ngspice runs with `rusage everything` on 2026-12-25 (one-off probes whose scripts are not kept), from the deck and netlist that `signoff sim signoff/ota_degen.toml core_hd3 --corner tt` wrote, with the bisection and the transient run apart at the gate that the bisection found (0.7698 V).
 
 | | schematic | extracted |
 |---|---|---|
@@ -65,7 +65,7 @@ KLU, ngspice's other solver, factors the same matrix in 1.1 ms against Sparse's 
 
 core_hd3 now settles for one period and measures one period of 128 points (step 78.125 ns, 264 steps), in place of two settling and four measured periods of 4096 points each (step 2.44 ns, 24583 steps). The search for the gate is regula falsi with the Illinois step from the bracket 0.3 V to vdd, as in core_tune, which needs five or six analyses where the bisection needed 21. The window is taken from the input source's frequency, and the deck refuses a window that is not a whole number of periods, or a step that leaves the FFT short of its periods, and prints no hd3_db then.
 
-A grid of forms at a fixed gate, on the schematic at tt, ss and ff and extracted at tt and ss, read within 0.015 dB of the long form for 128, 256, 512 and 1024 points a period after one settling period, and a quarter or half period of settling read within 0.04 dB. Without settling the reading moved by 0.4 to 0.8 dB, so one period stays. `make hd3long` runs the long form, which make writes from the short deck with its three window lines changed, beside the short one.
+A grid of forms at a fixed gate (one-off probe runs on 2026-12-25 whose scripts are not kept), on the schematic at tt, ss and ff and extracted at tt and ss, read within 0.016 dB of the long form for 128, 256, 512 and 1024 points a period after one settling period, and a quarter or half period of settling read within 0.04 dB. Without settling the reading moved by 0.4 to 0.8 dB, so one period stays. `make hd3long` runs the long form, which make writes from the short deck with its three window lines changed, beside the short one.
 
 | point | short (dB) | long (dB) | gap (dB) |
 |---|---|---|---|
@@ -96,7 +96,7 @@ offset_core and psrr_core are one deck, mismatch_core, which loads the models on
 
 ## Projection for release 1
 
-The block's locked rows, its three faults and the stage's remaining rows, counted in runs on a netlist three times the stage's. The seconds a run were measured in one-thread runs of the new decks on a stand-in made of three extracted stages in one cell (6133 equations), at tt on 2026-12-25, except where the last column says otherwise. A bench of the block without a gate search is counted at the tuned bench's time.
+The block's locked rows, its three faults and the stage's remaining rows, counted in runs on a netlist three times the stage's. The seconds a run were measured in one-thread runs of the new decks (one-off probes whose scripts are not kept) on a stand-in made of three extracted stages in one cell (6133 equations), at tt on 2026-12-25, except where the last column says otherwise. A bench of the block without a gate search is counted at the tuned bench's time.
 
 | item | runs | s a run | CPU s | basis |
 |---|---|---|---|---|
