@@ -8,13 +8,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw hd3long clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long clean
 
 all: build signoff
 
 HD3_LONG := build/study/hd3long/core_hd3_long.sp
+TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff,build/tables/sky130/$(device)_$(corner).csv))
 
-build: deps layout build/tables/sky130/squarelaw.csv $(HD3_LONG)
+build: deps layout build/tables/sky130/squarelaw.csv $(TABLES) $(HD3_LONG)
 
 deps:
 	@tools/deps
@@ -132,6 +133,14 @@ squarelaw:
 
 build/tables/sky130/squarelaw.csv: tables/sky130/fit_squarelaw.tcl tcl/faradsizer/lawfit.tcl tcl/faradsizer/ngspice.tcl
 	tclsh tables/sky130/fit_squarelaw.tcl -out $@ -runs build/tables/squarelaw_rebuilt
+
+# gm/ID and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff for the sizer's
+# second pass, rebuilt under build/ in the same way. One run writes all six.
+tables:
+	tclsh tables/sky130/sweep.tcl
+
+$(TABLES) &: tables/sky130/sweep.tcl tcl/faradsizer/ngspice.tcl
+	tclsh tables/sky130/sweep.tcl -out build/tables/sky130 -runs build/tables/sweep_rebuilt
 
 clean:
 	rm -rf build

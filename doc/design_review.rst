@@ -17,8 +17,8 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - covered for the input stage; open for the whole block (ota_degen:spec:hd3)
    * - DR-2
      - The tuning code moves only part of 1/Gm, so gm_code0 and gm_code31 fail with a DAC of I_UNIT (48 + code).
-     - Pass 2 of the sizer (Gm at codes 0, 16 and 31) and the gm_code0 and gm_code31 rows on the whole block.
-     - open (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31, sizer:pass2:*)
+     - Pass 2 of the sizer prints Gm at codes 0, 16 and 31 at tt, ss and ff and the largest DAC offset a that holds both code ends with 5 % margin (doc/sizer.md). ``pass2-code-closed-form`` in tests/pass2.test holds Gm at code 16 to 1/(2/gm + R (1 + gmb/gm)) within 1 %, and ``pass2-dac-offset`` holds a and a + 1 to the code ends. For the user's degen request no a holds both ends at ss. The gm_code0 and gm_code31 rows on the whole block are still to come.
+     - covered for the sizer; open for the block (ota_degen:spec:gm_code0, ota_degen:spec:gm_code31)
    * - DR-3
      - A beta-multiplier reference is PTAT, so idd fails hot and HD3 fails cold.
      - The bias reference of the whole block with its bias and supply benches. The input stage study already runs the stage with its bias spread (the rhigh and rlow points). The study also found that ngspice leaves out the xhigh_po card's temperature coefficients, which the reference must allow for.
@@ -33,12 +33,12 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - open (ota_degen:spec:cmfb_phase_margin)
    * - DR-6
      - The tables miss the triode region of the degeneration devices.
-     - The triode grid of the tables and its interpolation test (sizer pass 2).
-     - open (sizer:tables:sky130)
+     - The tables of tables/sky130/ carry a triode grid from -0.2 to 0.2 V in 5 mV steps, read by monotone cubic interpolation (doc/sizer.md). tests/tables.test holds interpolated I_D to a direct ngspice .op at three off-grid points within 0.2 %, one of them in triode near V_DS = 0, and ``pass2-against-ngspice`` holds the solve of a degenerated pair on the tables to an ngspice .dc of the same circuit (Gm within 0.2 %, HD3 within 0.2 dB). sizer:predicted:degen is still to come.
+     - covered for the tables; open for the compare (sizer:predicted:degen)
    * - DR-7
      - Pass 2 corrected Gm only, and the user's degen example is infeasible as first posed.
-     - Pass 2 adjusting Gm and HD3 together, with the user's degen command as a test case.
-     - open (sizer:pass2:*)
+     - Pass 2 adjusts Gm and HD3 together for at most 20 steps and stops with the best figures and the target out of reach (doc/sizer.md). ``pass2-user-commands`` in tests/pass2.test runs the user's degen command and expects HD3 at or below -50 dB or that error. It gives the error: best HD3 -43.9 dB at ff (-63.2 dB at tt), Gm 100.03 uS at tt.
+     - covered
    * - DR-8
      - The eq. 2.10 fault would pass the check named to catch it.
      - The unit test ``sizer-crossed-cancels`` in tests/sizer_pass1.test expands the transfer of pass 1's crossed sizes at ratio 2 and 4 without the eq. 2.10 code and holds its cubic coefficient under 1 % of one pair's. Pass 1's predicted HD3 leaves the cubic term out, so it rests on the cancellation (doc/sizer.md). The crossed cancellation-gain check against simulation and the planted eq210_exponents_swapped fault are still to come.
@@ -49,8 +49,8 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - open (fault:degen_double_width)
    * - DR-10
      - Bad input reached the solver.
-     - The bad-input cases of tests/cases/sizer/bad_requests.txt, run by tests/sizer_pass1.test, among them -ibias 10u, -ibias 8u, -gm 100, -topology foo and -kit nokit. Each must fail with one line naming the option, leave its folder empty and stop tclsh with a non-zero exit. Newton's residual test belongs to pass 2.
-     - covered for pass 1; open for the residual (sizer:pass2:*)
+     - The bad-input cases of tests/cases/sizer/bad_requests.txt, run by tests/sizer_pass1.test, among them -ibias 10u, -ibias 8u, -gm 100, -topology foo and -kit nokit. Each must fail with one line naming the option, leave its folder empty and stop tclsh with a non-zero exit. Pass 2's Newton stops with an error when the residual is not below 1 nA after 50 iterations (``pass2-newton-impossible``, ``pass2-newton-residual`` in tests/pass2.test).
+     - covered
    * - R2-1
      - The crossings study could pass a block whose tails have collapsed, because only the shortest bench ran at ss, -40 C, 1.62 V.
      - The input stage study runs the HD3, Gm and headroom figures at both crossings (ss_cold, ff_hot). For the whole block, every crossing must run gm at codes 0, 16 and 31, hd3, supply, bias, cm, cmfb and start-up from zero, held to the table's limits.

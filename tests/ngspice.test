@@ -22,6 +22,11 @@ test ngspice-parse-error-line {an ngspice error line voids the run} -body {
     string match "Error: no such vector*" [lindex $errors 0]
 } -result 1
 
+test ngspice-parse-error-after-progress {an error line that follows a progress line on the same line of the log voids the run} -body {
+    lassign [fs::ngspice::parse [file join $cases error_after_progress.out]] figures errors
+    string match "Error: no such vector*" [lindex $errors 0]
+} -result 1
+
 test ngspice-parse-missing {a missing log is an error} -body {
     lassign [fs::ngspice::parse [file join $cases nothing.out]] figures errors
     llength $errors

@@ -18,7 +18,7 @@ proc quiet {args} {
     rename ::puts ::puts_saved
     proc ::puts {args} {}
     try {
-        return [fs::size ota {*}$args]
+        return [fs::size ota {*}$args -passes 1]
     } finally {
         rename ::puts {}
         rename ::puts_saved ::puts
@@ -110,9 +110,9 @@ test sizer-hand-degen {the user's degen request} -body {
     # V_eff = I_P / (Gm N) = 0.0809543 V; beta = I_P / V_eff^2
     set veff 0.0809543
     set beta [expr {20e-6 / 0.0809543 ** 2}]
-    # R = (N - 1) V_eff / I_P = 5952.2 Ohm; each of M3, M4: beta_r = 1 / (R V_eff)
+    # R = (N - 1) V_eff / I_P = 5952.2 Ohm; M3 and M4 side by side: beta_r = 1 / (4 R V_eff)
     set resistance 5952.2
-    set beta_r [expr {1.0 / (5952.2 * 0.0809543)}]
+    set beta_r [expr {1.0 / (4.0 * 5952.2 * 0.0809543)}]
     list [close_to [dict get $design factor] $factor 1e-3] [close_to [dict get $design veff] $veff 1e-3] \
         [close_to [dict get $design devices m1 beta] $beta 1e-3] \
         [close_to [dict get $design resistance] $resistance 1e-3] \
@@ -124,11 +124,11 @@ test sizer-hand-degen {the user's degen request} -body {
 
 test sizer-hand-adaptive {adaptive at 100 uS, 40 uA, L 2 um} -body {
     set design [quiet -topology adaptive -gm 100u -ibias 40u -vin_pk 100m -lmin 2]
-    # beta = 1e-8 / 40e-6 = 2.5e-4; beta56 = beta / 2; V_CM - V_T = sqrt(40e-6 / 1.25e-4)
-    set drive 0.5656854
+    # beta = 1e-8 / 40e-6 = 2.5e-4; beta' = beta / 2; beta56 = 2 beta'; V_CM - V_T = sqrt(40e-6 / 2.5e-4)
+    set drive 0.4
     list [close_to [dict get $design devices m1 beta] 2.5e-4 1e-3] \
-        [close_to [dict get $design devices m5 beta] 1.25e-4 1e-3] \
-        [close_to [dict get $design devices m5 w_um] [expr {2 * 1.25e-4 / [mu_cox 2.0] * 2}] 1e-3] \
+        [close_to [dict get $design devices m5 beta] 2.5e-4 1e-3] \
+        [close_to [dict get $design devices m5 w_um] [expr {2 * 2.5e-4 / [mu_cox 2.0] * 2}] 1e-3] \
         [close_to [dict get $design drive] $drive 1e-3] [close_to [dict get $design bound] 0.8 1e-3] \
         [dict get $design hd3]
 } -result {1 1 1 1 1 0.0}
@@ -203,6 +203,20 @@ test sizer-crossed-hd3-dft {crossed HD3 and the gain against a DFT of the exact 
     list [close_to [dict get $design hd3] $crossed 0.01] [close_to [dict get $design basic_hd3] $basic 0.01] \
         [close_to [dict get $design gain] [expr {$basic / $crossed}] 0.02]
 } -result {1 1 1}
+
+test sizer-eq-2.16-numeric {M5 and M6 on the gates of eq. 2.14 add beta56 dV^2 / 2 to the tail, not beta56 dV^2} -body {
+    set beta56 2.5e-4
+    set drive 0.3
+    set result {}
+    foreach dv {0.02 0.1 0.2} {
+        set tail [expr {$beta56 * ($drive - $dv / 2.0) ** 2 + $beta56 * ($drive + $dv / 2.0) ** 2}]
+        set quiescent [expr {2.0 * $beta56 * $drive ** 2}]
+        lappend result [close_to [expr {$tail - $quiescent}] [expr {$beta56 * $dv ** 2 / 2.0}] 1e-9] \
+            [close_to [expr {$tail - $quiescent}] [expr {$beta56 * $dv ** 2}] 0.1]
+    }
+    set design [quiet -topology adaptive -gm 100u -ibias 20u]
+    lappend result [close_to [dict get $design devices m5 beta] [expr {2.0 * [dict get $design beta_prime]}] 1e-9]
+} -result {1 0 1 0 1 0 1}
 
 test sizer-adaptive-cancels {the cubic term vanishes at beta' = beta/2 and only there} -body {
     set design [quiet -topology adaptive -gm 100u -ibias 20u]
@@ -342,10 +356,10 @@ test sizer-suffixes {SPICE suffixes} -body {
 } -result {1 1 1 1 1 1 1 1 1}
 
 # THE USER'S COMMANDS
-test sizer-user-commands {the user's two commands print both designs} -body {
+test sizer-user-commands {the user's two commands print both designs of pass 1} -body {
     set script "lappend auto_path [list [file join $root tcl]]; package require faradsizer
-        fs::size ota -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1
-        fs::size ota -topology crossed -gm 100u -ratio 2"
+        fs::size ota -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1 -passes 1
+        fs::size ota -topology crossed -gm 100u -ratio 2 -passes 1"
     set output [exec [info nameofexecutable] << $script]
     list [regexp {fs::size ota -topology degen .*HD3 -50.0 dB at 100.0 mV peak} $output] \
         [regexp {gm/ID 24.7 /V at V_ov 81 mV needs moderate or weak inversion} $output] \

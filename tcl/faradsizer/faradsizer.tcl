@@ -11,6 +11,7 @@ proc fs::number {text} {
 }
 
 source [file join $fs::home ngspice.tcl]
+source [file join $fs::home tables.tcl]
 source [file join $fs::home measure.tcl]
 source [file join $fs::home headroom.tcl]
 source [file join $fs::home mismatch.tcl]
@@ -18,5 +19,6 @@ source [file join $fs::home tuning.tcl]
 source [file join $fs::home fit.tcl]
 source [file join $fs::home lawfit.tcl]
 source [file join $fs::home squarelaw.tcl]
+source [file join $fs::home solve.tcl]
 
 package provide faradsizer 0.1

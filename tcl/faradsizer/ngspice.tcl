@@ -72,7 +72,9 @@ proc fs::ngspice::parse {log} {
     close $fh
     set figures [dict create]
     set errors {}
-    foreach line [split $text \n] {
+
+    # Progress lines end in a carriage return, and the next message follows on the same line
+    foreach line [split [string map {\r \n} $text] \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
             if {[string is double -strict $value] && ![string match -nocase *nan* $value]
                 && ![string match -nocase *inf* $value]} {

@@ -365,10 +365,11 @@ proc fs::squarelaw::degen {request} {
         m1 [device $request pair $beta $side] \
         m2 [device $request pair $beta $side]]
 
-    # M3 and M4 are taken in series between the sources, each gate at its own side's
-    # input, so each sits in triode at the pair's V_eff and R = 2 / (2 beta_r V_eff).
+    # M3 and M4 lie side by side between the sources, each gate on one input, as in
+    # the MOS-degenerated cell of Krummenacher and Joehl. Each sits in triode at the
+    # pair's V_eff, so 1/R = 2 (2 beta_r V_eff).
     if {$resistance > 0.0} {
-        set beta_r [expr {1.0 / ($resistance * $veff)}]
+        set beta_r [expr {1.0 / (4.0 * $resistance * $veff)}]
         dict set devices m3 [device $request degeneration $beta_r 0.0]
         dict set devices m4 [device $request degeneration $beta_r 0.0]
     }
@@ -381,9 +382,12 @@ proc fs::squarelaw::adaptive {request} {
     set side [dict get $request ibias]
     set gm [dict get $request gm]
 
-    # eq. 2.12 to 2.16 for a tail of 2 I_P' + beta' dV^2: linear at beta' = beta56 = beta/2
+    # eq. 2.12 to 2.16 for a tail of 2 I_P' + beta' dV^2, linear at beta' = beta/2. With
+    # the gates of eq. 2.14 the tail is 2 beta56 (V_CM - V_T)^2 + beta56 dV^2 / 2, so
+    # beta' = beta56 / 2 and beta56 = beta, not the beta/2 that eq. 2.16 as printed gives.
     set beta [expr {$gm ** 2 / $side}]
-    set beta56 [expr {$beta / 2.0}]
+    set beta_prime [expr {$beta / 2.0}]
+    set beta56 [expr {2.0 * $beta_prime}]
     set drive [expr {sqrt($side / $beta56)}]
     set veff [expr {sqrt($side / $beta)}]
     set bound [expr {2.0 * $veff}]
@@ -391,7 +395,7 @@ proc fs::squarelaw::adaptive {request} {
 
     return [dict create topology adaptive request $request gm $gm veff $veff \
         bound $bound amplitude $amplitude amplitude_given $given hd3 0.0 \
-        beta_prime $beta56 drive $drive devices [dict create \
+        beta_prime $beta_prime beta56 $beta56 drive $drive devices [dict create \
             m1 [device $request pair $beta $side] \
             m2 [device $request pair $beta $side] \
             m5 [device $request "adaptive tail" $beta56 $side] \
@@ -551,7 +555,8 @@ proc fs::squarelaw::report {design} {
                 N = 1 + I_P R / V_eff = [format %.3f [dict get $design factor]]"
         }
         adaptive {
-            lappend lines "  beta' = beta56 [format %.1f [expr {[dict get $design beta_prime] * 1e6}]] uA/V2,\
+            lappend lines "  beta' [format %.1f [expr {[dict get $design beta_prime] * 1e6}]] uA/V2,\
+                beta56 = 2 beta' [format %.1f [expr {[dict get $design beta56] * 1e6}]] uA/V2,\
                 V_CM - V_T [format %.1f [expr {[dict get $design drive] * 1e3}]] mV"
         }
     }
@@ -561,7 +566,6 @@ proc fs::squarelaw::report {design} {
     foreach warning [dict get $design warnings] {
         lappend lines "  warning: $warning"
     }
-    lappend lines "  pass 2 (tables) has not run: every figure above is square law"
     return [join $lines \n]
 }
 
@@ -578,17 +582,21 @@ proc fs::size {block args} {
         error "fs::size $block: unknown block (known: ota)"
     }
     set topology ""
+    set passes 2
     set rest {}
     for {set index 0} {$index < [llength $args]} {incr index 2} {
         set key [lindex $args $index]
-        if {$key eq "-topology"} {
+        if {$key in {-topology -passes}} {
             if {$index + 1 == [llength $args]} {
-                error "-topology: no value"
+                error "$key: no value"
             }
-            set topology [lindex $args $index+1]
+            set [string range $key 1 end] [lindex $args $index+1]
         } else {
             lappend rest {*}[lrange $args $index $index+1]
         }
+    }
+    if {$passes ni {1 2}} {
+        error "-passes $passes: 1 (square law only) or 2 (square law, then the tables)"
     }
 
     set request [fs::squarelaw::request $topology $rest]
@@ -603,6 +611,24 @@ proc fs::size {block args} {
     dict set design hd3_db [fs::fit::db [dict get $design hd3]]
     dict set design gm_over_id [expr {2.0 / [dict get $design veff]}]
     dict set design warnings [fs::squarelaw::warnings $design]
+    if {$passes == 1} {
+        puts [fs::squarelaw::report $design]
+        puts "  pass 2 (tables) has not run: every figure above is square law"
+        return $design
+    }
     puts [fs::squarelaw::report $design]
+
+    set result [fs::pass2::run $design]
+    dict set design pass2 $result
+    puts [fs::pass2::report $design $result]
+    if {[dict get $result status] ne "met"} {
+        set figures [dict get $result figures]
+        set hd3 [fs::pass2::worst_hd3 $figures]
+        set asked [expr {[dict exists $request hd3] ? ", HD3 [format %.1f [dict get $request hd3]] dB asked" : ""}]
+        error "pass 2: [dict get $result which] out of reach with the current given\
+            ([fs::squarelaw::engineering [dict get $request ibias] A] a side): best Gm\
+            [format %.2f [expr {[dict get $figures gm] * 1e6}]] uS at tt and HD3 [format %.1f $hd3] dB$asked;\
+            [dict get $result why]"
+    }
     return $design
 }

@@ -1,0 +1,435 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require faradsizer
+
+# GRID
+set devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+set corners {tt ss ff}
+set width 2                     ;# um, nf 1
+set lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4}
+set bulk {0 0.2 0.4}
+set drain {0.05 0.1 0.2 0.4 0.9 1.4}
+set supply 1.8
+set gate_step 0.05
+set triode_span 0.2
+set triode_step 0.005
+# The pfet goes without V_SG = 0.6 V to keep the tables inside the budget. It is below
+# threshold at every corner, and its rows there are mostly ngspice's gmin current.
+set triode_gates {
+    sky130_fd_pr__nfet_01v8 {0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.05 1.25 1.5 1.8}
+    sky130_fd_pr__pfet_01v8 {0.8 1.0 1.2 1.5 1.8}
+}
+set budget 9500000              ;# bytes, all six tables together
+set quantities {gm gds gmbs gbd vth cgg vgs vds}
+
+set out [file join $root tables sky130]
+set runs [file join $root build tables sweep]
+if {[catch {exec nproc} jobs]} {
+    set jobs 2
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh tables/sky130/sweep.tcl ?-out DIR? ?-runs DIR? ?-jobs N?"
+    exit 2
+}
+
+if {[llength $argv] % 2} usage
+foreach {option value} $argv {
+    switch -- $option {
+        -out {set out [file normalize $value]}
+        -runs {set runs [file normalize $value]}
+        -jobs {
+            if {![string is integer -strict $value] || $value < 1} usage
+            set jobs $value
+        }
+        default usage
+    }
+}
+
+proc write_file {path text} {
+    set fh [open $path w]
+    fconfigure $fh -translation lf
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# Voltages are handled as whole millivolts, so grid points match exactly.
+proc mv {volts} {
+    return [expr {round($volts * 1000)}]
+}
+
+proc volts {millivolts} {
+    return [format %g [expr {$millivolts / 1000.0}]]
+}
+
+proc span {from to step} {
+    set values {}
+    for {set value $from} {$value <= $to} {incr value $step} {
+        lappend values $value
+    }
+    return $values
+}
+
+proc on_step {values step what} {
+    foreach value $values {
+        if {$value % $step} {
+            error "$what [volts $value] V is not on the [volts $step] V sweep"
+        }
+    }
+}
+
+proc polarity {device} {
+    if {![regexp {__([np])fet_} $device -> letter]} {
+        error "$device is neither an nfet nor a pfet"
+    }
+    return [expr {$letter eq "n" ? 1 : -1}]
+}
+
+# Instances by L and V_SB, each as {l vsb_mv body_node}
+proc instances {} {
+    global lengths bulk
+    set list {}
+    foreach l $lengths {
+        set index 0
+        foreach vsb $bulk {
+            lappend list [list $l [mv $vsb] b[incr index]]
+        }
+    }
+    return $list
+}
+
+proc vectors {device index} {
+    global quantities
+    set names [list v(g) v(d) i(vi$index)]
+    foreach quantity $quantities {
+        lappend names "@m.xm$index.m$device\[$quantity\]"
+    }
+    return $names
+}
+
+# SWEEP DECK
+# Sources are turned round for the pfet so that every swept value is a magnitude in the
+# source's frame: the gate and drain sources hold V_SG and V_SD, the bulk sits V_BS above
+# the source, and each drain ammeter reads the current from source to drain.
+proc deck {device} {
+    global width bulk supply gate_step drain triode_span triode_step triode_gates
+    set sign [polarity $device]
+    set lines [list "gm/ID sweep of $device, W $width um, nf 1"]
+    if {$sign > 0} {
+        lappend lines "vg g 0 0" "vd d 0 0"
+    } else {
+        lappend lines "vg 0 g 0" "vd 0 d 0"
+    }
+    set index 0
+    foreach vsb $bulk {
+        incr index
+        lappend lines [expr {$sign > 0 ? "vb$index 0 b$index $vsb" : "vb$index b$index 0 $vsb"}]
+    }
+
+    set index 0
+    foreach instance [instances] {
+        lassign $instance l vsb body
+        incr index
+        if {$sign > 0} {
+            lappend lines "vi$index d d$index 0"
+        } else {
+            lappend lines "vi$index d$index d 0"
+        }
+        lappend lines "xm$index d$index g 0 $body $device w=$width l=$l nf=1"
+    }
+
+    # Long save and wrdata lines are refused ("too many args"), so each instance gets its own
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    for {set index 1} {$index <= [llength [instances]]} {incr index} {
+        lappend lines "save [join [vectors $device $index]]"
+    }
+    set gates [dict get $triode_gates $device]
+    lappend lines "dc vg 0 $supply $gate_step vd $gate_step [tcl::mathfunc::max {*}$drain] $gate_step"
+    for {set index 1} {$index <= [llength [instances]]} {incr index} {
+        lappend lines "wrdata s$index.txt [join [vectors $device $index]]"
+    }
+    lappend lines "dc vd -$triode_span $triode_span $triode_step vg [tcl::mathfunc::min {*}$gates]\
+        [tcl::mathfunc::max {*}$gates] $gate_step"
+    for {set index 1} {$index <= [llength [instances]]} {incr index} {
+        lappend lines "wrdata t$index.txt [join [vectors $device $index]]"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# SWEEP OUTPUT
+# Returns a dict "vds,vgs" (mV, source frame) -> values at the kept points, each list
+# ending in its line number. A nested sweep writes its inner source fastest, so each
+# point's row follows from its place in the two sweeps, and the biases on that row must
+# be the point's.
+proc read_sweep {path names sign inner inner_values inner_kept outer_values outer_kept} {
+    if {![file readable $path]} {
+        error "no sweep output $path"
+    }
+    set fh [open $path]
+    set text [string trimright [read $fh] \n]
+    close $fh
+    set lines [split $text \n]
+
+    set header [linsert $names 0 v-sweep]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        error "$path:1: columns are '[string trim [lindex $lines 0]]', not '[join $header]'"
+    }
+    set count [llength $inner_values]
+    set rows [expr {$count * [llength $outer_values]}]
+    if {[llength $lines] - 1 != $rows} {
+        error "$path: [expr {[llength $lines] - 1}] rows, not $rows"
+    }
+    set points [dict create]
+    foreach outer $outer_kept {
+        set outer_index [lsearch -exact -integer $outer_values $outer]
+        foreach kept $inner_kept {
+            set number [expr {$outer_index * $count + [lsearch -exact -integer $inner_values $kept] + 2}]
+            if {$inner eq "vgs"} {
+                set vgs $kept
+                set vds $outer
+            } else {
+                set vds $kept
+                set vgs $outer
+            }
+            # Digits, signs, points and exponents only, so the line is a safe Tcl list and
+            # nan or inf cannot pass
+            set line [lindex $lines $number-1]
+            set values [string trim $line]
+            if {![regexp {^[-+0-9.eE \t]*$} $line] || [llength $values] != [llength $header]} {
+                error "$path:$number: '$values' is not [llength $header] numbers"
+            }
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "$path:$number: '$value' is not a number"
+                }
+            }
+            foreach column {1 2} expected [list $vgs $vds] {
+                if {abs($sign * [lindex $values $column] * 1000 - $expected) > 1e-3} {
+                    error "$path:$number: row is at V_GS [lindex $values 1] V, V_DS [lindex $values 2] V,\
+                        not [volts $vgs] V, [volts $vds] V in the source's frame"
+                }
+            }
+            dict set points $vds,$vgs [linsert [lrange $values 3 end] end $number]
+        }
+    }
+    return $points
+}
+
+# Any line of the log that names an error voids the run, wherever it sits on the line,
+# because ngspice can print "Error: no such vector" behind a progress message.
+proc log_errors {dir} {
+    set path [file join $dir run.log]
+    if {![file readable $path]} {
+        return [list "no log $path"]
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set errors {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp -nocase {\merror\M|\mfatal\M} $line]} {
+            lappend errors "$path:$number: [string trim $line]"
+        }
+    }
+    return $errors
+}
+
+# DERIVATIVES AT THE TERMINALS
+# The model reports gm, gds and gmbs of the intrinsic device, between the inner nodes
+# behind the source and drain diffusion resistances (rsh times nrs and nrd), and of the
+# swapped device when V_DS < 0. Terminal values are those divided by
+# D = 1 + (gm + gmbs) R_src + gds (R_s + R_d), where R_src is the resistance at the
+# intrinsic source: the named source in forward mode and the named drain in reverse.
+# In reverse, dI_D/dV_GS = -gm and dI_D/dV_DS = gm + gds + gmbs before that division.
+# The drain junction's gbd (gmin included) is added to the output conductance.
+proc terminal {values vds rs rd} {
+    lassign $values current gm gds gmbs gbd
+    if {$vds >= 0} {
+        set divisor [expr {1 + ($gm + $gmbs) * $rs + $gds * ($rs + $rd)}]
+        set gate [expr {$gm / $divisor}]
+        set output [expr {$gds / $divisor + $gbd}]
+    } else {
+        set divisor [expr {1 + ($gm + $gmbs) * $rd + $gds * ($rs + $rd)}]
+        set gate [expr {-$gm / $divisor}]
+        set output [expr {($gm + $gds + $gmbs) / $divisor + $gbd}]
+    }
+    return [list $current $gate $output]
+}
+
+# Series resistances from the drop between the terminal and the inner voltages at the
+# two strongest points of the saturation grid, which must agree.
+proc resistances {points path} {
+    global supply drain
+    set gate [mv $supply]
+    set found {}
+    foreach vds [lrange [lsort -integer [lmap value $drain {mv $value}]] end-1 end] {
+        lassign [dict get $points $vds,$gate] current - - - - - - inner_vgs inner_vds
+        set rs [expr {($gate / 1000.0 - $inner_vgs) / $current}]
+        set rd [expr {($vds / 1000.0 - $inner_vds) / $current - $rs}]
+        lappend found $rs $rd
+    }
+    lassign $found rs rd rs_other rd_other
+    foreach {value other} [list $rs $rs_other $rd $rd_other] {
+        if {!($value >= 0) || abs($value - $other) > 1e-4 * abs($value) + 1e-6} {
+            error "$path: series resistances [format %.6g $rs]/[format %.6g $rd] and\
+                [format %.6g $rs_other]/[format %.6g $rd_other] ohm at V_GS [volts $gate] V do not agree"
+        }
+    }
+    return [list $rs $rd]
+}
+
+# I_D/W in uA/um, gm/ID and gm/gds at one point
+proc figures {values vds rs rd where} {
+    global width
+    if {[catch {
+        lassign [terminal $values $vds $rs $rd] current gate output
+        list [expr {$current * 1e6 / $width}] [expr {$gate / $current}] [expr {$gate / $output}]
+    } result]} {
+        error "$where: $result"
+    }
+    return $result
+}
+
+proc finite {value} {
+    expr {[string is double -strict $value] && abs($value) <= 1e300}
+}
+
+# I_D keeps six digits for the transfer solve, while four are ample for the ratios,
+# V_T and C_gg and keep the six tables inside the budget.
+proc row {fields where} {
+    foreach field [lrange $fields 1 end] {
+        if {![finite $field]} {
+            error "$where: [join $fields ,] holds a value that is not a finite number"
+        }
+    }
+    return [format %s,%g,%s,%s,%s,%.6g,%.4g,%.4g,%.4g,%.4g {*}$fields]
+}
+
+# TABLE
+proc table {device corner dir} {
+    global width supply gate_step drain triode_span triode_step triode_gates
+    set sign [polarity $device]
+    set step [mv $gate_step]
+    set saturation_gates [span 0 [mv $supply] $step]
+    set saturation_drains [lsort -integer [lmap value $drain {mv $value}]]
+    set swept_drains [span $step [lindex $saturation_drains end] $step]
+    set gates [lsort -integer [lmap value [dict get $triode_gates $device] {mv $value}]]
+    set swept_gates [span [lindex $gates 0] [lindex $gates end] $step]
+    set triode_drains [span -[mv $triode_span] [mv $triode_span] [mv $triode_step]]
+    set neighbours [list -[mv $triode_step] [mv $triode_step]]
+
+    set temperature [dict get [fs::ngspice::corner $corner] temp]
+    set lines [list "# generated by tables/sky130/sweep.tcl from ngspice .dc sweeps of sky130.lib.spice:\
+        $device at $corner, $temperature C, W $width um, nf 1; do not edit"]
+    lappend lines grid,l_um,vsb_v,vds_v,vgs_v,id_ua_um,gm_id_v,gm_gds,vt_v,cgg_ff_um
+
+    set saturation {}
+    set triode {}
+    set index 0
+    foreach instance [instances] {
+        lassign $instance l vsb
+        incr index
+        set names [vectors $device $index]
+
+        set path [file join $dir s$index.txt]
+        set points [read_sweep $path $names $sign vgs $saturation_gates $saturation_gates \
+            $swept_drains $saturation_drains]
+        lassign [resistances $points $path] rs rd
+        foreach vds $saturation_drains {
+            foreach vgs $saturation_gates {
+                set values [dict get $points $vds,$vgs]
+                set where $path:[lindex $values end]
+                lassign [lrange $values 5 6] vth cgg
+                lappend saturation [row [list s $l [volts $vsb] [volts $vds] [volts $vgs] \
+                    {*}[figures $values $vds $rs $rd $where] [expr {abs($vth)}] [expr {$cgg * 1e15 / $width}]] $where]
+            }
+        }
+
+        set path [file join $dir t$index.txt]
+        set points [read_sweep $path $names $sign vds $triode_drains $triode_drains $swept_gates $gates]
+        foreach vds $triode_drains {
+            foreach vgs $gates {
+                set values [dict get $points $vds,$vgs]
+                set where $path:[lindex $values end]
+                if {$vds == 0} {
+                    # At V_DS = 0 the current and gm vanish: write I_D and gm/gds as 0, and
+                    # gm/ID as the mean of its values one step either side, its limit there.
+                    set sum 0.0
+                    foreach side $neighbours {
+                        set other [dict get $points $side,$vgs]
+                        set sum [expr {$sum + [lindex [figures $other $side $rs $rd $path:[lindex $other end]] 1]}]
+                    }
+                    set measured [list 0 [expr {$sum / 2}] 0]
+                } else {
+                    set measured [figures $values $vds $rs $rd $where]
+                }
+                lassign [lrange $values 5 6] vth cgg
+                lappend triode [row [list t $l [volts $vsb] [volts $vds] [volts $vgs] \
+                    {*}$measured [expr {abs($vth)}] [expr {$cgg * 1e15 / $width}]] $where]
+            }
+        }
+    }
+    return [join [concat $lines $saturation $triode] \n]\n
+}
+
+proc main {devices corners runs out jobs budget} {
+    global gate_step drain triode_gates triode_step
+    on_step [lmap value $drain {mv $value}] [mv $gate_step] "saturation V_DS"
+    dict for {device gates} $triode_gates {
+        on_step [lmap value $gates {mv $value}] [mv $gate_step] "triode V_GS of $device"
+    }
+
+    # DECKS
+    file mkdir $runs
+    set dirs [dict create]
+    foreach device $devices {
+        set deck [file join $runs $device.sp]
+        write_file $deck [deck $device]
+        foreach corner $corners {
+            set dir [file join $runs ${device}_$corner]
+            fs::ngspice::prepare $dir $deck [fs::ngspice::corner $corner]
+            dict set dirs $device,$corner $dir
+        }
+    }
+
+    # SWEEPS
+    set results [fs::ngspice::run_all [dict values $dirs] $jobs]
+    set failures {}
+    foreach dir [dict values $dirs] {
+        set errors [concat [lindex [dict get $results $dir] 1] [log_errors $dir]]
+        if {[llength $errors]} {
+            lappend failures "ngspice run in $dir failed: [join [lsort -unique $errors] {; }]"
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+
+    # TABLES
+    set tables [dict create]
+    set total 0
+    foreach device $devices {
+        foreach corner $corners {
+            set text [table $device $corner [dict get $dirs $device,$corner]]
+            set name [string map {sky130_fd_pr__ {}} $device]_$corner.csv
+            dict set tables $name $text
+            incr total [string length $text]
+        }
+    }
+    if {$total > $budget} {
+        error "the tables take $total bytes, over the budget of $budget"
+    }
+    file mkdir $out
+    dict for {name text} $tables {
+        write_file [file join $out $name] $text
+    }
+}
+
+if {[catch {main $devices $corners $runs $out $jobs $budget} message]} {
+    puts stderr "sweep: $message"
+    exit 1
+}

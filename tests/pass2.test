@@ -1,0 +1,266 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require faradsizer
+set cases [file join $root tests cases tables]
+set square [fs::tables::load [file join $cases squarelaw_nfet.csv]]
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc quiet {args} {
+    rename ::puts ::puts_saved
+    proc ::puts {args} {}
+    try {
+        return [fs::size ota {*}$args]
+    } finally {
+        rename ::puts {}
+        rename ::puts_saved ::puts
+    }
+}
+
+# Pass 2 with BODY in place of the procedure that finds the kit's table of a corner
+proc with_tables {body script} {
+    rename ::fs::pass2::handle ::fs::pass2::handle_saved
+    proc ::fs::pass2::handle {kit corner} $body
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::fs::pass2::handle {}
+        rename ::fs::pass2::handle_saved ::fs::pass2::handle
+    }
+}
+
+proc on_table {handle script} {
+    uplevel 1 [list with_tables [list return $handle] $script]
+}
+
+proc pass2 {args} {
+    set design [quiet {*}$args -passes 1]
+    return [list $design [fs::pass2::run $design]]
+}
+
+# SQUARE LAW
+# A table of the square law with pass 1's own constants gives pass 1's figures back
+test pass2-squarelaw-basic {basic: Gm within 0.5 % and HD3 within 0.3 dB of pass 1} -body {
+    on_table $square {
+        lassign [pass2 -topology basic -gm 100u -ibias 20u -vin_pk 50m] design result
+    }
+    set figures [dict get $result figures]
+    list [dict get $result status] [close_to [dict get $figures gm] [dict get $design gm] 0.005] \
+        [expr {abs([dict get $figures hd3_db] - [dict get $design hd3_db]) < 0.3}] \
+        [expr {abs([dict get $figures hd3_dft_db] - [dict get $design hd3_db]) < 0.3}]
+} -result {met 1 1 1}
+
+test pass2-squarelaw-crossed {crossed: Gm within 0.5 %, and HD3 below the basic pair of the same Gm and current} -body {
+    on_table $square {
+        lassign [pass2 -topology crossed -gm 100u -ratio 2 -ibias 100u -vin_pk 150m] design result
+    }
+    set figures [dict get $result figures]
+    list [close_to [dict get $figures gm] [dict get $design gm] 0.005] \
+        [expr {[dict get $figures hd3_db] < [fs::fit::db [dict get $design basic_hd3]] - 6.0}] \
+        [expr {abs([dict get $figures hd3_db] - [dict get $design hd3_db]) < 6.0}]
+} -result {1 1 1}
+
+test pass2-squarelaw-adaptive {adaptive: pass 1's tail cancels the cubic term, and the tail of eq. 2.16 as printed does not} -body {
+    on_table $square {
+        lassign [pass2 -topology adaptive -gm 100u -ibias 10u -vin_pk 50m] design result
+        set sizes [fs::pass2::start $design]
+        set printed [fs::pass2::measure [fs::pass2::scale $sizes {m5 m6} 0.5] tt]
+    }
+    list [close_to [dict get $result figures gm] [dict get $design gm] 0.01] \
+        [expr {[dict get $result figures hd3_db] < -60.0}] [expr {[dict get $printed hd3_db] > -55.0}]
+} -result {1 1 1}
+
+test pass2-squarelaw-level {the pair's sources sit at the source level at tt without signal} -body {
+    on_table $square {
+        lassign [pass2 -topology basic -gm 100u -ibias 20u -vin_pk 50m] design result
+        set circuit [fs::pass2::circuit [dict get $result sizes] tt]
+        set solved [fs::solve::point $circuit 0.0]
+        set side [fs::solve::drain_current [dict get $circuit devices m1] \
+            [fs::solve::voltages $circuit 0.0 $solved]]
+    }
+    list [expr {abs([lindex $solved 0] - $fs::pass2::source_level) < 1e-6}] [close_to $side 20e-6 1e-6]
+} -result {1 1}
+
+# SOLVER
+test pass2-newton-impossible {a tail the pair cannot carry is an error, never a point} -body {
+    on_table $square {
+        lassign [pass2 -topology basic -gm 100u -ibias 20u -vin_pk 50m] design result
+        set circuit [fs::pass2::circuit [dict get $result sizes] tt]
+    }
+    dict set circuit sources [list [list s 0 1e-3]]
+    fs::solve::point $circuit 0.0
+} -returnCodes error -match glob -result {no DC solution at dV 0 V in at most 50 iterations*left at node s*}
+
+test pass2-newton-residual {a solved point leaves less than 1 nA at every node} -body {
+    on_table $square {
+        lassign [pass2 -topology basic -gm 100u -ibias 20u -vin_pk 50m] design result
+        set circuit [fs::pass2::circuit [dict get $result sizes] tt]
+        set solved [fs::solve::point $circuit 0.04]
+        set left [fs::solve::residuals $circuit [fs::solve::voltages $circuit 0.04 $solved]]
+    }
+    expr {[fs::solve::largest $left] < 1e-9}
+} -result 1
+
+test pass2-out-of-reach {a request that pass 2 cannot meet stops with the best Gm and HD3} -body {
+    on_table $square {
+        set code [catch {quiet -topology crossed -gm 100u -ratio 2 -ibias 100u -vin_pk 150m -hd3 -150} message]
+    }
+    list $code [regexp {^pass 2: HD3 out of reach with the current given \(100 uA a side\): best Gm [0-9.]+ uS at tt and HD3 -[0-9.]+ dB, HD3 -150.0 dB asked;} $message]
+} -result {1 1}
+
+# TABLES
+test pass2-table-garbled {a garbled table stops pass 2 with the file and line named} -body {
+    with_tables {fs::tables::load [file join $::cases garbled.csv]} {
+        quiet -topology basic -gm 100u -ibias 20u -vin_pk 50m
+    }
+} -returnCodes error -match glob -result "*garbled.csv:*"
+
+test pass2-table-missing {a missing table stops pass 2 with the file named} -body {
+    with_tables {fs::tables::load [file join $::cases nothere_tt.csv]} {
+        quiet -topology basic -gm 100u -ibias 20u -vin_pk 50m
+    }
+} -returnCodes error -match glob -result "*nothere_tt.csv*"
+
+test pass2-untabled-length {an L between the tabled ones is refused by pass 2} -body {
+    quiet -topology basic -gm 100u -ibias 20u -lmin 1.2
+} -returnCodes error -result {-lmin 1.2: pass 2 has tables at L 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 um only}
+
+test pass2-passes-garbled {-passes takes 1 or 2} -body {
+    quiet -topology basic -gm 100u -passes 3
+} -returnCodes error -result {-passes 3: 1 (square law only) or 2 (square law, then the tables)}
+
+# PICKS
+proc held {value} {
+    dict create hd3_held_db $value
+}
+
+test pass2-worst-corner {the worst corner is the one of the highest HD3, in either order} -body {
+    list [fs::pass2::worst_of [dict create tt [held -60.0] ss [held -45.5] ff [held -50.0]]] \
+        [fs::pass2::worst_of [dict create ff [held -50.0] ss [held -45.5] tt [held -60.0]]] \
+        [fs::pass2::worst_of [dict create tt [held -45.5] ff [held -50.0]]]
+} -result {{ss -45.5} {ss -45.5} {tt -45.5}}
+
+test pass2-worst-corner-none {no corner is an error} -body {
+    fs::pass2::worst_of {}
+} -returnCodes error -result {no corner to judge}
+
+test pass2-better {Gm within 2 % wins, then the lower HD3, in either order} -body {
+    set met [list a [dict create gm 100.5e-6 hd3_held_db -40.0]]
+    set lower [list b [dict create gm 99.0e-6 hd3_held_db -45.0]]
+    set missed [list c [dict create gm 97.9e-6 hd3_held_db -60.0]]
+    set nearer [list d [dict create gm 102.1e-6 hd3_held_db -30.0]]
+    list [lindex [fs::pass2::better $met $lower 100e-6] 0] [lindex [fs::pass2::better $lower $met 100e-6] 0] \
+        [lindex [fs::pass2::better $met $missed 100e-6] 0] [lindex [fs::pass2::better $missed $met 100e-6] 0] \
+        [lindex [fs::pass2::better $missed $nearer 100e-6] 0] [lindex [fs::pass2::better $nearer $missed 100e-6] 0]
+} -result {b b a a d d}
+
+test pass2-gm-tolerance {Gm within 2 % is met, just past it is not, on either side} -body {
+    lmap gm {101.999e-6 102.001e-6 98.001e-6 97.999e-6} {fs::pass2::gm_met [dict create gm $gm] 100e-6}
+} -result {1 0 1 0}
+
+# KIT TABLES
+proc degen_sizes {{current 20u} {amplitude 100m}} {
+    set design [quiet -topology degen -gm 100u -vin_pk $amplitude -hd3 -50 -ibias $current -lmin 1 -passes 1]
+    return [fs::pass2::start $design]
+}
+
+# Small-signal Gm of the degenerated pair: 1/Gm = 2/gm + R (1 + gmb/gm), since the
+# sources move and the bulk does not
+test pass2-code-closed-form {Gm at code 16 against the closed form with gm and gmb of the table} -body {
+    set sizes [degen_sizes]
+    set nominal [lindex [fs::pass2::resistance $sizes tt] 1]
+    lassign [fs::pass2::gm_at_code $sizes tt $nominal 20 16] gm r
+    set circuit [fs::pass2::circuit $sizes tt]
+    set solved [fs::solve::voltages $circuit 0.0 [fs::solve::point $circuit 0.0]]
+    set model [fs::pass2::model sky130 tt 1.0]
+    set vs [dict get $solved s1]
+    set vgs [expr {[dict get $solved inp] - $vs}]
+    set vds [expr {[dict get $solved d] - $vs}]
+    set width [dict get $sizes widths m1]
+    set h 1e-4
+    set pair [expr {$width * ([{*}$model [expr {$vgs + $h}] $vds $vs] - [{*}$model [expr {$vgs - $h}] $vds $vs]) / (2 * $h)}]
+    set body [expr {-$width * ([{*}$model $vgs $vds [expr {$vs + $h}]] - [{*}$model $vgs $vds [expr {$vs - $h}]]) / (2 * $h)}]
+    list [close_to $gm [expr {1.0 / (2.0 / $pair + $r * (1.0 + $body / $pair))}] 0.01] \
+        [close_to $gm [expr {1.0 / (2.0 / $pair + $r)}] 0.05] [close_to $r $nominal 1e-9]
+} -result {1 0 1}
+
+test pass2-dac-offset {the DAC offset is the largest that holds both code ends with margin at every corner} -body {
+    set sizes [degen_sizes 40u 200m]
+    dict set sizes widths m1 200.0
+    dict set sizes widths m2 200.0
+    set sizes [fs::pass2::retune [fs::pass2::bias $sizes] tt 100e-6]
+    set codes [fs::pass2::code_table $sizes 100e-6]
+    set offset [dict get $codes offset]
+    set nominal [dict get $codes nominal]
+    set holds {}
+    foreach a [list $offset [expr {$offset + 1}]] {
+        set all 1
+        foreach corner {tt ss ff} {
+            set low [lindex [fs::pass2::gm_at_code $sizes $corner $nominal $a 0] 0]
+            set high [lindex [fs::pass2::gm_at_code $sizes $corner $nominal $a 31] 0]
+            set all [expr {$all && $low <= 0.85 * 0.95 * 100e-6 && $high >= 1.15 * 1.05 * 100e-6}]
+        }
+        lappend holds $all
+    }
+    list $offset $holds [close_to [dict get $codes table tt 16] 100e-6 0.005]
+} -result {23 {1 0} 1}
+
+# Second simulation: the same sizes in ngspice, a .dc sweep of the 41 points of the cubic fit
+test pass2-against-ngspice {Gm and HD3 of the table solve against an ngspice .dc of the same circuit} -body {
+    set sizes [degen_sizes]
+    foreach {name width} {m1 40.0 m2 40.0 m3 12.0 m4 12.0} {
+        dict set sizes widths $name $width
+    }
+    set sizes [fs::pass2::bias $sizes]
+    set solved [fs::pass2::measure $sizes tt]
+    set point [list process tt temp 27 vcm [dict get $sizes vcm] vdrain [dict get $sizes vdrain] \
+        ip 20e-6 w1 40 nf1 20 w3 12 nf3 6 l 1]
+    set dir [file join $root build tests pass2 degen_dc]
+    fs::ngspice::run $dir [file join $root tests cases pass2 degen_dc.sp] $point
+    set fh [open [file join $dir transfer.txt]]
+    gets $fh
+    set xs {}
+    set ys {}
+    while {[gets $fh line] >= 0} {
+        lassign $line x y
+        lappend xs $x
+        lappend ys $y
+    }
+    close $fh
+    lassign [fs::fit::poly $xs $ys 3] c0 c1 c2 c3
+    set simulated [fs::fit::db [fs::fit::hd3 $c1 $c3 0.1]]
+    list [llength $xs] [close_to [dict get $solved gm] $c1 0.002] \
+        [expr {abs([dict get $solved hd3_db] - $simulated) < 0.2}]
+} -result {41 1 1}
+
+# The user's two commands, whole, in their own tclsh. The degen request must end
+# with HD3 at or below -50 dB or with the out-of-reach error.
+test pass2-user-commands {the user's commands print pass 1 and pass 2 side by side} -body {
+    set script "lappend auto_path [list [file join $root tcl]]; package require faradsizer
+        foreach request {
+            {-topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1}
+            {-topology crossed -gm 100u -ratio 2}
+        } {
+            if {\[catch {fs::size ota {*}\$request} message\]} {
+                puts \"error: \$message\"
+            }
+        }"
+    set output [exec [info nameofexecutable] << $script]
+    file mkdir [file join $root build tests pass2]
+    set fh [open [file join $root build tests pass2 user_commands.txt] w]
+    puts $fh $output
+    close $fh
+    set degen [string range $output 0 [string first "fs::size ota -topology crossed" $output]]
+    set met [regexp {pass 2 \([^)]*\): met after} $degen]
+    set reach [regexp {error: pass 2: HD3 out of reach with the current given \(20 uA a side\): best Gm [0-9.]+ uS at tt and HD3 -[0-9.]+ dB, HD3 -50.0 dB asked} $degen]
+    set held [expr {$met && [regexp {HD3 dB at tt, cubic +-50.0 +(-[0-9.]+)} $degen -> hd3] && $hd3 <= -50.0}]
+    list [expr {$held || ($reach && !$met)}] \
+        [regexp {fs::size ota -topology degen .*pass 1: square law.*Gm uS at tt +100.00 +[0-9.]+} $output] \
+        [regexp {fs::size ota -topology crossed .*pass 1: square law.*pass 2 \(gm/ID tables of sky130, tt, ss and ff\): met after [0-9]+ steps.*Gm uS at tt +100.00 +(9[89]|10[01])\.[0-9]+} $output]
+} -result {1 1 1}
+
+cleanupTests

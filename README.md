@@ -19,7 +19,7 @@ To load the package from tclsh, in the project's root:
     package require faradsizer
     fs::size ota -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1
 
-`fs::size` prints the sizes and predicted figures and returns them as a dict. Only its first pass, the chapter's square-law design, is written so far (doc/sizer.md).
+`fs::size` prints the sizes and predicted figures of its two passes side by side and returns them as a dict: pass 1 is the chapter's square-law design, and pass 2 corrects it with gm/ID tables of the kit swept in ngspice (doc/sizer.md).
 
 ## Tools
 
@@ -49,12 +49,13 @@ To load the package from tclsh, in the project's root:
 | `make tuning` | runs the tuning study (study/tuning/) for every degeneration candidate at the eleven points and prints one line a candidate with its least room below vdd, least gate voltage and worst HD3 (doc/tuning_study.md) |
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate, and the drawn cell before and after its offset repair; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make squarelaw` | fits the square-law constants of nfet_01v8 and pfet_01v8 from ngspice sweeps into tables/sky130/squarelaw.csv (tables/sky130/fit_squarelaw.tcl), which the sizer's first pass reads |
+| `make tables` | sweeps the gm/ID and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff into tables/sky130/ (tables/sky130/sweep.tcl), which the sizer's second pass reads |
 | `make hd3long` | runs core_hd3 beside its long form (two settling and four measured periods of 4096 points, which make writes from core_hd3.sp) on the schematic at tt, ss and ff and on the extracted netlist at tt and ss, and fails when the two differ by more than 0.3 dB (study/hd3long/compare.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
 CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1.
 
-`make build` rebuilds the square-law constants under build/tables/sky130/ (two ngspice sweeps, a few seconds), and signoff's rebuilt check holds the committed tables/sky130/squarelaw.csv to that copy. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test.
+`make build` rebuilds the square-law constants and all six gm/ID tables under build/tables/sky130/ (eight ngspice runs, about 20 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test.
 
 ## Files
 

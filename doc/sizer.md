@@ -1,6 +1,6 @@
 # Sizer
 
-`fs::size ota -topology T ...` sizes one of the four transconductors of the thesis chapter "Design of operational transconductance amplifiers" (chapter 2) and returns a dict of devices and predicted figures, printing a short table beside it. Pass 1 is the chapter's square-law design. Pass 2, which corrects it with gm/ID tables swept in ngspice, has not been written, and every table says so in its last line.
+`fs::size ota -topology T ...` sizes one of the four transconductors of the thesis chapter "Design of operational transconductance amplifiers" (chapter 2) and returns a dict of devices and predicted figures, printing a short table beside it. Pass 1 is the chapter's square-law design. Pass 2 keeps its topology and bias choices, sizes every device from gm/ID tables of the kit swept in ngspice, solves the large-signal transfer on those tables and adjusts the free choices against Gm and HD3. Pass 2 prints its figures beside pass 1's. `-passes 1` stops after pass 1.
 
     lappend auto_path tcl
     package require faradsizer
@@ -27,6 +27,7 @@ out of each output, which is eq. 2.18a. The chapter's eq. 2.3 and 2.5c come out 
 | `-ratio` | I_P1/I_P2 of the crossed pairs | required for crossed |
 | `-lmin` | L of every device (um) | 1 |
 | `-kit` | process kit | sky130 |
+| `-passes` | 1 for square law only, 2 for square law and then the tables | 2 |
 
 Every request is checked before anything is sized, and pass 1 writes no file. A bad request stops with one line that names the option and the reason, and `tclsh` exits non-zero. The cases are in tests/cases/sizer/bad_requests.txt: an unknown topology, block or kit (the made-up kit nokit), a missing or garbled value, an option given twice, Inf, a plain unit slip (`-gm 100` is 100 S, `-vin_pk 100` is 100 V), a positive HD3, an L outside the fitted constants, a ratio of 1. The output amplitude over one side's current, u = Gm v_pk / I_P, must stay below 1, since one side cuts off there (`-ibias 10u` and `-ibias 8u` on the user's degen request fail), and u above 0.8 gives a warning.
 
@@ -37,7 +38,7 @@ Every request is checked before anything is sized, and pass 1 writes no file. A 
 | basic | 2.3, eq. 2.3, 2.5c | beta = Gm^2 / I_P | m1, m2 |
 | crossed | 2.3.3, eq. 2.9 to 2.11 | beta1/beta2 = ratio^(1/3), then beta1 from Gm = sqrt(beta1 I_P1) - sqrt(beta2 I_P2) | m1a, m1b (pair 1), m2a, m2b (pair 2) |
 | degen | 2.4.2, eq. 2.25 to 2.28 | u, then N = 1 + I_P R / V_eff from the HD3 asked, V_eff = I_P / (Gm N), R = (N - 1) V_eff / I_P | m1, m2, and m3, m4 for R |
-| adaptive | 2.3.4, eq. 2.12 to 2.16 | beta = Gm^2 / I_P', beta56 = beta / 2, V_CM - V_T = sqrt(I_P' / beta56) | m1, m2, m5, m6 |
+| adaptive | 2.3.4, eq. 2.12 to 2.16 | beta = Gm^2 / I_P', beta' = beta / 2, beta56 = 2 beta' = beta, V_CM - V_T = sqrt(I_P' / beta56) | m1, m2, m5, m6 |
 
 The square-law range is the dV at which one pair cuts off: sqrt(2 I_P / beta) for a pair, the lesser of the two for crossed, sqrt(2) V_eff + R I_P for degen (eq. 2.25 at I_o = I_P) and 2 sqrt(I_P' / beta) for adaptive. It is the chapter's sqrt(I_P / beta) with the tail for I_P. For basic the range lies at u = sqrt(2), for adaptive at u = 2 and for degen at u = 1 + (sqrt(2) - 1) / N, so the u check stops a request before the range does. Only for crossed, whose pair 2 cuts off first, is a `-vin_pk` refused by the range itself.
 
@@ -45,8 +46,8 @@ Notes on each topology:
 
 - **basic.** HD3 = beta v_pk^2 / (32 I_P), which is eq. 2.5c with a tail of 2 I_P.
 - **crossed.** The cubic term cancels by eq. 2.10, so HD3 comes from the fifth and higher odd terms of eq. 2.9 carried on (the binomial series of each pair, to the 23rd power). The cubic term is left out of that sum on purpose. The prediction then rests on the cancellation and not on the sizes, so sizes that break eq. 2.10 give a prediction that simulation will miss (DR-8). Pass 1 also prints the cancellation gain, the HD3 of a basic pair of the same Gm on the same total current (I_P1 + I_P2 a side) over the crossed HD3.
-- **degen.** HD3 = u^2 / (32 N), eq. 2.27 corrected as below. A request whose HD3 is met with N below 1 gets R = 0, which is the basic pair. The chapter's figure 2.16a is not in our copy. We take M3 and M4 as two devices in series between the sources, each gate on its own side's input, so each sits in triode at the pair's overdrive and R = 1 / (beta_r V_eff).
-- **adaptive.** The tail is 2 I_P' + beta' dV^2, from M5 and M6 (eq. 2.16), and the cubic term vanishes at beta' = beta56 = beta / 2. Square law then predicts no third harmonic within the range, and the table says so.
+- **degen.** HD3 = u^2 / (32 N), eq. 2.27 corrected as below. A request whose HD3 is met with N below 1 gets R = 0, which is the basic pair. The chapter's figure 2.16a is not in our copy, and the text only says that two coupled MOS devices lie between the sources. We take the MOS-degenerated cell of Krummenacher and Joehl: M3 and M4 side by side between the two sources, the gate of M3 on one input and that of M4 on the other. Each sits in triode at the pair's overdrive, so 1/R = 2 (2 beta_r V_eff). Pass 2 first read the figure as two devices in series, each gate on its own side's input. On the kit's tables that reading gave HD3 no better than -36 dB at tt at any pair width for the user's request, because the series resistance of the two devices rises with dV^2 and compresses the transfer further. Side by side, the devices cancel the pair's cubic term at one ratio of widths (-66 dB at tt for a 40 um pair in a one-off probe at tt, not kept).
+- **adaptive.** The tail is 2 I_P' + beta' dV^2, from M5 and M6 (eq. 2.16), and the cubic term vanishes at beta' = beta / 2. With the gates of eq. 2.14 the two devices give beta56 (V_CM - V_T - dV/2)^2 + beta56 (V_CM - V_T + dV/2)^2, so beta' = beta56 / 2 and M5 and M6 need beta56 = beta (see the errata). Square law then predicts no third harmonic within the range, and the table says so.
 
 Pass 1 prints a warning for any pair whose square-law gm/ID, 2 / V_ov, is above 10 /V (V_ov below 0.2 V, an inversion coefficient near 10 at 27 C). Such a pair is in moderate or weak inversion, where square law overstates gm/ID and understates HD3, and pass 2 must decide.
 
@@ -66,6 +67,7 @@ Each is shown by a test in tests/sizer_pass1.test.
 | 2.5c | HD3 = (1/2)(a3/a1) dV^2 = beta dV^2 / (16 I_P) | the right-hand member | `sizer-eq-2.5c-numeric`: a cubic fit of the exact transfer at 5 mV agrees with the right-hand member within 2 %, and the middle member is twice it |
 | 2.27 | HD3 = (I_o/I_P)^2 / (8 N) | (I_o/I_P)^2 / (32 N) at output amplitude I_o | `sizer-eq-2.27-numeric`: a cubic fit of eq. 2.25 solved exactly at u = 0.05, N = 2.47 agrees within 2 %, and the printed form is 4 times off |
 | 2.3, 2.5c, 2.13 | I_P is the whole tail | one side's current | `sizer-basic-is-degen-at-zero` |
+| 2.16 | I_P = 2 beta56 (V_CM - V_T)^2 + beta56 dV^2, so beta' = beta56 | beta56 dV^2 / 2, so beta' = beta56 / 2 and the tail devices need beta56 = beta | `sizer-eq-2.16-numeric`, and `pass2-squarelaw-adaptive` in tests/pass2.test: on a square-law table the tail of beta56 = beta cancels the cubic term (below -60 dB), the printed form leaves -48.7 dB |
 
 The middle member of eq. 2.5c is not in the errata of the reference copy. For a cubic, the third harmonic over the fundamental is (1/4)(a3/a1) v^2, and the chapter's right-hand member agrees with that.
 
@@ -77,12 +79,72 @@ From `tclsh tests/all.tcl sizer_pass1.test` and the commands above, run on 2026-
 
 | request | pass 1 |
 |---|---|
-| degen, 100 uS, 100 mV, -50 dB, 20 uA, L 1 um | u = 0.5, N = 2.47, V_eff 81.0 mV, R 5.95 kOhm; m1, m2 beta 3052 uA/V^2, W 28.1 um; m3, m4 W 19.1 um; HD3 -50.0 dB; range 233.5 mV |
+| degen, 100 uS, 100 mV, -50 dB, 20 uA, L 1 um | u = 0.5, N = 2.47, V_eff 81.0 mV, R 5.95 kOhm; m1, m2 beta 3052 uA/V^2, W 28.1 um; m3, m4 W 4.77 um; HD3 -50.0 dB; range 233.5 mV |
 | crossed, 100 uS, ratio 2, 20 uA, L 1 um | beta1 3652 and beta2 2898 uA/V^2 (W 33.6 and 26.7 um); range 83.1 mV; HD3 -67.3 dB at 41.5 mV; cancellation gain 2.9 dB |
 
 Both are flagged as outside square law. The degen pair needs gm/ID 24.7 /V, the crossed pairs 27.0 and 34.0 /V. At these gm/ID a real pair follows a tanh law more nearly than a square law, which pass 2 must take into account (DR-1, DR-7).
 
 In square law the crossed pair gains little over a basic pair on the same current. The gain is 2.9 dB at half the range and -0.8 dB at 50 mV (`-vin_pk 50m`). At ratio 2 pair 2 cancels 63 % of pair 1's Gm, so the pairs need V_eff of 74 and 59 mV for 100 uS, while the basic pair on the same 30 uA a side runs at 300 mV. The check against simulation (DR-8) will be held to these small gains.
+
+## Tables
+
+Pass 2 reads one table a device and corner, tables/sky130/nfet_01v8_tt.csv to pfet_01v8_ff.csv, written by tables/sky130/sweep.tcl (`make tables`). The generator runs one ngspice deck a device and corner through sky130.lib.spice, so the models load six times in all, with a pool of workers and one thread a run. Every device is one finger of W 2 um, and a layout drawn from these sizes must use fingers of that width, because the models are binned in W. Each row holds I_D/W, gm/ID, gm/gds, V_T and the gate capacitance per um. For the pfet every voltage and the current are magnitudes in the source's frame, so its table reads like an nfet's.
+
+| grid | L (um) | V_SB (V) | V_DS (V) | V_GS (V) |
+|---|---|---|---|---|
+| saturation | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 | 0, 0.2, 0.4 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
+| triode, nfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9, 1.05, 1.25, 1.5, 1.8 |
+| triode, pfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.8, 1.0, 1.2, 1.5, 1.8 |
+
+The six files hold 171,180 rows and 9,262,957 bytes together, under the 10 MB that the repository allows. The steps were set by that budget and by the 0.2 % test below. A V_GS step of 10 mV over both grids, as first planned, would take about 11 times the rows. The nfet's triode grid starts at 0.4 V, because the degeneration devices of the degen topology sit near the pair's own V_GS, which is below 0.6 V at the gm/ID of the user's request. The pfet has fewer triode nodes, since no topology of the sizer puts a pfet in triode. The nfet_03v3_nvt of the drawn input stage's degeneration is not tabled, because no topology of the sizer uses it and the budget is spent.
+
+For V_DS below zero the model works with source and drain exchanged. The generator turns the model's gm, gds and gmbs into the derivatives in the table's own frame, and it corrects them for the source and drain series resistances, which the model's figures leave out (up to 17 % at L 0.15 um). At V_DS = 0 the current is written as zero and gm/ID as the mean of the rows at -5 and +5 mV, which is its limit there. V_T at negative V_DS is the model's own, that of the exchanged device.
+
+The tables are read by tcl/faradsizer/tables.tcl. Along V_GS each interval is a cubic Hermite piece whose end slopes are the tabled gm/ID, limited so that the curve stays monotone. It is taken on ln|I_D| or on I_D, whichever is nearer a quadratic over the interval (for a quadratic the secant equals the mean of the end slopes), so ln|I_D| below threshold and often I_D in strong inversion. Along V_DS the triode grid uses a monotone cubic on its 5 mV nodes, and the saturation grid, whose nodes lie far apart, a cubic Hermite whose end slopes are the tabled gds (gm/ID times I_D over gm/gds). Along V_SB it uses a monotone cubic on ln|I_D|, because the body effect is exponential below threshold. `lookup` gives gm/ID as the slope of the interpolated ln|I_D|. A point outside a grid, or an L that is not tabled, is an error, and so is a missing, garbled or truncated table, named by file and line.
+
+tests/tables.test holds interpolated I_D of nfet_01v8 at tt to a direct ngspice .op at three off-grid points within 0.2 %: in triode near V_DS = 0 (V_GS 0.975 V, V_DS 12.5 mV, V_SB 0.1 V), at a pair's bias (V_GS 0.525 V, V_DS 0.65 V, V_SB 0.3 V) and elsewhere (L 0.5 um, V_GS 1.137 V, V_DS 0.27 V, V_SB 0.17 V). It also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at V_GS = 0.4 V and at V_DS = 0.2 V, the two interpolations do not join exactly.
+
+`make tables` took 7.3 to 10.4 s on eight cores (`time tclsh tables/sky130/sweep.tcl`, four runs) and 16.2 to 16.7 s on two (`time taskset -c 0,1 tclsh tables/sky130/sweep.tcl -jobs 2`), on 2026-12-25. Because the sweep is that short, `make build` in CI rebuilds all six tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
+
+## Pass 2
+
+Pass 2 works in four steps on the topology of pass 1, with bench-side bias: ideal tails, the inputs at a common mode plus and minus dV/2, the outputs held, and every bulk at ground.
+
+1. Each device keeps pass 1's gm/ID, 2 / V_ov, and its width is set from the table's current density at that gm/ID at tt. A gm/ID beyond the table's peak is taken at 95 % of the peak, with a note. The degeneration devices are set for pass 1's R from their channel conductance at V_DS = 0. The input common mode puts the pair's sources at 0.25 V at tt (0.35 V for adaptive, whose tail must stay in saturation), and the outputs are held 0.9 V above that.
+2. The transfer is solved on the tables by damped Newton at each input, starting from the nearest solved input. A point whose residual is not below 1 nA after at most 50 iterations is an error, and so is a step that leaves the tables.
+3. Gm and HD3 come from a least-squares cubic over 41 evenly spaced inputs from -v_pk to v_pk. HD3 is also taken from a 64-point DFT of the solved output for a sine of amplitude v_pk. Targets are held against the worse of the two, because a cancelled cubic leaves the fifth order, which the cubic's fit does not see.
+4. The free choices are adjusted for at most 20 steps, with Gm within 2 % and HD3 at or below the request. Basic scales the pair for Gm, and compares HD3 only. Crossed scales both pairs for Gm, and when an HD3 is asked and missed it moves pair 2 until the cubic coefficient is zero. Adaptive does the same with M5 and M6. Degen searches the pair's width, while the degeneration is set at every corner for Gm, which is the work of the tuning code. HD3 is then held at the worst of tt, ss and ff. When the steps do not meet both, pass 2 prints its best sizes and stops with an error that gives the best Gm and HD3 and the target out of reach.
+
+The corners are those of the specification at their own temperatures (tt 27 C, ss 100 C, ff -40 C). With ideal tails I_P is the same at every corner, so HD3 is held at whichever corner is worst. The supply does not enter, as the outputs are held.
+
+For degen, pass 2 then prints Gm at codes 0, 16 and 31 at tt, ss and ff. The replica loop holds the degeneration at R(code) = R16 (a + 16) / (a + code) whatever the transistors do, with R16 that of the tt sizing, so at each corner the degeneration width is set for R(code) at its own bias and the transfer is solved. The DAC offset a is the largest whole number for which code 0 stays at or below 85 % of Gm and code 31 at or above 115 % (the specification's window of 85 to 115 uS at 100 uS), each with 5 % margin, at every corner. A larger a gives finer steps. When no a holds, pass 2 says so and shows a = 1.
+
+### Checks of pass 2
+
+Each is in tests/pass2.test, which CI runs in `make test`.
+
+| figure | second method | result |
+|---|---|---|
+| Gm and HD3 of the solve | a table of the square law with pass 1's constants (tests/cases/tables/squarelaw_nfet.csv), which must give pass 1's figures back | basic: Gm within 0.5 %, HD3 within 0.3 dB. Crossed at 100 uA and 150 mV: Gm within 0.5 % and HD3 more than 6 dB below the basic pair. Adaptive: below -60 dB |
+| Gm and HD3 of the solve on the kit's tables | an ngspice .dc of the same degen circuit at tt (pair W 40 um, degeneration W 12 um, fingers of 2 um, tests/cases/pass2/degen_dc.sp), fitted with the same cubic | Gm 96.04 uS in both, HD3 -52.11 dB against -52.10 dB (the test allows 0.2 % and 0.2 dB) |
+| Gm at a code | 1/Gm = 2/gm + R (1 + gmb/gm) with gm and gmb of the pair from the table, at code 16 and a = 20 | within 1 %. The form without the body term misses by more than 5 %, since the pair's sources move |
+| DAC offset a | Gm at codes 0 and 31 at every corner for a and a + 1 | a holds both ends and a + 1 does not |
+| sources at 0.25 V | a solve at dV = 0 | within 1 uV, and each side carries its I_P |
+
+A tail that the pair cannot carry, a garbled or missing table, an L between the tabled ones and a request that pass 2 cannot meet each give an error. No test reaches the 20th step of the adjustment, because every request tried stops earlier, at the widest pair, at a step that leaves the tables, or at the least HD3 over the pair's width.
+
+The solve resolves HD3 down to about -80 dB. Below that the interpolation of the tables leaves its own third harmonic. On the square-law table, crossed at 100 uA a side reads -82.1 dB where square law gives -79.1 dB.
+
+### The user's requests in pass 2
+
+From tests/pass2.test (`pass2-user-commands`, which keeps the output in build/tests/pass2/user_commands.txt), run on 2026-12-25:
+
+| request | pass 2 |
+|---|---|
+| degen, 100 uS, 100 mV, -50 dB, 20 uA, L 1 um | HD3 out of reach with the current given. The best of 15 steps is a pair of 37.1 um with degeneration of 12.5 um at tt (17.9 um at ss, 9.1 um at ff). HD3 is -63.2 dB at tt by the cubic and -58.2 dB by the DFT, but -44.0 dB at ss and -43.9 dB at ff (the worse of cubic and DFT), where the cancellation of the side-by-side devices no longer holds. No DAC offset holds both code ends at every corner, because code 31 at ss reaches only 115.9 uS with a = 1 |
+| crossed, 100 uS, ratio 2, 20 uA, L 1 um | met in 6 steps: pairs of 85.7 and 68.1 um, Gm 100.66 uS. HD3 is -38.5 dB at tt (-40.5 at ss, -35.9 at ff) at 41.5 mV, against pass 1's -67.3 dB. Pair 2 asked for gm/ID 34, beyond the table's peak of 28.9, and the cancellation of eq. 2.10 does not hold in weak inversion |
+
+Pass 2 thus agrees with DR-1 and DR-7: the degenerated pair at 20 uA a side cannot hold -50 dB at 100 mV peak over the three corners. The tuning code would also need to move HD3's cancellation with the corner, which it does not.
 
 ## The chapter's range beside sky130
 
