@@ -542,7 +542,6 @@ proc fs::pass2::knobs {topology} {
         basic    {gm {m1 m2} hd3 {}}
         crossed  {gm {m1a m1b m2a m2b} hd3 {m2a m2b}}
         adaptive {gm {m1 m2} hd3 {m5 m6}}
-        degen    {gm {m3 m4} hd3 {m1 m2}}
     } $topology]
 }
 
@@ -711,7 +710,9 @@ proc fs::pass2::adjust_degen {design sizes} {
                 [fs::pass2::which $best $target] $step [lindex $point 0]]
         }
         lassign $point sized figures
-        set best [fs::pass2::better $best [list $sized $figures] $target]
+        if {[dict get $figures gm] > 0.0} {
+            set best [fs::pass2::better $best [list $sized $figures] $target]
+        }
         if {[fs::pass2::gm_met $figures $target] && [dict get $figures worst_hd3_db] <= $wanted} {
             return -code return [dict create status met sizes $sized figures $figures steps $step]
         }

@@ -308,17 +308,8 @@ proc fs::tables::gate_pieces {xs ids gm_ids} {
             set y0 $i0
             set y1 $i1
             set secant [expr {$y1 - $y0}]
-            set ends {}
-            foreach i [list $i0 $i1] gm_id [lrange $gm_ids $k $k+1] {
-                set m [expr {$h * $gm_id * $i}]
-                if {$secant * $m <= 0} {
-                    set m 0.0
-                } elseif {abs($m) > 3 * abs($secant)} {
-                    set m [expr {3 * $secant}]
-                }
-                lappend ends $m
-            }
-            lassign $ends m0 m1
+            set m0 [held $secant [expr {$h * [lindex $gm_ids $k] * $i0}]]
+            set m1 [held $secant [expr {$h * [lindex $gm_ids $k+1] * $i1}]]
         }
         lappend pieces $sign $y0 $m0 [expr {3 * ($y1 - $y0) - 2 * $m0 - $m1}] \
             [expr {2 * ($y0 - $y1) + $m0 + $m1}]
@@ -500,19 +491,22 @@ proc fs::tables::drain_hermite {xs ys slopes i x} {
     set y0 [lindex $ys $i]
     set y1 [lindex $ys $i+1]
     set secant [expr {$y1 - $y0}]
-    set ends {}
-    foreach slope [lrange $slopes $i $i+1] {
-        set m [expr {$h * $slope}]
-        if {$secant * $m <= 0} {
-            set m 0.0
-        } elseif {abs($m) > 3 * abs($secant)} {
-            set m [expr {3 * $secant}]
-        }
-        lappend ends $m
-    }
-    lassign $ends m0 m1
+    set m0 [held $secant [expr {$h * [lindex $slopes $i]}]]
+    set m1 [held $secant [expr {$h * [lindex $slopes $i+1]}]]
     set t [expr {($x - [lindex $xs $i]) / $h}]
     expr {$y0 + $t * ($m0 + $t * (3 * $secant - 2 * $m0 - $m1 + $t * (-2 * $secant + $m0 + $m1)))}
+}
+
+# An end slope of a Hermite piece (scaled by its width) held between zero and three
+# times the secant, so that the piece stays monotone
+proc fs::tables::held {secant slope} {
+    if {$secant * $slope <= 0} {
+        return 0.0
+    }
+    if {abs($slope) > 3 * abs($secant)} {
+        return [expr {3 * $secant}]
+    }
+    return $slope
 }
 
 # The body effect is exponential below threshold (a factor of 2 to 4 a 0.2 V node), so

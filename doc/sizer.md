@@ -115,7 +115,7 @@ Pass 2 works in four steps on the topology of pass 1, with bench-side bias: idea
 3. Gm and HD3 come from a least-squares cubic over 41 evenly spaced inputs from -v_pk to v_pk. HD3 is also taken from a 64-point DFT of the solved output for a sine of amplitude v_pk. Targets are held against the worse of the two, because a cancelled cubic leaves the fifth order, which the cubic's fit does not see.
 4. The free choices are adjusted for at most 20 steps, with Gm within 2 % and HD3 at or below the request. Basic scales the pair for Gm, and compares HD3 only. Crossed scales both pairs for Gm, and when an HD3 is asked and missed it moves pair 2 until the cubic coefficient is zero. Adaptive does the same with M5 and M6. Degen searches the pair's width, while the degeneration is set at every corner for Gm, which is the work of the tuning code. HD3 is then held at the worst of tt, ss and ff. When the steps do not meet both, pass 2 prints its best sizes and stops with an error that gives the best Gm and HD3 and the target out of reach.
 
-The corners are those of the specification at their own temperatures (tt 27 C, ss 100 C, ff -40 C). With ideal tails I_P is the same at every corner, so HD3 is held at whichever corner is worst. The supply does not enter, as the outputs are held.
+The corners are those of the specification at their own temperatures (tt 27 C, ss 100 C, ff -40 C). With ideal tails I_P is the request's at every corner, so HD3 is held at whichever corner is worst, and the current budget at ss, 1.62 V and 100 C is left to the block's supply bench. The supply does not enter pass 2, as the outputs are held.
 
 For degen, pass 2 then prints Gm at codes 0, 16 and 31 at tt, ss and ff. The replica loop holds the degeneration at R(code) = R16 (a + 16) / (a + code) whatever the transistors do, with R16 that of the tt sizing, so at each corner the degeneration width is set for R(code) at its own bias and the transfer is solved. The DAC offset a is the largest whole number for which code 0 stays at or below 85 % of Gm and code 31 at or above 115 % (the specification's window of 85 to 115 uS at 100 uS), each with 5 % margin, at every corner. A larger a gives finer steps. When no a holds, pass 2 says so and shows a = 1.
 
