@@ -611,12 +611,11 @@ proc fs::size {block args} {
     dict set design hd3_db [fs::fit::db [dict get $design hd3]]
     dict set design gm_over_id [expr {2.0 / [dict get $design veff]}]
     dict set design warnings [fs::squarelaw::warnings $design]
+    puts [fs::squarelaw::report $design]
     if {$passes == 1} {
-        puts [fs::squarelaw::report $design]
         puts "  pass 2 (tables) has not run: every figure above is square law"
         return $design
     }
-    puts [fs::squarelaw::report $design]
 
     set result [fs::pass2::run $design]
     dict set design pass2 $result
