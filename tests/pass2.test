@@ -168,6 +168,28 @@ proc degen_sizes {{current 20u} {amplitude 100m}} {
     return [fs::pass2::start $design]
 }
 
+test pass2-gm-id-peak {the peak of gm/ID is the greatest of a 5 mV scan of the table} -body {
+    set handle [fs::tables::load [fs::tables::path sky130 nfet_01v8 tt]]
+    lassign [fs::pass2::gm_id_peak $handle 1.0 0.9 0.25] peak at
+    set most 0.0
+    for {set mv 100} {$mv <= 1200} {incr mv 5} {
+        set most [expr {max($most, [dict get [fs::tables::lookup $handle 1.0 [expr {$mv / 1000.0}] 0.9 0.25] gm_id])}]
+    }
+    list [close_to $peak $most 0.005] [expr {$at > 0.1 && $at < 0.6}]
+} -result {1 1}
+
+test pass2-gate-for-gm-id {the gate found for a gm/ID gives that gm/ID and a current density on the strong side} -body {
+    set handle [fs::tables::load [fs::tables::path sky130 nfet_01v8 tt]]
+    lassign [fs::pass2::gm_id_peak $handle 1.0 0.9 0.25] peak at
+    set result {}
+    foreach target {20.0 10.0 5.0} {
+        set vgs [fs::pass2::gate_for_gm_id $handle 1.0 $target 0.9 0.25]
+        lappend result [close_to [dict get [fs::tables::lookup $handle 1.0 $vgs 0.9 0.25] gm_id] $target 1e-3] \
+            [expr {$vgs > $at}]
+    }
+    lappend result [catch {fs::pass2::gate_for_gm_id $handle 1.0 [expr {$peak * 1.001}] 0.9 0.25}]
+} -result {1 1 1 1 1 1 1}
+
 # Small-signal Gm of the degenerated pair: 1/Gm = 2/gm + R (1 + gmb/gm), since the
 # sources move and the bulk does not
 test pass2-code-closed-form {Gm at code 16 against the closed form with gm and gmb of the table} -body {
@@ -236,6 +258,13 @@ test pass2-against-ngspice {Gm and HD3 of the table solve against an ngspice .dc
     list [llength $xs] [close_to [dict get $solved gm] $c1 0.002] \
         [expr {abs([dict get $solved hd3_db] - $simulated) < 0.2}]
 } -result {41 1 1}
+
+# A wide pair at L 4 um puts its degeneration below the triode grid, and the search
+# must move inward from there, not stop
+test pass2-degen-long {the user's degen request at L 4 um ends in the out-of-reach error, with best figures} -body {
+    set code [catch {quiet -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 4} message]
+    list $code [regexp {^pass 2: HD3 out of reach with the current given \(20 uA a side\): best Gm (9[89]|10[01])\.[0-9]+ uS at tt} $message]
+} -result {1 1}
 
 # The user's two commands, whole, in their own tclsh. The degen request must end
 # with HD3 at or below -50 dB or with the out-of-reach error.

@@ -694,8 +694,10 @@ proc fs::pass2::adjust_degen {design sizes} {
     set points [dict create]
     set best {}
     set step 0
+    set failure ""
     set evaluate {{x} {
-        upvar 1 sizes sizes design design target target wanted wanted points points best best step step
+        upvar 1 sizes sizes design design target target wanted wanted points points best best step step \
+            failure failure
         if {[dict exists $points $x]} {
             return [dict get $points $x]
         }
@@ -703,11 +705,9 @@ proc fs::pass2::adjust_degen {design sizes} {
         set trial [fs::pass2::scale $sizes {m1 m2} [expr {exp($x) / [dict get $sizes widths m1]}]]
         set point [fs::pass2::degen_point $trial $target]
         if {[llength $point] == 1} {
-            if {![llength $best]} {
-                error [lindex $point 0]
-            }
-            return -code return [fs::pass2::out_of_reach $best $target $wanted \
-                [fs::pass2::which $best $target] $step [lindex $point 0]]
+            set failure [lindex $point 0]
+            dict set points $x Inf
+            return Inf
         }
         lassign $point sized figures
         if {[dict get $figures gm] > 0.0} {
@@ -721,9 +721,30 @@ proc fs::pass2::adjust_degen {design sizes} {
         return $value
     }}
 
-    # BRACKET
+    # FIRST POINT
+    # A pair too wide leaves the tables (its degeneration falls below their least V_GS),
+    # one too narrow misses Gm, so the search walks inward from the start until a
+    # point is solved
     set middle $start
     set value [apply $evaluate $middle]
+    while {$value == Inf && $step < $steps_most} {
+        if {$failure ne ""} {
+            set middle [expr {max($low, $middle - log(2.0))}]
+        } else {
+            set middle [expr {min($high, $middle + log(2.0))}]
+        }
+        if {[dict exists $points $middle]} {
+            break
+        }
+        set failure ""
+        set value [apply $evaluate $middle]
+    }
+    if {$value == Inf} {
+        error "pass 2: no pair width from [format %.1f [expr {exp($low)}]] to [format %.1f [expr {exp($high)}]] um\
+            reached Gm [fs::squarelaw::engineering $target S] at every corner inside the tables[expr {$failure ne "" ? " ($failure)" : ""}]"
+    }
+
+    # BRACKET
     set direction [expr {log(2.0)}]
     set next [expr {min($high, $middle + $direction)}]
     if {$next == $middle || [apply $evaluate $next] >= $value} {
