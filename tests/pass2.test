@@ -54,24 +54,24 @@ test pass2-squarelaw-basic {basic: Gm within 0.5 % and HD3 within 0.3 dB of pass
         [expr {abs([dict get $figures hd3_dft_db] - [dict get $design hd3_db]) < 0.3}]
 } -result {met 1 1 1}
 
-test pass2-squarelaw-crossed {crossed: Gm within 0.5 %, and HD3 below the basic pair of the same Gm and current} -body {
+test pass2-squarelaw-crossed {crossed: Gm within 0.5 %, HD3 by the DFT within 0.5 dB of pass 1, below the basic pair} -body {
     on_table $square {
         lassign [pass2 -topology crossed -gm 100u -ratio 2 -ibias 100u -vin_pk 150m] design result
     }
     set figures [dict get $result figures]
     list [close_to [dict get $figures gm] [dict get $design gm] 0.005] \
         [expr {[dict get $figures hd3_db] < [fs::fit::db [dict get $design basic_hd3]] - 6.0}] \
-        [expr {abs([dict get $figures hd3_db] - [dict get $design hd3_db]) < 6.0}]
+        [expr {abs([dict get $figures hd3_dft_db] - [dict get $design hd3_db]) < 0.5}]
 } -result {1 1 1}
 
-test pass2-squarelaw-adaptive {adaptive: pass 1's tail cancels the cubic term, and the tail of eq. 2.16 as printed does not} -body {
+test pass2-squarelaw-adaptive {adaptive: pass 1's tail cancels the cubic term below -100 dB, and the tail of eq. 2.16 as printed does not} -body {
     on_table $square {
         lassign [pass2 -topology adaptive -gm 100u -ibias 10u -vin_pk 50m] design result
         set sizes [fs::pass2::start $design]
         set printed [fs::pass2::measure [fs::pass2::scale $sizes {m5 m6} 0.5] tt]
     }
     list [close_to [dict get $result figures gm] [dict get $design gm] 0.01] \
-        [expr {[dict get $result figures hd3_db] < -60.0}] [expr {[dict get $printed hd3_db] > -55.0}]
+        [expr {[dict get $result figures hd3_db] < -100.0}] [expr {[dict get $printed hd3_db] > -55.0}]
 } -result {1 1 1}
 
 test pass2-squarelaw-level {the pair's sources sit at the source level at tt without signal} -body {

@@ -102,7 +102,7 @@ For V_DS below zero the model works with source and drain exchanged. The generat
 
 The tables are read by tcl/faradsizer/tables.tcl. Along V_GS each interval is a cubic Hermite piece whose end slopes are the tabled gm/ID, limited so that the curve stays monotone. It is taken on ln|I_D| or on I_D, whichever is nearer a quadratic over the interval (for a quadratic the secant equals the mean of the end slopes), so ln|I_D| below threshold and often I_D in strong inversion. Along V_DS the triode grid uses a monotone cubic on its 5 mV nodes, and the saturation grid, whose nodes lie far apart, a cubic Hermite whose end slopes are the tabled gds (gm/ID times I_D over gm/gds). Along V_SB it uses a monotone cubic on ln|I_D|, because the body effect is exponential below threshold. `lookup` gives gm/ID as the slope of the interpolated ln|I_D|. A point outside a grid, or an L that is not tabled, is an error, and so is a missing, garbled or truncated table, named by file and line.
 
-tests/tables.test holds interpolated I_D of nfet_01v8 at tt to a direct ngspice .op at three off-grid points within 0.2 %: in triode near V_DS = 0 (V_GS 0.975 V, V_DS 12.5 mV, V_SB 0.1 V), at a pair's bias (V_GS 0.525 V, V_DS 0.65 V, V_SB 0.3 V) and elsewhere (L 0.5 um, V_GS 1.137 V, V_DS 0.27 V, V_SB 0.17 V). It also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at the triode grid's least V_GS and at V_DS = 0.2 V, the two interpolations do not join exactly (0.3 % at V_GS 0.4 V and V_DS 66 mV, when the triode grid started there).
+tests/tables.test holds interpolated I_D of nfet_01v8 at tt to a direct ngspice .op at three off-grid points within 0.2 %: in triode near V_DS = 0 (V_GS 0.975 V, V_DS 12.5 mV, V_SB 0.1 V), at a pair's bias (V_GS 0.525 V, V_DS 0.65 V, V_SB 0.3 V) and elsewhere (L 0.5 um, V_GS 1.137 V, V_DS 0.27 V, V_SB 0.17 V). It also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at the triode grid's least V_GS and at V_DS = 0.2 V, the two interpolations do not join exactly (0.3 % at V_GS 0.4 V and V_DS 66 mV in a probe on 2026-12-25, not kept, when the triode grid started there).
 
 A full sweep took 10.7 and 11.7 s on eight cores (`time tclsh tables/sky130/sweep.tcl`, two runs) and 19.7 and 22.3 s on two (`time taskset -c 0,1 tclsh tables/sky130/sweep.tcl -jobs 2`), on 2026-12-25 with the node lists above. Because the sweep is that short, `make build` in CI rebuilds all six tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
 
@@ -125,15 +125,17 @@ Each is in tests/pass2.test, which CI runs in `make test`.
 
 | figure | second method | result |
 |---|---|---|
-| Gm and HD3 of the solve | a table of the square law with pass 1's constants (tests/cases/tables/squarelaw_nfet.csv), which must give pass 1's figures back | basic: Gm within 0.5 %, HD3 within 0.3 dB. Crossed at 100 uA and 150 mV: Gm within 0.5 % and HD3 more than 6 dB below the basic pair. Adaptive: below -60 dB |
-| Gm and HD3 of the solve on the kit's tables | an ngspice .dc of the same degen circuit at tt (pair W 40 um, degeneration W 12 um, fingers of 2 um, tests/cases/pass2/degen_dc.sp), fitted with the same cubic | Gm 96.04 uS in both, HD3 -52.11 dB against -52.10 dB (the test allows 0.2 % and 0.2 dB) |
+| Gm and HD3 of the solve | a table of the square law with pass 1's constants (tests/cases/tables/squarelaw_nfet.csv), which must give pass 1's figures back | basic: Gm within 0.5 %, HD3 within 0.3 dB (-54.09 dB against -54.19 dB). Crossed at 100 uA and 150 mV: Gm within 0.5 %, HD3 by the DFT within 0.5 dB of pass 1 (-79.2 dB against -79.1 dB) and more than 6 dB below the basic pair. Adaptive: below -100 dB (-147.9 dB) |
+| Gm and HD3 of the solve on the kit's tables | an ngspice .dc of the same degen circuit at tt (pair W 40 um, degeneration W 12 um, fingers of 2 um, tests/cases/pass2/degen_dc.sp), fitted with the same cubic | Gm 96.04 uS in both, HD3 -52.11 dB against -52.10 dB. The test allows 0.2 % and 0.2 dB |
 | Gm at a code | 1/Gm = 2/gm + R (1 + gmb/gm) with gm and gmb of the pair from the table, at code 16 and a = 20 | within 1 %. The form without the body term misses by more than 5 %, since the pair's sources move |
 | DAC offset a | Gm at codes 0 and 31 at every corner for a and a + 1 | a holds both ends and a + 1 does not |
 | sources at 0.25 V | a solve at dV = 0 | within 1 uV, and each side carries its I_P |
 
+The tests hold the limits. The figures in the result column come from the same comparisons run outside the tests on 2026-12-25.
+
 A tail that the pair cannot carry, a garbled or missing table, an L between the tabled ones and a request that pass 2 cannot meet each give an error. No test reaches the 20th step of the adjustment, because every request tried stops earlier, at the widest pair, at a step that leaves the tables, or at the least HD3 over the pair's width.
 
-The solve resolves HD3 down to about -80 dB. Below that the interpolation of the tables leaves its own third harmonic. On the square-law table, crossed at 100 uA a side reads -82.1 dB where square law gives -79.1 dB.
+On the square-law table the solve follows pass 1 down to the crossed pair's -125.5 dB at 40 mV (-130.4 dB by the cubic, -129.4 dB by the DFT), because the interpolation is exact there for a quadratic. On the kit's tables the floor that the interpolation leaves has not been measured.
 
 ### The user's requests in pass 2
 
