@@ -561,11 +561,12 @@ proc fs::pass2::adjust {design sizes} {
     set hd3_history {}
     set best {}
     for {set step 1} {$step <= $steps_most} {incr step} {
-        if {[catch {measure $sizes tt} figures] && [llength $best]} {
+        if {[catch {measure $sizes tt} figures]} {
+            if {![llength $best]} {
+                error $figures
+            }
             return [out_of_reach $best $target $wanted [which $best $target] $step \
                 "the next step has no solution inside the tables ($figures)"]
-        } elseif {![llength $best] && ![dict exists $figures gm]} {
-            error $figures
         }
         set gm_ok [gm_met $figures $target]
         set hd3_ok [expr {$wanted eq "" || ![llength $hd3_names] || [dict get $figures hd3_held_db] <= $wanted}]
