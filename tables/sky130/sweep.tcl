@@ -17,8 +17,8 @@ set triode_step 0.005
 # The pfet goes without V_SG = 0.6 V to keep the tables inside the budget. It is below
 # threshold at every corner, and its rows there are mostly ngspice's gmin current.
 set triode_gates {
-    sky130_fd_pr__nfet_01v8 {0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.95 1.25 1.8}
-    sky130_fd_pr__pfet_01v8 {0.8 1.0 1.2 1.5 1.8}
+    sky130_fd_pr__nfet_01v8 {0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.95 1.15 1.45 1.8}
+    sky130_fd_pr__pfet_01v8 {0.8 1.05 1.4 1.8}
 }
 set budget 9500000              ;# bytes, all six tables together
 set quantities {gm gds gmbs gbd vth cgg vgs vds}

@@ -93,18 +93,18 @@ Pass 2 reads one table a device and corner, tables/sky130/nfet_01v8_tt.csv to pf
 | grid | L (um) | V_SB (V) | V_DS (V) | V_GS (V) |
 |---|---|---|---|---|
 | saturation | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 | 0, 0.2, 0.4 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
-| triode, nfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.95, 1.25, 1.8 |
-| triode, pfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.8, 1.0, 1.2, 1.5, 1.8 |
+| triode, nfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.95, 1.15, 1.45, 1.8 |
+| triode, pfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.8, 1.05, 1.4, 1.8 |
 
-The six files hold 171,180 rows and 9,308,478 bytes together, under the 10 MB that the repository allows. The steps were set by that budget and by the 0.2 % test below. A V_GS step of 10 mV over both grids, as first planned, would take about 11 times the rows. The nfet's triode grid starts at 0.3 V, because the degeneration devices of the degen topology sit near the pair's own V_GS, which is below 0.5 V for a wide pair in weak inversion. With the grid starting at 0.4 V, pass 2 of the user's degen request at L 4 um left the tables at its first width (`pass2-degen-long` in tests/pass2.test now runs that request). The pfet has fewer triode nodes, since no topology of the sizer puts a pfet in triode. The nfet_03v3_nvt of the drawn input stage's degeneration is not tabled, because no topology of the sizer uses it and the budget is spent.
+The six files hold 171,180 rows and 9,342,958 bytes together, under the 10 MB that the repository allows. The steps were set by that budget and by the 0.2 % test below. A V_GS step of 10 mV over both grids, as first planned, would take about 11 times the rows. The nfet's triode grid starts at 0.3 V, because the degeneration devices of the degen topology sit near the pair's own V_GS, which is below 0.5 V for a wide pair in weak inversion. With the grid starting at 0.4 V, pass 2 of the user's degen request at L 4 um left the tables at its first width (`pass2-degen-long` in tests/pass2.test now runs that request). The pfet has fewer triode nodes, since no topology of the sizer puts a pfet in triode. The nfet_03v3_nvt of the drawn input stage's degeneration is not tabled, because no topology of the sizer uses it and the budget is spent.
 
 For V_DS below zero the model works with source and drain exchanged. The generator turns the model's gm, gds and gmbs into the derivatives in the table's own frame, and it corrects them for the source and drain series resistances, which the model's figures leave out (up to 17 % at L 0.15 um). At V_DS = 0 the current is written as zero and gm/ID as the mean of the rows at -5 and +5 mV, which is its limit there. V_T at negative V_DS is the model's own, that of the exchanged device.
 
 The tables are read by tcl/faradsizer/tables.tcl. Along V_GS each interval is a cubic Hermite piece whose end slopes are the tabled gm/ID, limited so that the curve stays monotone. It is taken on ln|I_D| or on I_D, whichever is nearer a quadratic over the interval (for a quadratic the secant equals the mean of the end slopes), so ln|I_D| below threshold and often I_D in strong inversion. Along V_DS the triode grid uses a monotone cubic on its 5 mV nodes, and the saturation grid, whose nodes lie far apart, a cubic Hermite whose end slopes are the tabled gds (gm/ID times I_D over gm/gds). Along V_SB it uses a monotone cubic on ln|I_D|, because the body effect is exponential below threshold. `lookup` gives gm/ID as the slope of the interpolated ln|I_D|. A point outside a grid, or an L that is not tabled, is an error, and so is a missing, garbled or truncated table, named by file and line.
 
-tests/tables.test holds interpolated I_D of nfet_01v8 at tt to a direct ngspice .op at three off-grid points within 0.2 %: in triode near V_DS = 0 (V_GS 0.975 V, V_DS 12.5 mV, V_SB 0.1 V), at a pair's bias (V_GS 0.525 V, V_DS 0.65 V, V_SB 0.3 V) and elsewhere (L 0.5 um, V_GS 1.137 V, V_DS 0.27 V, V_SB 0.17 V). It also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at the triode grid's least V_GS and at V_DS = 0.2 V, the two interpolations do not join exactly (0.3 % at V_GS 0.4 V and V_DS 66 mV in a probe on 2026-12-25, not kept, when the triode grid started there).
+tests/tables.test holds interpolated I_D of nfet_01v8 at tt to a direct ngspice .op at three off-grid points within 0.2 %: in triode near V_DS = 0 (V_GS 0.975 V, V_DS 12.5 mV, V_SB 0.1 V), at a pair's bias (V_GS 0.525 V, V_DS 0.65 V, V_SB 0.3 V) and elsewhere (L 0.5 um, V_GS 1.137 V, V_DS 0.27 V, V_SB 0.17 V). The same three comparisons run outside the test on 2026-12-25 gave +0.019 %, -0.004 % and -0.178 %. It also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at the triode grid's least V_GS and at V_DS = 0.2 V, the two interpolations do not join exactly (0.3 % at V_GS 0.4 V and V_DS 66 mV in a probe on 2026-12-25, not kept, when the triode grid started there).
 
-A full sweep took 10.7 and 11.7 s on eight cores (`time tclsh tables/sky130/sweep.tcl`, two runs) and 19.7 and 22.3 s on two (`time taskset -c 0,1 tclsh tables/sky130/sweep.tcl -jobs 2`), on 2026-12-25 with the node lists above. Because the sweep is that short, `make build` in CI rebuilds all six tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
+A full sweep took 12.6 and 8.9 s on eight cores (`time tclsh tables/sky130/sweep.tcl`, two runs) and 22.8 and 21.2 s on two (`time taskset -c 0,1 tclsh tables/sky130/sweep.tcl -jobs 2`), on 2026-12-25 with the node lists above. Because the sweep is that short, `make build` in CI rebuilds all six tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
 
 ## Pass 2
 
