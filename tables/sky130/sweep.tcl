@@ -217,8 +217,9 @@ proc read_sweep {path names sign inner inner_values inner_kept outer_values oute
     return $points
 }
 
-# Any line of the log that names an error voids the run, wherever it sits on the line,
-# because ngspice can print "Error: no such vector" behind a progress message.
+# Any line of the log that names an error voids the run, wherever it sits on the line.
+# This is stricter than fs::ngspice::parse, which reads errors at the start of a line
+# only, so that a figure printed by a bench is never taken for one.
 proc log_errors {dir} {
     set path [file join $dir run.log]
     if {![file readable $path]} {

@@ -450,13 +450,7 @@ proc fs::pass2::start {design} {
     set kit [dict get $request kit]
     set length [dict get $request lmin]
     set handle [handle $kit tt]
-    set tabled 0
-    foreach value [fs::tables::lengths $handle] {
-        if {abs($value - $length) < 1e-9} {
-            set tabled 1
-        }
-    }
-    if {!$tabled} {
+    if {[catch {fs::tables::length_index $handle $length}]} {
         error "-lmin [format %g $length]: pass 2 has tables at L [join [lmap value [fs::tables::lengths $handle] {format %g $value}] {, }] um only"
     }
     set model [model $kit tt $length]
@@ -501,8 +495,8 @@ proc fs::pass2::start {design} {
     return $sizes
 }
 
-# Width of the pair at which its gm/ID reaches the share of its peak at tt
-proc fs::pass2::widest {sizes name} {
+# Width of the pair (pair 1 of crossed) at which its gm/ID reaches the share of its peak at tt
+proc fs::pass2::widest {sizes} {
     variable drain_above
     variable peak_share
     set handle [handle [dict get $sizes kit] tt]
@@ -510,8 +504,7 @@ proc fs::pass2::widest {sizes name} {
     set level [level [dict get $sizes topology]]
     lassign [gm_id_peak $handle $length $drain_above $level] peak
     set vgs [gate_for_gm_id $handle $length [expr {$peak_share * $peak}] $drain_above $level]
-    set current [expr {$name eq "m2a" ? [dict get $sizes ip2] : [dict get $sizes ip]}]
-    return [expr {$current / [{*}[model [dict get $sizes kit] tt $length] $vgs $drain_above $level]}]
+    return [expr {[dict get $sizes ip] / [{*}[model [dict get $sizes kit] tt $length] $vgs $drain_above $level]}]
 }
 
 # STEP 4
@@ -556,7 +549,7 @@ proc fs::pass2::adjust {design sizes} {
     set gm_names [dict get $knobs gm]
     set hd3_names [dict get $knobs hd3]
     set first [lindex $gm_names 0]
-    set widest [widest $sizes $first]
+    set widest [widest $sizes]
     set gm_history {}
     set hd3_history {}
     set best {}
@@ -685,7 +678,7 @@ proc fs::pass2::adjust_degen {design sizes} {
     set request [dict get $design request]
     set target [dict get $request gm]
     set wanted [dict get $request hd3]
-    set high [expr {log([widest $sizes m1])}]
+    set high [expr {log([widest $sizes])}]
     set low [expr {log([narrowest $sizes $target])}]
     if {$low >= $high} {
         error "pass 2: Gm [fs::squarelaw::engineering $target S] is out of reach with the current given:\
@@ -862,7 +855,7 @@ proc fs::pass2::narrowest {sizes target} {
     set needed [expr {2.2 * $target / [dict get $sizes ip]}]
     lassign [gm_id_peak $handle $length $drain_above $level] peak
     if {$needed >= $peak} {
-        return [widest $sizes m1]
+        return [widest $sizes]
     }
     set vgs [gate_for_gm_id $handle $length $needed $drain_above $level]
     return [expr {[dict get $sizes ip] / [{*}[model [dict get $sizes kit] tt $length] $vgs $drain_above $level]}]

@@ -71,11 +71,6 @@ proc fs::tables::lengths {handle} {
     return $table($handle,lengths)
 }
 
-proc fs::tables::file_path {handle} {
-    variable table
-    return $table($handle,path)
-}
-
 # Returns a dict of the grid's axes: l, vsb, vds and vgs, each sorted.
 proc fs::tables::axes {handle grid} {
     variable table

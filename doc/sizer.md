@@ -46,7 +46,7 @@ Notes on each topology:
 
 - **basic.** HD3 = beta v_pk^2 / (32 I_P), which is eq. 2.5c with a tail of 2 I_P.
 - **crossed.** The cubic term cancels by eq. 2.10, so HD3 comes from the fifth and higher odd terms of eq. 2.9 carried on (the binomial series of each pair, to the 23rd power). The cubic term is left out of that sum on purpose. The prediction then rests on the cancellation and not on the sizes, so sizes that break eq. 2.10 give a prediction that simulation will miss (DR-8). Pass 1 also prints the cancellation gain, the HD3 of a basic pair of the same Gm on the same total current (I_P1 + I_P2 a side) over the crossed HD3.
-- **degen.** HD3 = u^2 / (32 N), eq. 2.27 corrected as below. A request whose HD3 is met with N below 1 gets R = 0, which is the basic pair. The chapter's figure 2.16a is not in our copy, and the text only says that two coupled MOS devices lie between the sources. We take the MOS-degenerated cell of Krummenacher and Joehl: M3 and M4 side by side between the two sources, the gate of M3 on one input and that of M4 on the other. Each sits in triode at the pair's overdrive, so 1/R = 2 (2 beta_r V_eff). Pass 2 first read the figure as two devices in series, each gate on its own side's input. On the kit's tables that reading gave HD3 no better than -36 dB at tt at any pair width for the user's request, because the series resistance of the two devices rises with dV^2 and compresses the transfer further. Side by side, the devices cancel the pair's cubic term at one ratio of widths (-66 dB at tt for a 40 um pair in a one-off probe at tt, not kept).
+- **degen.** HD3 = u^2 / (32 N), eq. 2.27 corrected as below. A request whose HD3 is met with N below 1 gets R = 0, which is the basic pair. The chapter's figure 2.16a is not in our copy, and the text only says that two coupled MOS devices lie between the sources. We take the MOS-degenerated cell of Krummenacher and Joehl: M3 and M4 side by side between the two sources, the gate of M3 on one input and that of M4 on the other. Each sits in triode at the pair's overdrive, so 1/R = 2 (2 beta_r V_eff). Pass 2 first read the figure as two devices in series, each gate on its own side's input. On the kit's tables that reading gave HD3 no better than -36 dB at tt at any pair width for the user's request (pass 2 of that request in a run on 2026-12-25, not kept), because the series resistance of the two devices rises with dV^2 and compresses the transfer further. Side by side, the devices cancel the pair's cubic term at one ratio of widths (-66 dB at tt for a 40 um pair in a one-off probe at tt, not kept).
 - **adaptive.** The tail is 2 I_P' + beta' dV^2, from M5 and M6 (eq. 2.16), and the cubic term vanishes at beta' = beta / 2. With the gates of eq. 2.14 the two devices give beta56 (V_CM - V_T - dV/2)^2 + beta56 (V_CM - V_T + dV/2)^2, so beta' = beta56 / 2 and M5 and M6 need beta56 = beta (see the errata). Square law then predicts no third harmonic within the range, and the table says so.
 
 Pass 1 prints a warning for any pair whose square-law gm/ID, 2 / V_ov, is above 10 /V (V_ov below 0.2 V, an inversion coefficient near 10 at 27 C). Such a pair is in moderate or weak inversion, where square law overstates gm/ID and understates HD3, and pass 2 must decide.
@@ -67,7 +67,7 @@ Each is shown by a test in tests/sizer_pass1.test.
 | 2.5c | HD3 = (1/2)(a3/a1) dV^2 = beta dV^2 / (16 I_P) | the right-hand member | `sizer-eq-2.5c-numeric`: a cubic fit of the exact transfer at 5 mV agrees with the right-hand member within 2 %, and the middle member is twice it |
 | 2.27 | HD3 = (I_o/I_P)^2 / (8 N) | (I_o/I_P)^2 / (32 N) at output amplitude I_o | `sizer-eq-2.27-numeric`: a cubic fit of eq. 2.25 solved exactly at u = 0.05, N = 2.47 agrees within 2 %, and the printed form is 4 times off |
 | 2.3, 2.5c, 2.13 | I_P is the whole tail | one side's current | `sizer-basic-is-degen-at-zero` |
-| 2.16 | I_P = 2 beta56 (V_CM - V_T)^2 + beta56 dV^2, so beta' = beta56 | beta56 dV^2 / 2, so beta' = beta56 / 2 and the tail devices need beta56 = beta | `sizer-eq-2.16-numeric`, and `pass2-squarelaw-adaptive` in tests/pass2.test: on a square-law table the tail of beta56 = beta cancels the cubic term (below -60 dB), the printed form leaves -48.7 dB |
+| 2.16 | I_P = 2 beta56 (V_CM - V_T)^2 + beta56 dV^2, so beta' = beta56 | beta56 dV^2 / 2, so beta' = beta56 / 2 and the tail devices need beta56 = beta | `sizer-eq-2.16-numeric`, and `pass2-squarelaw-adaptive` in tests/pass2.test: on a square-law table the tail of beta56 = beta cancels the cubic term (below -60 dB), the printed form leaves -48.7 dB (the same comparison run outside the test on 2026-12-25) |
 
 The middle member of eq. 2.5c is not in the errata of the reference copy. For a cubic, the third harmonic over the fundamental is (1/4)(a3/a1) v^2, and the chapter's right-hand member agrees with that.
 
@@ -88,7 +88,7 @@ In square law the crossed pair gains little over a basic pair on the same curren
 
 ## Tables
 
-Pass 2 reads one table a device and corner, tables/sky130/nfet_01v8_tt.csv to pfet_01v8_ff.csv, written by tables/sky130/sweep.tcl (`make tables`). The generator runs one ngspice deck a device and corner through sky130.lib.spice, so the models load six times in all, with a pool of workers and one thread a run. Every device is one finger of W 2 um, and a layout drawn from these sizes must use fingers of that width, because the models are binned in W. Each row holds I_D/W, gm/ID, gm/gds, V_T and the gate capacitance per um. For the pfet every voltage and the current are magnitudes in the source's frame, so its table reads like an nfet's.
+Pass 2 reads one table a device and corner, tables/sky130/nfet_01v8_tt.csv to pfet_01v8_ff.csv, written by tables/sky130/sweep.tcl (`make tables`). The generator runs one ngspice deck a device and corner through sky130.lib.spice, so the models load six times in all, with a pool of workers and one thread a run. Every device is one finger of W 2 um, and a layout drawn from these sizes must use fingers of that width, because the models are binned in W. Pass 2 gives its widths unrounded, and it does not yet flag a width that is not a whole number of 2 um fingers. Each row holds I_D/W, gm/ID, gm/gds, V_T and the gate capacitance per um. For the pfet every voltage and the current are magnitudes in the source's frame, so its table reads like an nfet's.
 
 | grid | L (um) | V_SB (V) | V_DS (V) | V_GS (V) |
 |---|---|---|---|---|
