@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long compare chapter clean
 
 all: build signoff
 
@@ -59,6 +59,15 @@ original: $(CORE_GDS)
 # across the HVI edge), from the kit's full KLayout deck with FEOL on
 thick: $(CORE_GDS)
 	$(PYTHON_EXE) checks/thick_oxide.py $(CORE_GDS) --cell ota_degen_core
+
+# Predicted against simulated Gm and HD3 at tt for the requests of
+# benches/sizer/requests.txt; fails on any miss
+compare:
+	tclsh benches/sizer/compare.tcl
+
+# The chapter's worked values recomputed on the kit, beside the chapter's
+chapter:
+	tclsh benches/chapter/run.tcl
 
 test: deps layout $(HD3_LONG)
 	tclsh tests/all.tcl

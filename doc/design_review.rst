@@ -41,8 +41,8 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - covered
    * - DR-8
      - The eq. 2.10 fault would pass the check named to catch it.
-     - The unit test ``sizer-crossed-cancels`` in tests/sizer_pass1.test expands the transfer of pass 1's crossed sizes at ratio 2 and 4 without the eq. 2.10 code and holds its cubic coefficient under 1 % of one pair's. Pass 1's predicted HD3 leaves the cubic term out, so it rests on the cancellation (doc/sizer.md). The crossed cancellation-gain check against simulation and the planted eq210_exponents_swapped fault are still to come.
-     - covered for the unit test without the patch; open for the check, and for the unit test with the patch, which comes with the fault (sizer:predicted:crossed, fault:eq210_exponents_swapped)
+     - The unit test ``sizer-crossed-cancels`` in tests/sizer_pass1.test expands the transfer of pass 1's crossed sizes at ratio 2 and 4 without the eq. 2.10 code and holds its cubic coefficient under 1 % of one pair's. Pass 1's predicted HD3 leaves the cubic term out, so it rests on the cancellation (doc/sizer.md). ``fs::compare ota crossed`` simulates a basic pair of the same Gm and current beside the crossed pairs and holds the simulated cancellation gain to pass 1's within 20 %. The patch tests/faults/eq210_exponents_swapped.patch and its [[fault]] entry run that compare on the user's command. With the patch, both ``sizer-crossed-cancels`` and the compare fail (``fault-eq210-unit``, ``fault-eq210-patched`` in tests/compare.test; gain -18.3 dB simulated against 12.8 dB claimed). Without it, the compare misses as well (-25.7 dB against 2.9 dB, ``fault-eq210-clean``, a listed miss). The basic pair of the same Gm and current needs about four times the crossed pairs' overdrive, which puts the crossed pairs in moderate inversion on the kit's devices, and there the cubic terms of eq. 2.10 leave a residual well above pass 1's fifth-order figure. A scan of ratios 1.3 to 2, L 1 to 4 um and peaks of 0.6 to 0.9 of the range on the kit's tables (2026-12-25, not kept) found the two within 20 % only at single peaks where the residual and the fifth order happen to cancel.
+     - covered for the unit test with and without the patch; open for the compare and the fault run, which cannot count a fault whose check misses without it (sizer:predicted:crossed, fault:eq210_exponents_swapped, ota_degen:faults:eq210_exponents_swapped)
    * - DR-9
      - The replica loop would cancel a doubled degeneration device if the replica shared its sizes entry.
      - The replica's own sizes entry and the planted degen_double_width fault.

@@ -292,4 +292,12 @@ test pass2-user-commands {the user's commands print pass 1 and pass 2 side by si
         [regexp {fs::size ota -topology crossed .*pass 1: square law.*pass 2 \(gm/ID tables of sky130, tt, ss and ff\): met after [0-9]+ steps.*Gm uS at tt +100.00 +(9[89]|10[01])\.[0-9]+} $output]
 } -result {1 1 1}
 
+# A degen request that square law meets without degeneration goes to pass 2 as the
+# basic pair, whose HD3 is only compared, so an HD3 that the tables miss still reads met
+test pass2-degen-without-degeneration {degen at -40 dB, met by square law with R = 0, is not met when the tables give HD3 above -40 dB} -body {
+    set design [quiet -topology degen -gm 100u -vin_pk 100m -hd3 -40 -ibias 20u -lmin 1]
+    set figures [dict get $design pass2 figures]
+    list [dict get $design pass2 status] [expr {[dict get $figures hd3_held_db] > -40.0}]
+} -result {{out of reach} 1}
+
 cleanupTests

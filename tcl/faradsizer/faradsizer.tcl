@@ -20,5 +20,9 @@ source [file join $fs::home fit.tcl]
 source [file join $fs::home lawfit.tcl]
 source [file join $fs::home squarelaw.tcl]
 source [file join $fs::home solve.tcl]
+source [file join $fs::home netlist.tcl]
+source [file join $fs::home bench.tcl]
+source [file join $fs::home compare.tcl]
+source [file join $fs::home chapter.tcl]
 
 package provide faradsizer 0.1

@@ -24,7 +24,8 @@ proc fs::ngspice::corner {name} {
 }
 
 # Write DIR/deck.sp from a deck body and a header for one point.
-# POINT holds process, temp, and any .param values (vdd among them).
+# POINT holds process, temp, an optional mismatch seed, and any .param values
+# (vdd among them).
 proc fs::ngspice::prepare {dir deck point {includes {}}} {
     if {![file readable $deck]} {
         error "no deck $deck"
@@ -37,7 +38,7 @@ proc fs::ngspice::prepare {dir deck point {includes {}}} {
 
     set params {}
     dict for {key value} $point {
-        if {$key ni {process temp}} {
+        if {$key ni {process temp seed}} {
             lappend params "$key=$value"
         }
     }
@@ -48,6 +49,10 @@ proc fs::ngspice::prepare {dir deck point {includes {}}} {
         puts $out ".include \"[file normalize $path]\""
     }
     puts $out ".temp [dict get $point temp]"
+    # The kit's mismatch draws follow this seed; rndseed in .spiceinit does not reach them
+    if {[dict exists $point seed]} {
+        puts $out ".option seed=[dict get $point seed]"
+    }
     if {[llength $params]} {
         puts $out ".param [join $params { }]"
     }

@@ -600,6 +600,7 @@ proc fs::size {block args} {
     }
 
     set request [fs::squarelaw::request $topology $rest]
+    fs::simulated::forget $topology
     set design [fs::squarelaw::$topology $request]
     if {![dict exists $design notes]} {
         dict set design notes {}
@@ -629,5 +630,6 @@ proc fs::size {block args} {
             [format %.2f [expr {[dict get $figures gm] * 1e6}]] uS at tt and HD3 [format %.1f $hd3] dB$asked;\
             [dict get $result why]"
     }
+    fs::simulated::record $design
     return $design
 }

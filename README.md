@@ -21,6 +21,8 @@ To load the package from tclsh, in the project's root:
 
 `fs::size` prints the sizes and predicted figures of its two passes side by side and returns them as a dict: pass 1 is the chapter's square-law design, and pass 2 corrects it with gm/ID tables of the kit swept in ngspice (doc/sizer.md).
 
+After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. `fs::compare chapter` sets the chapter's worked values beside the kit's.
+
 ## Tools
 
 | tool | used for |
@@ -51,6 +53,8 @@ To load the package from tclsh, in the project's root:
 | `make squarelaw` | fits the square-law constants of nfet_01v8 and pfet_01v8 from ngspice sweeps into tables/sky130/squarelaw.csv (tables/sky130/fit_squarelaw.tcl), which the sizer's first pass reads |
 | `make tables` | sweeps the gm/ID and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff into tables/sky130/ (tables/sky130/sweep.tcl), which the sizer's second pass reads |
 | `make hd3long` | runs core_hd3 beside its long form (two settling and four measured periods of 4096 points, which make writes from core_hd3.sp) on the schematic at tt, ss and ff and on the extracted netlist at tt and ss, and fails when the two differ by more than 0.3 dB (study/hd3long/compare.tcl) |
+| `make compare` | sizes each request of benches/sizer/requests.txt, simulates it at tt and prints predicted against simulated Gm and HD3 (benches/sizer/compare.tcl); it fails on any miss, and every miss stands in signoff/pending (doc/sizer.md) |
+| `make chapter` | recomputes the chapter's worked values at its own sizes on the kit and prints them beside the chapter's (benches/chapter/run.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
 CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1.
@@ -63,8 +67,9 @@ CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, pr
 |---|---|
 | tcl/faradsizer/ | the package |
 | tables/sky130/ | generated device tables of the sizer and their generator |
+| templates/sky130/ | the sizer's netlist templates, one a topology |
 | designs/ota_degen/ | schematics of ota_degen and its cells |
-| benches/ | ngspice benches run by signoff |
+| benches/ | ngspice benches run by signoff, the sizer's benches (sizer/) and the chapter's circuits (chapter/) |
 | layout/ | Magic Tcl |
 | checks/ | own checks (guard ring, originality, thick-oxide rules) |
 | study/ | study decks and their runner, the tuning study's candidates, and the first sizes of ota_degen_core as a record |

@@ -148,6 +148,114 @@ From tests/pass2.test (`pass2-user-commands`, which keeps the output in build/te
 
 Pass 2 thus agrees with DR-1 and DR-7: the degenerated pair at 20 uA a side cannot hold -50 dB at 100 mV peak over the three corners. The tuning code would also need to move HD3's cancellation with the corner, which it does not.
 
-## The chapter's range beside sky130
+## Predicted against simulated
 
-Section 2.3 gives sqrt(I_P / beta) = 614.3 mV for W/L 50/6 at a tail of 200 uA. That implies beta = 530 uA/V^2 and mu C_ox = 127 uA/V^2. The sky130 nfet_01v8 at L 6 um has mu C_ox = 209.2 uA/V^2 in our constants, so beta = 872 uA/V^2 and the range is 479.0 mV. These figures were computed with `fs::lawfit::at` and `fs::squarelaw::range` on 2026-12-25. The comparison only shows the process difference and is not a pass mark.
+`fs::size` keeps the design of each topology that pass 2 sized in this Tcl session, and `fs::bench` and `fs::compare` simulate that design with ngspice. A request that fails, or one sized with `-passes 1`, drops the design kept for its topology.
+
+    fs::size ota -topology crossed -gm 100u -ratio 2
+    fs::bench ota crossed -corners {tt ss ff sf fs} -mc 20 -seed 1
+    fs::compare ota crossed
+
+### Netlists
+
+templates/sky130/T.spice holds each topology as a subcircuit of kit devices only, then its bench-side bias: the ideal tails of basic and crossed, one side's current into each source of degen, and for adaptive the level shifts of eq. 2.14 as ideal sources from each input to the gate of M5 or M6. `fs::netlist::write` fills the `@name@` fields from the sizes of pass 2 and stops on a field without a value, naming its line. Each device is split into fingers near the 2 um of the tables, each finger on the 5 nm grid, so the total width moves by at most 2.5 nm a finger. A degen design without M3 and M4 is written as the basic pair.
+
+### Benches
+
+Both benches in benches/sizer/ drive dV from one source split evenly about the input common mode of the sizes, hold the outputs at the drain level of pass 2 and take the output current as half the difference of the currents into the two output sources.
+
+| bench | analysis | figures |
+|---|---|---|
+| figures.sp | .op, .ac at 10 kHz, and one period of a 10 kHz sine of the sizes' peak after one period of settling, 256 points to the FFT | Gm with its sign, the output current at dV = 0 and the input offset it gives, the fundamental and HD3 |
+| transfer.sp | .dc over +/- the peak in 40 steps | dV and output current, written to transfer.txt |
+
+At 10 kHz the device capacitances play no part, so the figures are those of the static transfer that pass 2 solves.
+
+`fs::bench ota T` runs figures.sp at each corner (`-corners`, all five by default) with the sizes of the tt design and the same bias. Degen takes the degeneration width that pass 2 retuned for Gm at tt, ss and ff, and keeps its tt width at sf and fs. `-mc N` adds N mismatch samples a corner, with the kit's mismatch sections (tt_mm and the like) and seeds S to S + N - 1 from `-seed S` (1 by default). The seed goes to ngspice as `.option seed`, because `set rndseed` in .spiceinit does not reach the kit's draws. `-jobs` sets the number of runs at once (2 by default), each in its own folder under build/bench/ota_T/ with one ngspice thread. A run that exits non-zero, prints an error line or leaves out a figure stops the command with every failing folder named. The table gives design figures only, never a verdict: Gm, HD3 and offset at each corner, and for the samples the mean and sigma of Gm, the mean and worst HD3 and the sigma and 3-sigma of the offset.
+
+`fs::compare ota T` runs figures.sp at tt once and sets it beside both passes. Pass 2's Gm is the slope of its table solve at dV = 0, as the .ac bench measures, and its HD3 is its DFT of the same sine as the bench's FFT. A miss is a relative error above 20 % on Gm or on the linear HD3 ratio against pass 2. For crossed, the command also sizes a basic pair of the same Gm, the same total current (I_P1 + I_P2 a side) and the same peak through both passes, simulates it, and holds the simulated cancellation gain (the basic pair's HD3 over the crossed pairs') to the gain that pass 1 predicts, again within 20 % on the linear ratio (DR-8). `make compare` (benches/sizer/compare.tcl) sizes and compares the requests of benches/sizer/requests.txt and fails on any miss. Every miss stands in signoff/pending as `sizer:predicted:T`, and `compare-four` in tests/compare.test fails when a miss has no row or a row has no miss.
+
+### Results at tt
+
+From `compare-four` in tests/compare.test, which keeps the printed tables in build/tests/compare/report.txt, run on 2026-12-25:
+
+| request | Gm uS, pass 2 / simulated | HD3 dB, pass 2 / simulated | misses |
+|---|---|---|---|
+| basic, 100 uS, 20 uA, 50 mV | 100.00 / 100.56 (+0.6 %) | -51.7 / -51.5 (+1.5 %) | none |
+| crossed, the user's command (100 uS, ratio 2, 20 uA, 41.5 mV) | 100.71 / 100.77 (+0.1 %) | -38.5 / -38.4 (+1.1 %) | cancellation gain |
+| degen, 100 uS, 100 mV, -43 dB, 20 uA | 99.01 / 98.64 (-0.4 %) | -54.6 / -54.7 (-1.6 %) | none |
+| adaptive, 100 uS, 10 uA, 50 mV | 100.00 / 99.92 (-0.1 %) | -45.0 / -45.1 (-1.7 %) | none |
+
+The user's degen command asks -50 dB, which pass 2 holds at no corner (DR-7), so the degen request asks -43 dB at the same Gm, peak and current. Its pass 2 met in 7 steps with HD3 at its worst at ss.
+
+The crossed pairs of the user's command give a cancellation gain of -25.7 dB in simulation, where pass 1 predicts 2.9 dB (-96.3 %). The crossed pairs simulate at -38.4 dB, and the basic pair of the same Gm on 30 uA a side at -64.1 dB (pass 1 gives -64.4 dB). The basic pair needs about four times the crossed pairs' overdrive at a ratio of 2, so in 1.8 V the crossed pairs are left in moderate inversion, where the cubic terms of eq. 2.10 do not cancel. Pass 1 assumes that they do and predicts the fifth-order residual only. A scan of ratios 1.3 to 2, L 1 to 4 um, 20 to 100 uA and peaks of 0.6 to 0.9 of the range on pass 2's table solve (2026-12-25, not kept), which the compare holds to ngspice within 2 % on HD3, found the gain within 20 % of pass 1's only at single peaks, where the residual cubic and the fifth order happen to cancel, and between -97 % and several times too high elsewhere. The planted eq210_exponents_swapped patch makes pass 1 claim 12.8 dB where the simulation gives -18.3 dB (-97.2 %), so the compare fails with it, but it fails without it as well, and the fault run cannot count the fault (signoff/pending).
+
+### Checks of the benches
+
+The kinds of figure that the benches report are each held to a second method in tests/compare.test, on the basic request at tt:
+
+| figure | second method | result | limit |
+|---|---|---|---|
+| HD3 from the FFT | a least-squares cubic over the 41 points of transfer.sp | -51.526 dB against -51.525 dB | 2 % on the ratio |
+| Gm from .ac | the slope of transfer.sp over its two points nearest zero (+/- 2.5 mV) | 100.558 uS against 100.555 uS, both positive | 0.2 % |
+| offset sigma | sqrt(2) times the threshold sigma of one pair device from the kit's delvto (`fs::mismatch::sigma_vt`) | 2.82 mV over 16 samples against 2.43 mV | 35 % |
+
+The figures come from a run of the same procedures on 2026-12-25. Pass 2 itself is held to ngspice at one point in tests/pass2.test, and the compare then checks every topology.
+
+## The chapter's worked values on sky130
+
+We simulate the two OTAs that the chapter works through, at its own sizes and currents, to set the kit's figures beside the chapter's. The single-output OTA of figure 2.2 is in benches/chapter/simple_ota.sp and the differential OTA of figure 2.12 in benches/chapter/differential_ota.sp. `fs::chapter::run ?-corner C? ?-dir D? ?-jobs J?` runs both at one corner (tt by default), each in its own folder under build/chapter/CORNER/ with one ngspice thread, and returns their figures. `fs::chapter::report` prints them as the table below. A run that fails, prints an error line or leaves out a figure stops `run` with an error that names its folder.
+
+The chapter's sizes cannot run from the kit's 1.8 V. A 10/6 pfet_01v8 needs |V_GS| of 2.46 V at 100 uA and 3.17 V at 200 uA at tt (a diode probe on 2026-12-25, not kept), and the loads carry 100 uA at balance and 200 uA at full steering in the simple OTA, and 200 uA in the differential OTA. Both benches therefore run from a bench supply of 5 V. This is beyond the rating of the 1.8 V devices, so the figures are the models' extrapolation there. The corner sets the models and the temperature, and its own supply is not used.
+
+| device | simple OTA | differential OTA | chosen by |
+|---|---|---|---|
+| M1, M2 (nfet_01v8) | 50/6 | 50/6 | chapter |
+| M3, M4 (pfet_01v8) | 10/6 | 10/6 | chapter |
+| M7 (pfet_01v8) | | 10/6, diode carrying I_p | us, equal to the loads |
+| M5, M6 (nfet_01v8) | 100/6, I_P = 200 uA into M5 | 200/6, 2 I_p = 400 uA into M5 | us, at one current density |
+| C | 1 pF from the output to ground | 1 pF between the outputs | chapter |
+| supply | 5 V | 5 V | us |
+| input common mode | 1.85 V | 2.0 V | us |
+
+Sizes are W/L in um. The input common modes put the pair's sources within 16 mV of M5's gate level at tt, so that M6 copies its reference closely (199.9 and 399.9 uA). Every device is in saturation at tt with at least 560 mV of V_DS - V_DSAT. The decks print these margins and print an error line when one is negative, which is what the differential bench does at 1.8 V (`chapter-error-line` in tests/chapter.test).
+
+The differential OTA has no common-mode feedback of its own, so its output common mode is undefined. We add a bench-side one outside the chapter's devices. An ideal behavioural source drives the load gates with M7's diode voltage plus 10 times the outputs' mean less that voltage. The outputs then sit at M7's level (1.83 V at tt), where the loads work at M7's V_DS and copy I_p, and the correction is 0.23 mV. The differential signal does not reach it.
+
+The figures are measured as follows:
+
+- The gain is read at 1 Hz in an .ac analysis, and the -3 dB frequency where the gain has fallen by 3 dB. For the differential OTA the output is v(outp) - v(outn) per volt of differential input. The capacitor between the outputs loads each side with 2C, as in the chapter's C_p + 2C.
+- The input range is the dV at which the simple OTA's output current first reaches 99 % of I_P, with the output held by a voltage source at the mirror's diode level of the operating point (2.54 V at tt). The simple bench holds two copies of the circuit for this, one with its output free on C for the .ac and one with its output held.
+- The chapter's sqrt(I_P / beta) is the square-law dV at which one side cuts off. The square law passes 99 % of I_P at 0.927 of it.
+
+From `puts [fs::chapter::report [fs::chapter::run]]` in `taskset -c 6,7 tclsh`, run on 2026-12-25 at tt, 27 C and 5 V:
+
+| figure | chapter | sky130 simulated | square law on sky130 constants |
+|---|---|---|---|
+| simple OTA, input range (2.3) | 614.3 mV | 479.2 mV | 479.0 mV |
+| simple OTA, gain Gm/g (2.3.2, eq. 2.7) | 46.7 dB | 49.03 dB | |
+| simple OTA, -3 dB frequency g / (2 pi (C_p + C)) (2.3.2) | about 466 kHz | 333.0 kHz | |
+| differential OTA, gain gm1/go (2.4.1, eq. 2.22) | about 42 dB | 46.69 dB | |
+| differential OTA, -3 dB frequency go / (2 pi (C_p + 2C)) (2.4.1) | 500 kHz | 300.2 kHz | |
+
+The chapter does not state its process, so this table shows how the processes differ and is not a pass mark. The square law takes mu C_ox = 209.2 uA/V^2 of nfet_01v8 at L 6 um from our constants, so beta = 872 uA/V^2 (`fs::lawfit::at` and `fs::squarelaw::range`). The chapter's 614.3 mV implies beta = 530 uA/V^2 and mu C_ox = 127 uA/V^2. The square law has no output conductance, so it gives no gain or frequency.
+
+Notes on the comparison:
+
+- The pair's gds rises as its V_DS falls, so the gain and the -3 dB frequency depend on the supply and common modes chosen here. A probe of the simple OTA at 3.3 V and a common mode of 1.2 V, with the pair at V_DS 0.57 V instead of 1.70 V, gave 45.0 dB and 512 kHz (tt, 2026-12-25, not kept). At 3.3 V the held output could not reach 99 % of I_P with dV rising, because M3 then needs more |V_GS| than the supply leaves.
+- The chapter's own gain and frequency do not meet its square law. For the simple OTA their product, 101 MHz on 1 pF, needs Gm of at least 633 uS, while sqrt(2 I_P beta) with the chapter's beta is 460 uS. For the differential OTA, 63 MHz on 2 pF needs gm1 of at least 790 uS against 651 uS.
+- The other corners run as well. At ss, ff, sf and fs every device stays in saturation, the least margin being 366 mV for the differential pair at ss (`fs::chapter::run -corner C` for each, 2026-12-25).
+
+### Checks of the chapter's benches
+
+Each is in tests/chapter.test, which runs the benches once at tt. The test holds the limits, and the figures in the result column come from the run above.
+
+| figure | second method | result at tt | limit |
+|---|---|---|---|
+| simple gain | gm1 / (gds2 + gds4) of the same .op (606.9, 1.910 and 0.183 uS) | 49.03 dB against 49.25 dB (2.5 %) | 5 % |
+| differential gain | gm1 / (gds1 + gds3) of the same .op (826.7, 3.493 and 0.335 uS) | 46.69 dB against 46.69 dB | 5 % |
+| simple -3 dB frequency | (gds2 + gds4) / (2 pi (C + C_p)), C_p = 18.4 fF | 333.0 kHz against 327.1 kHz (1.8 %) | 5 % |
+| differential -3 dB frequency | (gds1 + gds3) / (2 pi (C_p + 2C)), C_p = 21.2 fF | 300.2 kHz against 301.4 kHz (0.4 %). C_p + C gives 596.6 kHz, which the test must miss | 5 % |
+| input range | the 99 % point read with dV falling | 479.2 mV against 474.7 mV (0.96 %) | 3 % |
+
+C_p is cdd + cgdo + capbd of the two drain devices in the .op. The .op form of the simple OTA leaves out the mirror and the tail, and it misses the .ac gain by 2.5 %. The test also holds every figure to wide limits of plausibility, checks the deck's own saturation check 10 uV either side of the least margin, and checks that an unknown option, the made-up corner nokit, an option without its value or given twice, a `-jobs` below 1, a deck without its `range_mv` line and a deck that prints an error line each stop with an error naming the option or the run folder. It took 30.0 s and 23.4 s in two runs on two cores (`time taskset -c 6,7 tclsh tests/all.tcl chapter.test`, 2026-12-25).
