@@ -193,12 +193,12 @@ test bad-corner {a corner name that the kit has not} -body {
     set message
 } -result {unknown corner 'zz' (known: tt, ss, ff, sf, fs)}
 
-test bad-counts {-mc 0, a negative or broken count, a negative seed, no workers} -body {
-    lmap arguments {{-mc 0} {-mc -1} {-mc 2.5} {-seed -1} {-jobs 0} {-corners {}}} {
+test bad-counts {-mc 0, a negative or broken count, a negative seed, no workers, no corner or one twice} -body {
+    lmap arguments {{-mc 0} {-mc -1} {-mc 2.5} {-seed -1} {-jobs 0} {-corners {}} {-corners {tt ss tt}}} {
         catch {fs::bench ota basic {*}$arguments} message
         set message
     }
-} -result {{fs::bench: -mc '0' must be a whole number of at least 1} {fs::bench: -mc '-1' must be a whole number of at least 1} {fs::bench: -mc '2.5' must be a whole number of at least 1} {fs::bench: -seed '-1' must be a whole number of at least 0} {fs::bench: -jobs '0' must be a whole number of at least 1} {fs::bench: -corners is empty}}
+} -result {{fs::bench: -mc '0' must be a whole number of at least 1} {fs::bench: -mc '-1' must be a whole number of at least 1} {fs::bench: -mc '2.5' must be a whole number of at least 1} {fs::bench: -seed '-1' must be a whole number of at least 0} {fs::bench: -jobs '0' must be a whole number of at least 1} {fs::bench: -corners is empty} {fs::bench: corner tt given twice}}
 
 test bad-options {an unknown option, an option without a value, compare without a topology} -body {
     list [catch {fs::bench ota basic -samples 3} a] $a [catch {fs::bench ota basic -mc} b] $b \

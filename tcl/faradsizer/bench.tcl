@@ -190,6 +190,9 @@ proc fs::bench {block topology args} {
     }
     foreach corner ${-corners} {
         fs::ngspice::corner $corner
+        if {[llength [lsearch -all -exact ${-corners} $corner]] > 1} {
+            error "fs::bench: corner $corner given twice"
+        }
     }
     set samples 0
     if {${-mc} ne "none"} {
