@@ -137,11 +137,12 @@ test chapter-saturation-limit {a saturation margin of zero is flagged, 1 uV is n
 } -result {{} {{differential sat_m7_mv}} {}}
 
 # SECOND METHODS
-test chapter-tolerance-edges {the agreement limits of 5 %, 3 % and 1e-9 hold just inside and fail just past, on either side} -body {
+test chapter-tolerance-edges {the agreement limits of 5 %, 3 %, 1e-9 and 25 % hold just inside and fail just past, on either side} -body {
     list [lmap value {104.999 105.001 95.001 94.999} {close_to $value 100.0 0.05}] \
         [lmap value {102.999 103.001 97.001 96.999} {close_to $value 100.0 0.03}] \
-        [lmap value {1.0000000009 1.0000000011 0.9999999991 0.9999999989} {close_to $value 1.0 1e-9}]
-} -result {{1 0 1 0} {1 0 1 0} {1 0 1 0}}
+        [lmap value {1.0000000009 1.0000000011 0.9999999991 0.9999999989} {close_to $value 1.0 1e-9}] \
+        [lmap value {124.999 125.001 75.001 74.999} {close_to $value 100.0 0.25}]
+} -result {{1 0 1 0} {1 0 1 0} {1 0 1 0} {1 0 1 0}}
 
 test chapter-simple-gain-op {simple OTA: the .ac gain within 5 % of gm / (gds2 + gds4) of the same .op} -body {
     set figures [dict get [tt_figures] simple]
@@ -179,6 +180,14 @@ test chapter-range-both-ways {the input range read with dV rising is within 3 % 
     set figures [dict get [tt_figures] simple]
     close_to [dict get $figures range_mv] [dict get $figures range_back_mv] 0.03
 } -result 1
+
+# Read both ways, a scale error of dV would pass the test above, so the range is also
+# held to the square law's 99 % point, a hand figure on the kit's fitted constants
+test chapter-range-hand {the simulated input range within 25 % of the square law's dV at 99 % of I_P} -body {
+    set law [expr {[fs::chapter::squarelaw_range] * sqrt(1.0 - sqrt(0.0199)) * 1e3}]
+    set range [dict get [tt_figures] simple range_mv]
+    list [close_to $range $law 0.25] [format %.1f $law]
+} -result {1 443.9}
 
 test chapter-squarelaw-range {the square-law range is sqrt(I_P / beta) with the whole tail and beta = mu C_ox W / (2 L)} -body {
     set law [fs::lawfit::at [fs::squarelaw::constants_file sky130] sky130_fd_pr__nfet_01v8 6.0]

@@ -165,14 +165,16 @@ test bad-unsized {a topology not sized in this session} -body {
     list [catch {fs::bench ota adaptive} a] $a [catch {fs::compare ota adaptive} b] $b
 } -result {1 {ota adaptive is not sized: run fs::size ota -topology adaptive first, with pass 2} 1 {ota adaptive is not sized: run fs::size ota -topology adaptive first, with pass 2}}
 
-test bad-size-forgets {a request that fails leaves no design from before it} -body {
+test bad-size-forgets {a request that fails, or one of pass 1 only, leaves no design from before it} -body {
     set saved [dict get $fs::simulated::designs basic]
-    catch {quiet {fs::size ota -topology basic -gm 100u -ibias 20u -vin_pk 50m -kit nokit}}
-    set kept [catch {quiet {fs::size ota -topology basic -gm 100u -ibias 20u -vin_pk 50m -passes 1}}]
-    set after [dict exists $fs::simulated::designs basic]
+    set failed [catch {quiet {fs::size ota -topology basic -gm 100u -ibias 20u -vin_pk 50m -kit nokit}}]
+    set after_failure [dict exists $fs::simulated::designs basic]
     fs::simulated::record $saved
-    list $kept $after
-} -result {0 0}
+    set sized [catch {quiet {fs::size ota -topology basic -gm 100u -ibias 20u -vin_pk 50m -passes 1}}]
+    set after_pass1 [dict exists $fs::simulated::designs basic]
+    fs::simulated::record $saved
+    list $failed $after_failure $sized $after_pass1
+} -result {1 0 0 0}
 
 test bad-block {a block other than ota} -body {
     list [catch {fs::bench filter basic} a] $a

@@ -599,8 +599,8 @@ proc fs::size {block args} {
         error "-passes $passes: 1 (square law only) or 2 (square law, then the tables)"
     }
 
-    set request [fs::squarelaw::request $topology $rest]
     fs::simulated::forget $topology
+    set request [fs::squarelaw::request $topology $rest]
     set design [fs::squarelaw::$topology $request]
     if {![dict exists $design notes]} {
         dict set design notes {}

@@ -257,5 +257,6 @@ Each is in tests/chapter.test, which runs the benches once at tt. The test holds
 | simple -3 dB frequency | (gds2 + gds4) / (2 pi (C + C_p)), C_p = 18.4 fF | 333.0 kHz against 327.1 kHz (1.8 %) | 5 % |
 | differential -3 dB frequency | (gds1 + gds3) / (2 pi (C_p + 2C)), C_p = 21.2 fF | 300.2 kHz against 301.4 kHz (0.4 %). C_p + C gives 596.6 kHz, which the test must miss | 5 % |
 | input range | the 99 % point read with dV falling | 479.2 mV against 474.7 mV (0.96 %) | 3 % |
+| input range | the square law's dV at 99 % of I_P on our constants, which would show a scale error of dV that both readings share | 479.2 mV against 443.9 mV (+8.0 %) | 25 % |
 
 C_p is cdd + cgdo + capbd of the two drain devices in the .op. The .op form of the simple OTA leaves out the mirror and the tail, and it misses the .ac gain by 2.5 %. The test also holds every figure to wide limits of plausibility, checks the deck's own saturation check 10 uV either side of the least margin, and checks that an unknown option, the made-up corner nokit, an option without its value or given twice, a `-jobs` below 1, a deck without its `range_mv` line and a deck that prints an error line each stop with an error naming the option or the run folder. It took 30.0 s and 23.4 s in two runs on two cores (`time taskset -c 6,7 tclsh tests/all.tcl chapter.test`, 2026-12-25).
