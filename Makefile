@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long compare chapter clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long compare notch chapter clean
 
 all: build signoff
 
@@ -64,6 +64,11 @@ thick: $(CORE_GDS)
 # benches/sizer/requests.txt; fails on any miss
 compare:
 	tclsh benches/sizer/compare.tcl
+
+# The beta ratio of eq. 2.10 against the notch of the cubic term that ngspice
+# finds over pair 2's width, on the fixed pair 1 of tests/cases/notch/pair1.txt
+notch:
+	tclsh benches/sizer/notch.tcl
 
 # The chapter's worked values recomputed on the kit, beside the chapter's
 chapter:

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), the review of the block step around the drawn input stage adds five more (DR-11 to DR-15), and the review of the block around the re-sized stage adds four (DR-16 to DR-19). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
+The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), the review of the block step around the drawn input stage adds five more (DR-11 to DR-15), the review of the block around the re-sized stage adds four (DR-16 to DR-19), and the review of the sizer's form for the drawn stage, the crossed notch check and the solver cross-check adds seven (DR-20 to DR-26), of which this table holds DR-20, DR-21, DR-24 and DR-26 so far. Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
    * - DR-8
      - The eq. 2.10 fault would pass the check named to catch it.
      - The unit test ``sizer-crossed-cancels`` in tests/sizer_pass1.test expands the transfer of pass 1's crossed sizes at ratio 2 and 4 without the eq. 2.10 code and holds its cubic coefficient under 1 % of one pair's. Pass 1's predicted HD3 leaves the cubic term out, so it rests on the cancellation (doc/sizer.md). ``fs::compare ota crossed`` simulates a basic pair of the same Gm and current beside the crossed pairs and holds the simulated cancellation gain to pass 1's within 20 %. The patch tests/faults/eq210_exponents_swapped.patch and its [[fault]] entry run that compare on the user's command. With the patch, both ``sizer-crossed-cancels`` and the compare fail (``fault-eq210-unit``, ``fault-eq210-patched`` in tests/compare.test; gain -18.3 dB simulated against 12.8 dB claimed). Without it, the compare misses as well (-25.7 dB against 2.9 dB, ``fault-eq210-clean``, a listed miss). The basic pair of the same Gm and current needs about four times the crossed pairs' overdrive, which puts the crossed pairs in moderate inversion on the kit's devices, and there the cubic terms of eq. 2.10 leave a residual well above pass 1's fifth-order figure. A scan of ratios 1.3 to 2, L 1 to 4 um and peaks of 0.6 to 0.9 of the range on the kit's tables (2026-12-25, not kept) found the two within 20 % only at single peaks where the residual and the fifth order happen to cancel.
-     - covered for the unit test with and without the patch; open for the compare and the fault run, which cannot count a fault whose check misses without it (sizer:predicted:crossed, fault:eq210_exponents_swapped, ota_degen:faults:eq210_exponents_swapped)
+     - covered for the unit test with and without the patch, and for the fault run through the notch check of DR-20; the compare's cancellation gain stays a listed miss (sizer:predicted:crossed)
    * - DR-9
      - The replica loop would cancel a doubled degeneration device if the replica shared its sizes entry.
      - The replica's own sizes entry and the planted degen_double_width fault.
@@ -102,4 +102,12 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
    * - DR-19
      - The block's signoff run cannot fit CI: an extracted core_hd3 run took 10 to 14 minutes and the mismatch rows ran two decks a sample.
      - doc/ci_time.md. core_hd3 runs one settling and one measured period of 128 points, and its core benches factor with KLU at a pivot ratio of 0.1. An extracted core_hd3 run at tt fell from 588 to 2.7 CPU seconds in one side-by-side run. The short form reads within 0.03 dB of the long one at tt, ss and ff on the schematic and at tt and ss extracted (``make hd3long``), and tests/hd3_form.test holds it to the long form at tt within 0.3 dB, reads its floor on a linear stand-in below -100 dB and checks that a window of no whole number of periods is refused. Offset and PSRR share mismatch_core, one model load a sample. The timed ``.ci/run`` on two cores and the projection for release 1 are in doc/ci_time.md.
+     - covered
+   * - DR-20
+     - The crossed compare cannot catch the eq. 2.10 fault, because on the user's request both pairs sit in weak inversion and c3 has no notch at any beta ratio.
+     - ``make notch`` (benches/sizer/notch.tcl) sweeps pair 2's width around a fixed pair 1 in strong inversion (tests/cases/notch/pair1.txt, gm/ID 7.96 /V at tt), finds the sign change of c3/c1 and holds its beta ratio to pass 1's eq. 2.10 within 20 %: 1.397 against 1.260 at tt (+10.8 %), 1.438 at ss and 1.337 at ff (doc/sizer.md). It is the command of the eq210_exponents_swapped fault, which signoff counts caught (-82.5 % with the patch). tests/notch.test holds the finder at 19 % and 21 % on both sides, on a table of one sign, at the sweep's end, with two sign changes and with bad runs, and holds the notch of pass 2's table solve within 5 % of ngspice's (-0.24 %). ``fs::compare ota crossed`` prints the finder's result on the user's request (no notch for beta1/beta2 0.5 to 8), a listed miss beside the cancellation gain.
+     - covered; the user's request stays open (sizer:predicted:crossed)
+   * - DR-24
+     - A notch check on a full request would leave the supply and the tables, since the basic pair of the same Gm and the patched pair 2 need about 1.5 V of overdrive.
+     - The notch command takes only the ratio from pass 1's eq. 2.10 code (``fs::squarelaw::notch_ratio``) and never sizes or solves the patched pairs; pair 1 is fixed in tests/cases and refused outside square law's range, the tables or the supply (``notch-case-range``). signoff's fault run finds the command passing on the clean copy and failing with the patch, printing its miss.
      - covered

@@ -205,7 +205,26 @@ test bad-counts {-mc 0, a negative or broken count, a negative seed, no workers,
 test bad-options {an unknown option, an option without a value, compare without a topology} -body {
     list [catch {fs::bench ota basic -samples 3} a] $a [catch {fs::bench ota basic -mc} b] $b \
         [catch {fs::compare ota} c] $c [catch {fs::compare chapter tt} d] $d
-} -result {1 {fs::bench: unknown option '-samples' (known: -corners, -mc, -seed, -jobs, -dir)} 1 {fs::bench: -mc: no value} 1 {fs::compare: ota TOPOLOGY ?-dir DIR? or chapter} 1 {fs::compare chapter takes no arguments}}
+} -result {1 {fs::bench: unknown option '-samples' (known: -corners, -mc, -seed, -jobs, -dir, -frequency)} 1 {fs::bench: -mc: no value} 1 {fs::compare: ota TOPOLOGY ?-dir DIR? ?-frequency F? ?-jobs N? or chapter} 1 {fs::compare chapter takes no arguments}}
+
+test frequency-edges {a kilohertz to a gigahertz is a signal frequency, just outside is not, and a garbled one fails} -body {
+    lmap text {999 1k 1g 1.001g 100k 10x {}} {
+        if {[catch {fs::simulated::frequency_of fs::bench $text} value]} {
+            set value
+        } else {
+            format %g $value
+        }
+    }
+} -result {{fs::bench: -frequency 999 is not a plausible signal frequency (100k is 100 kHz)} 1000 1e+09 {fs::bench: -frequency 1.001g is not a plausible signal frequency (100k is 100 kHz)} 100000 {fs::bench: -frequency '10x' is not a number} {fs::bench: -frequency '' is not a number}}
+
+test frequency-deck {the sizer's benches run at 100 kHz unless told otherwise} -body {
+    set sizes [fs::simulated::sizes_at $basic tt]
+    set default [fs::simulated::prepare [file join $work deck_default] [fs::simulated::deck figures] $sizes tt]
+    set other [fs::simulated::prepare [file join $work deck_other] [fs::simulated::deck figures] $sizes tt "" 50e3]
+    lmap deck [list $default $other] {
+        regexp -inline {fin=\S+} [exec grep {^\.param} [file join $deck deck.sp]]
+    }
+} -result {fin=100000 fin=50000}
 
 # RUNS THAT FAIL
 test run-error-line {a run that prints an error line fails, naming its folder} -body {
@@ -290,8 +309,8 @@ test bench-table {two corners and two samples a corner print one table} -body {
     set text [fs::simulated::table $basic [quiet {fs::bench ota basic -corners {tt ss} -mc 2 -seed 3 \
         -dir [file join $work bench]}]]
     list [regexp -all -line {^  (tt|ss) +[0-9.]+ +-[0-9.]+ +-?[0-9.]+$} $text] \
-        [regexp {mismatch, 2 samples a corner, seeds 3 to 4:} $text]
-} -result {2 1}
+        [regexp {mismatch, 2 samples a corner, seeds 3 to 4:} $text] [regexp {mV peak at 100 kHz,} $text]
+} -result {2 1 1}
 
 # COMPARE
 # Every topology of the requests at tt; each miss must stand in signoff/pending as
@@ -321,12 +340,12 @@ test compare-four {predicted against simulated for all four topologies; misses a
     set rows [pending_rows]
     set disagree {}
     dict for {topology misses} $found {
-        if {[llength $misses] != [dict exists $rows $topology]} {
+        if {([llength $misses] > 0) != [dict exists $rows $topology]} {
             lappend disagree "$topology: misses {$misses}, pending row [dict exists $rows $topology]"
         }
     }
     list $disagree [dict get $found crossed]
-} -result {{} {{cancellation gain}}}
+} -result {{} {notch {cancellation gain}}}
 
 # PLANTED FAULT
 # A copy of the package, its tables and the benches, with and without the patch
@@ -351,7 +370,7 @@ proc crossed_compare {copy} {
 
 test fault-eq210-patched {with the exponents swapped the crossed compare fails} -body {
     crossed_compare [copy_of patched 1]
-} -result {1 {compare: 1 misses (crossed: cancellation gain)}}
+} -result {1 {compare: 2 misses (crossed: notch; crossed: cancellation gain)}}
 
 test fault-eq210-clean {without the patch the same compare passes} -body {
     crossed_compare [copy_of clean 0]

@@ -300,4 +300,47 @@ test pass2-degen-without-degeneration {degen at -40 dB, met by square law with R
     list [dict get $design pass2 status] [expr {[dict get $figures hd3_held_db] > -40.0}]
 } -result {{out of reach} 1}
 
+# A pass 2 result of the undegenerated form, with HD3 at each corner
+proc undegenerated {status wanted corners} {
+    set figures [dict create corners {}]
+    foreach {corner hd3} $corners {
+        dict set figures corners $corner [dict create hd3_held_db $hd3]
+    }
+    set result [dict create status $status figures $figures]
+    set design [dict create request [dict create hd3 $wanted]]
+    set held [fs::pass2::hold_undegenerated $design $result]
+    list [dict get $held status] [dict get $held figures worst_corner]
+}
+
+test pass2-undegenerated-edges {the undegenerated form misses just past its HD3 at the worst corner and holds just inside} -body {
+    list [undegenerated met -40.0 {tt -41.0 ss -42.0 ff -39.99}] \
+        [undegenerated met -40.0 {tt -41.0 ss -42.0 ff -40.01}]
+} -result {{{out of reach} ff} {met ff}}
+
+test pass2-undegenerated-order {the worst corner is found in either order} -body {
+    list [undegenerated met -40.0 {ff -39.0 tt -41.0 ss -45.0}] \
+        [undegenerated met -40.0 {ss -45.0 tt -41.0 ff -39.0}] \
+        [undegenerated met -40.0 {tt -39.0 ff -41.0}]
+} -result {{{out of reach} ff} {{out of reach} ff} {{out of reach} tt}}
+
+test pass2-undegenerated-kept {a result already out of reach for Gm stays so, and no corner is an error} -body {
+    list [undegenerated "out of reach" -40.0 {tt -30.0}] \
+        [catch {undegenerated met -40.0 {}} message] $message
+} -result {{{out of reach} tt} 1 {no corner to judge}}
+
+test pass2-undegenerated-user {degen at -35.3 dB with R = 0 misses at ff (-35.2 dB), at -35.1 dB it is met} -body {
+    set result {}
+    foreach hd3 {-35.3 -35.1} {
+        set code [catch {quiet -topology degen -gm 100u -vin_pk 100m -hd3 $hd3 -ibias 20u -lmin 1} design]
+        lappend result $code
+        if {!$code} {
+            lappend result [dict get $design pass2 figures worst_corner] \
+                [expr {[dict get $design pass2 figures worst_hd3_db] <= $hd3}]
+        } else {
+            lappend result [regexp {HD3 out of reach .* -35\.2 dB at ff} $design]
+        }
+    }
+    set result
+} -result {1 1 0 ff 1}
+
 cleanupTests

@@ -1,5 +1,5 @@
 namespace eval fs::simulated {
-    variable frequency 10e3         ;# Hz, low enough that the device capacitances play no part
+    variable frequency 100e3        ;# Hz, the specification's HD3 frequency
     variable designs [dict create]  ;# topology -> design, as fs::size left it
     variable topologies {basic crossed degen adaptive}
     variable figures {gm_us io_dc_ua offset_mv fundamental_ua hd3_db}
@@ -72,8 +72,10 @@ proc fs::simulated::sizes_at {design corner} {
 
 # RUNS
 # One run folder each: DIR/deck.sp and the filled template beside it
-proc fs::simulated::prepare {dir deck sizes corner {seed ""}} {
-    variable frequency
+proc fs::simulated::prepare {dir deck sizes corner {seed ""} {frequency ""}} {
+    if {$frequency eq ""} {
+        set frequency $fs::simulated::frequency
+    }
     set point [fs::ngspice::corner $corner]
     if {$seed ne ""} {
         dict set point process [dict get $point process]_mm
@@ -118,10 +120,10 @@ proc fs::simulated::deck {name} {
     return [file join $fs::root benches sizer $name.sp]
 }
 
-# Figures of SIZES at tt in one run folder
-proc fs::simulated::figures_at {sizes dir {corner tt}} {
+# Figures of SIZES in one run folder
+proc fs::simulated::figures_at {sizes dir {corner tt} {frequency ""}} {
     variable figures
-    prepare $dir [deck figures] $sizes $corner
+    prepare $dir [deck figures] $sizes $corner "" $frequency
     return [dict get [run [list $dir] 1 $figures] $dir]
 }
 
@@ -173,6 +175,17 @@ proc fs::simulated::options {command arguments defaults} {
     return $options
 }
 
+# A signal frequency in Hz, SPICE suffixes allowed; a kilohertz to a gigahertz
+proc fs::simulated::frequency_of {command text} {
+    if {[catch {fs::squarelaw::spice_value $text} value]} {
+        error "$command: -frequency $value"
+    }
+    if {$value < 1e3 || $value > 1e9} {
+        error "$command: -frequency $text is not a plausible signal frequency (100k is 100 kHz)"
+    }
+    return $value
+}
+
 proc fs::simulated::count {command name value least} {
     if {![string is entier -strict $value] || $value < $least} {
         error "$command: $name '$value' must be a whole number of at least $least"
@@ -182,7 +195,8 @@ proc fs::simulated::count {command name value least} {
 # BENCH
 proc fs::bench {block topology args} {
     set options [fs::simulated::options fs::bench $args \
-        {-corners {tt ss ff sf fs} -mc none -seed 1 -jobs 2 -dir ""}]
+        [list -corners {tt ss ff sf fs} -mc none -seed 1 -jobs [fs::ngspice::cores] -dir "" \
+            -frequency $fs::simulated::frequency]]
     set design [fs::simulated::design $block $topology]
     dict with options {}
     if {![llength ${-corners}]} {
@@ -201,6 +215,7 @@ proc fs::bench {block topology args} {
     }
     fs::simulated::count fs::bench -seed ${-seed} 0
     fs::simulated::count fs::bench -jobs ${-jobs} 1
+    set frequency [fs::simulated::frequency_of fs::bench ${-frequency}]
     set folder ${-dir}
     if {$folder eq ""} {
         set folder [file join $fs::root build bench ota_$topology]
@@ -212,18 +227,18 @@ proc fs::bench {block topology args} {
     foreach corner ${-corners} {
         set sizes [fs::simulated::sizes_at $design $corner]
         lappend runs [list $corner nominal [fs::simulated::prepare \
-            [file join $folder $corner nominal] $deck $sizes $corner]]
+            [file join $folder $corner nominal] $deck $sizes $corner "" $frequency]]
         for {set sample 0} {$sample < $samples} {incr sample} {
             set seed [expr {${-seed} + $sample}]
             lappend runs [list $corner $seed [fs::simulated::prepare \
-                [file join $folder $corner seed_$seed] $deck $sizes $corner $seed]]
+                [file join $folder $corner seed_$seed] $deck $sizes $corner $seed $frequency]]
         }
     }
     set found [fs::simulated::run [lmap run $runs {lindex $run 2}] ${-jobs} $fs::simulated::figures]
 
     # COLLECT
     set result [dict create topology $topology corners ${-corners} samples $samples seed ${-seed} \
-        nominal {} sampled {} spread {} folder $folder]
+        frequency $frequency nominal {} sampled {} spread {} folder $folder]
     set sampled [dict create]
     foreach run $runs {
         lassign $run corner seed dir
@@ -250,7 +265,7 @@ proc fs::simulated::table {design result} {
     lappend lines "fs::bench ota [dict get $result topology] ([dict get $sizes kit]): outputs held at\
         [format %.3f [dict get $sizes vdrain]] V, inputs at [format %.1f [expr {[dict get $sizes vcm] * 1e3}]] mV,\
         [format %.1f [expr {[dict get $sizes amplitude] * 1e3}]] mV peak at\
-        [format %g [expr {$fs::simulated::frequency / 1e3}]] kHz, bench-side bias of the tt sizing"
+        [format %g [expr {[dict get $result frequency] / 1e3}]] kHz, bench-side bias of the tt sizing"
     lappend lines [format "  %-6s %10s %10s %12s" corner "Gm uS" "HD3 dB" "offset mV"]
     dict for {corner figures} [dict get $result nominal] {
         lappend lines [format "  %-6s %10.2f %10.1f %12.3f" $corner [dict get $figures gm_us] \

@@ -1,4 +1,6 @@
-namespace eval fs::predicted {}
+namespace eval fs::predicted {
+    variable notch_sweep {0.5 8 7}  ;# least and greatest beta1/beta2, and the count
+}
 
 # Relative error of a simulated figure against its prediction
 proc fs::predicted::error_of {simulated predicted} {
@@ -38,6 +40,24 @@ proc fs::predicted::basic_of {design} {
     return [dict get $result sizes]
 }
 
+# The notch of the cubic term over pair 2's width on the request's own pair 1, at
+# fixed currents, against pass 1's beta1/beta2 of eq. 2.10
+proc fs::predicted::notch_of {design folder jobs} {
+    variable notch_sweep
+    set pair [dict get $design pass2 sizes]
+    set predicted [dict get $design beta_ratio]
+    set evaluate [list fs::notch::simulated $pair $folder tt $jobs [fs::simulated::deck transfer]]
+    set result [fs::notch::find $evaluate [fs::notch::ratios {*}$notch_sweep]]
+    set judgement [fs::notch::judge $result $predicted]
+    set row [dict create name notch predicted $predicted simulated "" error "" \
+        miss [expr {[dict get $judgement verdict] ne "held"}]]
+    if {[dict get $result status] eq "found"} {
+        dict set row simulated [dict get $result notch]
+        dict set row error [dict get $judgement error]
+    }
+    return [dict create row $row result $result judgement $judgement]
+}
+
 # COMPARE
 proc fs::compare {what args} {
     if {$what eq "chapter"} {
@@ -49,11 +69,14 @@ proc fs::compare {what args} {
         return $figures
     }
     if {[llength $args] < 1} {
-        error "fs::compare: ota TOPOLOGY ?-dir DIR? or chapter"
+        error "fs::compare: ota TOPOLOGY ?-dir DIR? ?-frequency F? ?-jobs N? or chapter"
     }
     set args [lassign $args topology]
     set design [fs::simulated::design $what $topology]
-    set options [fs::simulated::options fs::compare $args {-dir ""}]
+    set options [fs::simulated::options fs::compare $args [list -dir "" \
+        -frequency $fs::simulated::frequency -jobs [fs::ngspice::cores]]]
+    set frequency [fs::simulated::frequency_of fs::compare [dict get $options -frequency]]
+    fs::simulated::count fs::compare -jobs [dict get $options -jobs] 1
     set folder [dict get $options -dir]
     if {$folder eq ""} {
         set folder [file join $fs::root build compare ota_$topology]
@@ -69,17 +92,22 @@ proc fs::compare {what args} {
     set hd3_2 [dict get $figures hd3_dft]
 
     # SIMULATED
-    set simulated [fs::simulated::figures_at $sizes [file join $folder dut]]
+    set simulated [fs::simulated::figures_at $sizes [file join $folder dut] tt $frequency]
     set rows [list \
         [fs::predicted::row "Gm uS" [dict get $simulated gm_us] [expr {$gm2 * 1e6}]] \
         [fs::predicted::row "HD3" [fs::predicted::ratio [dict get $simulated hd3_db]] $hd3_2]]
-    set comparison [dict create topology $topology pass1 [dict create gm [dict get $design gm] \
-        hd3 [dict get $design hd3]] pass2 [dict create gm $gm2 hd3 $hd3_2] simulated $simulated]
+    set comparison [dict create topology $topology frequency $frequency pass1 [dict create \
+        gm [dict get $design gm] hd3 [dict get $design hd3]] pass2 [dict create gm $gm2 hd3 $hd3_2] \
+        simulated $simulated]
 
-    # CANCELLATION GAIN
+    # NOTCH AND CANCELLATION GAIN
     if {$topology eq "crossed"} {
+        set notch [fs::predicted::notch_of $design [file join $folder notch] [dict get $options -jobs]]
+        lappend rows [dict get $notch row]
+        dict set comparison notch $notch
+
         set basic [fs::predicted::basic_of $design]
-        set reference [fs::simulated::figures_at $basic [file join $folder basic]]
+        set reference [fs::simulated::figures_at $basic [file join $folder basic] tt $frequency]
         set gain [expr {[fs::predicted::ratio [dict get $reference hd3_db]] \
             / [fs::predicted::ratio [dict get $simulated hd3_db]]}]
         lappend rows [fs::predicted::row "cancellation gain" $gain [dict get $design gain]]
@@ -102,10 +130,14 @@ proc fs::predicted::report {design comparison} {
     set simulated [dict get $comparison simulated]
     set lines {}
     lappend lines "fs::compare ota $topology ([dict get $sizes kit], tt, ngspice on the filled template,\
-        [format %.1f [expr {[dict get $sizes amplitude] * 1e3}]] mV peak)"
+        [format %.1f [expr {[dict get $sizes amplitude] * 1e3}]] mV peak at\
+        [format %g [expr {[dict get $comparison frequency] / 1e3}]] kHz)"
     lappend lines [format "  %-26s %10s %10s %10s %9s" figure "pass 1" "pass 2" simulated error]
     foreach row [dict get $comparison rows] {
-        set error [format %+.1f%% [expr {[dict get $row error] * 100.0}]]
+        set error --
+        if {[dict get $row error] ne ""} {
+            set error [format %+.1f%% [expr {[dict get $row error] * 100.0}]]
+        }
         switch -- [dict get $row name] {
             "Gm uS" {
                 lappend lines [format "  %-26s %10.2f %10.2f %10.2f %9s" "Gm uS, small signal" \
@@ -117,6 +149,11 @@ proc fs::predicted::report {design comparison} {
                     [fs::pass2::hd3_cell [dict get $comparison pass1 hd3]] \
                     [fs::fit::db [dict get $row predicted]] [dict get $simulated hd3_db] $error]
             }
+            notch {
+                set found [expr {[dict get $row simulated] eq "" ? "none" : [format %.3f [dict get $row simulated]]}]
+                lappend lines [format "  %-26s %10.3f %10s %10s %9s" "notch beta1/beta2" \
+                    [dict get $row predicted] -- $found $error]
+            }
             "cancellation gain" {
                 lappend lines [format "  %-26s %10.1f %10s %10.1f %9s" "cancellation gain dB" \
                     [fs::fit::db [dict get $row predicted]] -- [fs::fit::db [dict get $row simulated]] $error]
@@ -124,8 +161,11 @@ proc fs::predicted::report {design comparison} {
         }
     }
     lappend lines "  errors: simulated over predicted less one, against pass 2 for Gm and HD3 (linear\
-        ratio) and against pass 1 for the cancellation gain; a miss is above [format %.0f [expr {$tolerance * 100}]] %"
+        ratio) and against pass 1 for the notch and the cancellation gain; a miss is above [format %.0f [expr {$tolerance * 100}]] %"
     if {$topology eq "crossed"} {
+        set notch [dict get $comparison notch]
+        lappend lines "  notch of c3 over pair 2's width at fixed currents: [fs::notch::describe \
+            [dict get $notch result] [dict get $design beta_ratio] [dict get $notch judgement]]"
         set basic [dict get $comparison basic]
         lappend lines "  basic pair of the same Gm on [format %.1f [expr {[dict get $design basic_side] * 1e6}]] uA a side:\
             HD3 [format %.1f [dict get $basic simulated hd3_db]] dB simulated,\

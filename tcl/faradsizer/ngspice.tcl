@@ -95,6 +95,14 @@ proc fs::ngspice::parse {log} {
     return [list $figures $errors]
 }
 
+# Cores this process may use, for a pool of one-thread runs
+proc fs::ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is entier -strict $count] || $count < 1} {
+        return 2
+    }
+    return $count
+}
+
 # Run prepared decks, at most JOBS at once, each in its own folder.
 # Returns a dict dir -> {figures errors}; a non-zero exit is an error.
 proc fs::ngspice::run_all {dirs {jobs 2}} {

@@ -933,6 +933,24 @@ proc fs::pass2::code_table {sizes target} {
 }
 
 # ENTRY
+# A degen request that square law met with no degeneration is still held to its
+# HD3 at the worst corner, as the degenerated pair is. Pass 2 adds no degeneration
+# of its own, so a miss there is out of reach.
+proc fs::pass2::hold_undegenerated {design result} {
+    set figures [dict get $result figures]
+    lassign [worst_of [dict get $figures corners]] corner held
+    dict set result figures worst_corner $corner
+    dict set result figures worst_hd3_db $held
+    set wanted [dict get $design request hd3]
+    if {[dict get $result status] eq "met" && $held > $wanted} {
+        dict set result status "out of reach"
+        dict set result which HD3
+        dict set result why "square law met HD3 with no degeneration, but the pair alone gives\
+            [format %.1f $held] dB at $corner; ask a lower -hd3 so that pass 1 sizes a degeneration"
+    }
+    return $result
+}
+
 proc fs::pass2::run {design} {
     variable corners
     set sizes [start $design]
@@ -956,6 +974,7 @@ proc fs::pass2::run {design} {
         dict set result figures $figures
         if {$topology eq "degen"} {
             dict set result sizes topology degen
+            set result [hold_undegenerated $design $result]
         }
     }
     dict set result notes [dict get $sizes notes]
@@ -994,9 +1013,12 @@ proc fs::pass2::report {design result} {
         }
         lappend lines $line
     }
-    if {[dict exists $figures worst_corner]} {
+    if {[dict exists $figures worst_corner] && [dict exists $sizes widths m3]} {
         lappend lines "  HD3 is held at the worst corner, [dict get $figures worst_corner], with the degeneration\
             retuned for Gm at each corner"
+    } elseif {[dict exists $figures worst_corner]} {
+        lappend lines "  HD3 is held at the worst corner, [dict get $figures worst_corner]; with no degeneration\
+            to retune, Gm follows the corners"
     }
     if {[dict exists $result codes]} {
         set codes [dict get $result codes]

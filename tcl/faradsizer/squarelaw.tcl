@@ -290,16 +290,21 @@ proc fs::squarelaw::basic {request} {
     return $design
 }
 
+# eq. 2.10: (beta1/beta2)^(3/2) = (I_P1/I_P2)^(1/2), the beta ratio at which the
+# cubic terms of the two pairs cancel
+proc fs::squarelaw::notch_ratio {ratio} {
+    set beta_exponent 1.5
+    set current_exponent 0.5
+    return [expr {pow($ratio, $current_exponent / $beta_exponent)}]
+}
+
 proc fs::squarelaw::crossed {request} {
     set side1 [dict get $request ibias]
     set ratio [dict get $request ratio]
     set side2 [expr {$side1 / $ratio}]
     set gm [dict get $request gm]
 
-    # eq. 2.10: (beta1/beta2)^(3/2) = (I_P1/I_P2)^(1/2)
-    set beta_exponent 1.5
-    set current_exponent 0.5
-    set beta_ratio [expr {pow($ratio, $current_exponent / $beta_exponent)}]
+    set beta_ratio [notch_ratio $ratio]
 
     # eq. 2.11: Gm = sqrt(beta1 I_P1) - sqrt(beta2 I_P2)
     set share [expr {1.0 - sqrt(1.0 / ($beta_ratio * $ratio))}]

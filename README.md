@@ -21,7 +21,7 @@ To load the package from tclsh, in the project's root:
 
 `fs::size` prints the sizes and predicted figures of its two passes side by side and returns them as a dict: pass 1 is the chapter's square-law design, and pass 2 corrects it with gm/ID tables of the kit swept in ngspice (doc/sizer.md).
 
-After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. `fs::compare chapter` sets the chapter's worked values beside the kit's.
+After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's.
 
 ## Tools
 
@@ -54,6 +54,7 @@ After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -see
 | `make tables` | sweeps the gm/ID and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff into tables/sky130/ (tables/sky130/sweep.tcl), which the sizer's second pass reads |
 | `make hd3long` | runs core_hd3 beside its long form (two settling and four measured periods of 4096 points, which make writes from core_hd3.sp) on the schematic at tt, ss and ff and on the extracted netlist at tt and ss, and fails when the two differ by more than 0.3 dB (study/hd3long/compare.tcl) |
 | `make compare` | sizes each request of benches/sizer/requests.txt, simulates it at tt and prints predicted against simulated Gm and HD3 (benches/sizer/compare.tcl); it fails on any miss, and every miss stands in signoff/pending (doc/sizer.md) |
+| `make notch` | holds the beta ratio of eq. 2.10 to the notch of the crossed pairs' cubic term that ngspice finds over pair 2's width, on the fixed pair 1 of tests/cases/notch/pair1.txt (benches/sizer/notch.tcl, doc/sizer.md); it is the command of the eq210_exponents_swapped fault |
 | `make chapter` | recomputes the chapter's worked values at its own sizes on the kit and prints them beside the chapter's (benches/chapter/run.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 

@@ -113,7 +113,7 @@ Pass 2 works in four steps on the topology of pass 1, with bench-side bias: idea
 1. Each device keeps pass 1's gm/ID, 2 / V_ov, and its width is set from the table's current density at that gm/ID at tt. A gm/ID beyond the table's peak is taken at 95 % of the peak, with a note. The degeneration devices are set for pass 1's R from their channel conductance at V_DS = 0. The input common mode puts the pair's sources at 0.25 V at tt (0.35 V for adaptive, whose tail must stay in saturation), and the outputs are held 0.9 V above that.
 2. The transfer is solved on the tables by damped Newton at each input, starting from the nearest solved input. A point whose residual is not below 1 nA after at most 50 iterations is an error, and so is a step that leaves the tables.
 3. Gm and HD3 come from a least-squares cubic over 41 evenly spaced inputs from -v_pk to v_pk. HD3 is also taken from a 64-point DFT of the solved output for a sine of amplitude v_pk. Targets are held against the worse of the two, because a cancelled cubic leaves the fifth order, which the cubic's fit does not see.
-4. The free choices are adjusted for at most 20 steps, with Gm within 2 % and HD3 at or below the request. Basic scales the pair for Gm, and compares HD3 only. Crossed scales both pairs for Gm, and when an HD3 is asked and missed it moves pair 2 until the cubic coefficient is zero. Adaptive does the same with M5 and M6. Degen searches the pair's width on a logarithmic scale, doubling away from the start until HD3 rises again and then taking golden sections, while the degeneration is set at every corner for Gm, which is the work of the tuning code. HD3 is held at the worst of tt, ss and ff. A width whose solve leaves the tables, or whose pair cannot reach Gm at some corner, counts as a miss, and the search moves inward from it. When the steps do not meet both, pass 2 prints its best sizes and stops with an error that gives the best Gm and HD3 and the target out of reach.
+4. The free choices are adjusted for at most 20 steps, with Gm within 2 % and HD3 at or below the request. Basic scales the pair for Gm, and compares HD3 only. A degen request that square law meets with no degeneration is sized as the basic pair, but its HD3 is then held at the worst of tt, ss and ff like any degen request, and a miss there is out of reach: pass 2 adds no degeneration of its own, so the error asks for a lower -hd3, which makes pass 1 size one. Crossed scales both pairs for Gm, and when an HD3 is asked and missed it moves pair 2 until the cubic coefficient is zero. Adaptive does the same with M5 and M6. Degen searches the pair's width on a logarithmic scale, doubling away from the start until HD3 rises again and then taking golden sections, while the degeneration is set at every corner for Gm, which is the work of the tuning code. HD3 is held at the worst of tt, ss and ff. A width whose solve leaves the tables, or whose pair cannot reach Gm at some corner, counts as a miss, and the search moves inward from it. When the steps do not meet both, pass 2 prints its best sizes and stops with an error that gives the best Gm and HD3 and the target out of reach.
 
 The corners are those of the specification at their own temperatures (tt 27 C, ss 100 C, ff -40 C). With ideal tails I_P is the request's at every corner, so HD3 is held at whichever corner is worst, and the current budget at ss, 1.62 V and 100 C is left to the block's supply bench. The supply does not enter pass 2, as the outputs are held.
 
@@ -166,29 +166,53 @@ Both benches in benches/sizer/ drive dV from one source split evenly about the i
 
 | bench | analysis | figures |
 |---|---|---|
-| figures.sp | .op, .ac at 10 kHz, and one period of a 10 kHz sine of the sizes' peak after one period of settling, 256 points to the FFT | Gm with its sign, the output current at dV = 0 and the input offset it gives, the fundamental and HD3 |
+| figures.sp | .op, .ac at the signal frequency, and one period of a sine of the sizes' peak after one period of settling, 256 points to the FFT | Gm with its sign, the output current at dV = 0 and the input offset it gives, the fundamental and HD3 |
 | transfer.sp | .dc over +/- the peak in 40 steps | dV and output current, written to transfer.txt |
 
-At 10 kHz the device capacitances play no part, so the figures are those of the static transfer that pass 2 solves.
+The signal runs at the specification's 100 kHz unless `-frequency` says otherwise (1 kHz to 1 GHz), and both commands print it. For the four requests below the figures at 100 kHz lie within 0.1 dB and 0.1 % of those at 10 kHz, so the device capacitances still play almost no part and the figures are close to those of the static transfer that pass 2 solves. The drawn stage is another matter, since its HD3 at 100 kHz is mostly dynamic.
 
-`fs::bench ota T` runs figures.sp at each corner (`-corners`, all five by default) with the sizes of the tt design and the same bias. Degen takes the degeneration width that pass 2 retuned for Gm at tt, ss and ff, and keeps its tt width at sf and fs. `-mc N` adds N mismatch samples a corner, with the kit's mismatch sections (tt_mm and the like) and seeds S to S + N - 1 from `-seed S` (1 by default). The seed goes to ngspice as `.option seed`, because `set rndseed` in .spiceinit does not reach the kit's draws. `-jobs` sets the number of runs at once (2 by default), each in its own folder under build/bench/ota_T/ with one ngspice thread. A run that exits non-zero, prints an error line or leaves out a figure stops the command with every failing folder named. The table gives design figures only, never a verdict: Gm, HD3 and offset at each corner, and for the samples the mean and sigma of Gm, the mean and worst HD3 and the sigma and 3-sigma of the offset.
+`fs::bench ota T` runs figures.sp at each corner (`-corners`, all five by default) with the sizes of the tt design and the same bias. Degen takes the degeneration width that pass 2 retuned for Gm at tt, ss and ff, and keeps its tt width at sf and fs. `-mc N` adds N mismatch samples a corner, with the kit's mismatch sections (tt_mm and the like) and seeds S to S + N - 1 from `-seed S` (1 by default). The seed goes to ngspice as `.option seed`, because `set rndseed` in .spiceinit does not reach the kit's draws. `-jobs` sets the number of runs at once (the cores that `nproc` reports by default), each in its own folder under build/bench/ota_T/ with one ngspice thread. A run that exits non-zero, prints an error line or leaves out a figure stops the command with every failing folder named. The table gives design figures only, never a verdict: Gm, HD3 and offset at each corner, and for the samples the mean and sigma of Gm, the mean and worst HD3 and the sigma and 3-sigma of the offset.
 
-`fs::compare ota T` runs figures.sp at tt once and sets it beside both passes. Pass 2's Gm is the slope of its table solve at dV = 0, as the .ac bench measures, and its HD3 is its DFT of the same sine as the bench's FFT. A miss is a relative error above 20 % on Gm or on the linear HD3 ratio against pass 2. For crossed, the command also sizes a basic pair of the same Gm, the same total current (I_P1 + I_P2 a side) and the same peak through both passes, simulates it, and holds the simulated cancellation gain (the basic pair's HD3 over the crossed pairs') to the gain that pass 1 predicts, again within 20 % on the linear ratio (DR-8). `make compare` (benches/sizer/compare.tcl) sizes and compares the requests of benches/sizer/requests.txt and fails on any miss. Every miss stands in signoff/pending as `sizer:predicted:T`, and `compare-four` in tests/compare.test fails when a miss has no row or a row has no miss.
+`fs::compare ota T` runs figures.sp at tt once and sets it beside both passes. Pass 2's Gm is the slope of its table solve at dV = 0, as the .ac bench measures, and its HD3 is its DFT of the same sine as the bench's FFT. A miss is a relative error above 20 % on Gm or on the linear HD3 ratio against pass 2. For crossed, the command also sizes a basic pair of the same Gm, the same total current (I_P1 + I_P2 a side) and the same peak through both passes, simulates it, and holds the simulated cancellation gain (the basic pair's HD3 over the crossed pairs') to the gain that pass 1 predicts, again within 20 % on the linear ratio (DR-8). It also runs the notch finder of "The notch of eq. 2.10" below over pair 2's width on the request's own pair 1 and sets the notch beside pass 1's beta1/beta2, a miss when none is found. `make compare` (benches/sizer/compare.tcl) sizes and compares the requests of benches/sizer/requests.txt and fails on any miss. Every miss stands in signoff/pending as `sizer:predicted:T`, and `compare-four` in tests/compare.test fails when a miss has no row or a row has no miss.
 
 ### Results at tt
 
-From `compare-four` in tests/compare.test, which keeps the printed tables in build/tests/compare/report.txt, run on 2026-12-25:
+From `compare-four` in tests/compare.test, which keeps the printed tables in build/tests/compare/report.txt, run on 2026-12-25 with the benches at 100 kHz (the figures at 10 kHz, from the run before the change, were the same to every printed digit):
 
 | request | Gm uS, pass 2 / simulated | HD3 dB, pass 2 / simulated | misses |
 |---|---|---|---|
 | basic, 100 uS, 20 uA, 50 mV | 100.00 / 100.56 (+0.6 %) | -51.7 / -51.5 (+1.5 %) | none |
-| crossed, the user's command (100 uS, ratio 2, 20 uA, 41.5 mV) | 100.71 / 100.77 (+0.1 %) | -38.5 / -38.4 (+1.1 %) | cancellation gain |
+| crossed, the user's command (100 uS, ratio 2, 20 uA, 41.5 mV) | 100.71 / 100.77 (+0.1 %) | -38.5 / -38.4 (+1.1 %) | notch, cancellation gain |
 | degen, 100 uS, 100 mV, -43 dB, 20 uA | 99.01 / 98.64 (-0.4 %) | -54.6 / -54.7 (-1.6 %) | none |
 | adaptive, 100 uS, 10 uA, 50 mV | 100.00 / 99.92 (-0.1 %) | -45.0 / -45.1 (-1.7 %) | none |
 
 The user's degen command asks -50 dB, which pass 2 holds at no corner (DR-7), so the degen request asks -43 dB at the same Gm, peak and current. Its pass 2 met in 7 steps with HD3 at its worst at ss.
 
-The crossed pairs of the user's command give a cancellation gain of -25.7 dB in simulation, where pass 1 predicts 2.9 dB (-96.3 %). The crossed pairs simulate at -38.4 dB, and the basic pair of the same Gm on 30 uA a side at -64.1 dB (pass 1 gives -64.4 dB). The basic pair needs about four times the crossed pairs' overdrive at a ratio of 2, so in 1.8 V the crossed pairs are left in moderate inversion, where the cubic terms of eq. 2.10 do not cancel. Pass 1 assumes that they do and predicts the fifth-order residual only. A scan of ratios 1.3 to 2, L 1 to 4 um, 20 to 100 uA and peaks of 0.6 to 0.9 of the range on pass 2's table solve (2026-12-25, not kept), which the compare holds to ngspice within 2 % on HD3, found the gain within 20 % of pass 1's only at single peaks, where the residual cubic and the fifth order happen to cancel, and between -97 % and several times too high elsewhere. The planted eq210_exponents_swapped patch makes pass 1 claim 12.8 dB where the simulation gives -18.3 dB (-97.2 %), so the compare fails with it, but it fails without it as well, and the fault run cannot count the fault (signoff/pending).
+The crossed pairs of the user's command give a cancellation gain of -25.7 dB in simulation, where pass 1 predicts 2.9 dB (-96.3 %). The crossed pairs simulate at -38.4 dB, and the basic pair of the same Gm on 30 uA a side at -64.1 dB (pass 1 gives -64.4 dB). The basic pair needs about four times the crossed pairs' overdrive at a ratio of 2, so in 1.8 V the crossed pairs are left in moderate inversion, where the cubic terms of eq. 2.10 do not cancel. Pass 1 assumes that they do and predicts the fifth-order residual only. A scan of ratios 1.3 to 2, L 1 to 4 um, 20 to 100 uA and peaks of 0.6 to 0.9 of the range on pass 2's table solve (2026-12-25, not kept), which the compare holds to ngspice within 2 % on HD3, found the gain within 20 % of pass 1's only at single peaks, where the residual cubic and the fifth order happen to cancel, and between -97 % and several times too high elsewhere. The planted eq210_exponents_swapped patch makes pass 1 claim 12.8 dB where the simulation gives -18.3 dB (-97.2 %), so the compare fails with it, but it fails without it as well. The fault is therefore caught by the notch check below, which holds eq. 2.10 where it applies.
+
+### The notch of eq. 2.10
+
+Eq. 2.10 puts the notch of the crossed pairs' cubic term at beta1/beta2 = (I_P1/I_P2)^(1/3), 1.260 at a current ratio of 2. Pass 1 sizes the pairs from it, and pass 2 then solves whatever sizes it is given, so a compare of pass 2 against ngspice cannot tell a wrong eq. 2.10 from a right one. `make notch` (benches/sizer/notch.tcl) holds the ratio itself to simulation instead:
+
+1. It reads a fixed pair 1 from tests/cases/notch/pair1.txt: W 29 um (29.025 um in 15 fingers), L 2 um, 100 uA a side, with pair 2 on 50 uA a side, the drains held at 1.5 V and the transfer run over +/- 100 mV. The inputs sit at the common mode that puts pair 1's sources at 0.25 V at tt (1.105 V). The command refuses a pair 1 whose gm/ID at tt is 10 /V or more (square law's range), whose L is not tabled, whose drains lie below the highest gate or above 1.8 V. The committed pair has gm/ID 7.96 /V.
+2. It asks pass 1's eq. 2.10 code (`fs::squarelaw::notch_ratio`) for the ratio at I_P1/I_P2 = 2. No sizes of pass 1 or pass 2 enter the sweep, because the basic pair that the cancellation gain needs, and pair 2 at the patched ratio of 8, would lie beyond the supply and the tables.
+3. It sweeps pair 2's width at seven ratios from 0.7 to 4 on a logarithmic scale, one transfer.sp run a width, and fits c3/c1 with the least-squares cubic that pass 2 uses. A single sign change is narrowed by regula falsi with the Illinois step, on the logarithm of the ratio, for at most 8 runs or until the bracket is 1 % wide. Both pairs are drawn in whole fingers on the grid, so the ratio is taken from the drawn widths, and the search stops when the grid puts a step on an end of its bracket.
+4. The notch is held to eq. 2.10 within 20 %. A notch whose whole bracket lies within 20 % holds and one whose bracket lies wholly beyond it misses; a bracket across the limit is undecided, which also fails. c3/c1 of one sign over the sweep means no notch in the range, and two sign changes leave the notch undecided; both are misses and never a ratio.
+
+The command exits 0 when the notch holds, 1 on a miss and 2 when it cannot run. It is the command of the eq210_exponents_swapped fault, and signoff's fault run finds it passing on the clean copy and failing with the patch.
+
+| corner | notch, ngspice | eq. 2.10 | error |
+|---|---|---|---|
+| tt | 1.397 | 1.260 | +10.8 % |
+| ss | 1.438 | 1.260 | +14.1 % |
+| ff | 1.337 | 1.260 | +6.2 % |
+| tt, the patched eq. 2.10 | 1.397 | 8.000 | -82.5 % |
+
+The tt row is `make notch` and the patched row signoff's fault run, both on 2026-12-25. The ss and ff rows come from the same command on copies of the case with its corner changed, run the same day outside the repository; CI runs tt only. The notch lies above eq. 2.10 at every corner, because the square law's cubic term is not the kit's in strong inversion either, but well inside 20 %.
+
+tests/notch.test holds the finder on small tables of c3/c1 against the ratio: a notch 21 % above or below the prediction misses and one 19 % away holds, a table of one sign reports no notch, a sign change in the sweep's last interval and a zero on its last ratio are both found, two sign changes are undecided, a bracket across the limit is undecided, and the sweep taken in falling order finds the same notch. A run that prints no point count or a garbled one, or writes fewer points than it claims, fails, and so do a garbled case file and a pair 1 outside square law's range. As a second method, the notch of pass 2's table solve of the same circuit lies within 5 % of the ngspice notch (1.3932 against 1.3965 at tt, -0.24 %, printed by the test on 2026-12-25).
+
+On the user's crossed request both pairs sit in weak inversion, and `fs::compare ota crossed` runs the same finder over pair 2's width from 0.5 to 8 on the request's own pair 1. c3/c1 stays between -39.3 and -19.6 /V2 there (41.5 mV peak), so there is no notch to hold, and the compare lists it as a miss beside the cancellation gain (sizer:predicted:crossed).
 
 ### Checks of the benches
 
