@@ -120,34 +120,51 @@ proc fs::measure::relative {value reference} {
     return [expr {abs(double($value) - $reference) / abs(double($reference))}]
 }
 
-# HD3 FORMS
-# The short HD3 form against the long one, point by point, from a signoff sim
-# folder that ran both benches. Each row is point, short, long and their gap in dB;
-# a point that only one form ran, a run that failed or a log without hd3_db is an
-# error naming the log.
-proc fs::measure::hd3_forms {folder {short core_hd3} {long core_hd3_long}} {
-    set points [lsort [glob -nocomplain -tails -types d -directory [file join $folder spec $long] *]]
+# FORMS
+# Two benches run side by side in one signoff sim folder, point by point. Each row
+# is the point, then {log figures errors} of the first bench and of the second.
+# A point that only one bench ran is an error; a run with no log comes back with
+# that as its error.
+proc fs::measure::forms {folder first second} {
+    set points [lsort [glob -nocomplain -tails -types d -directory [file join $folder spec $second] *]]
     if {![llength $points]} {
-        error "no runs of $long under [file join $folder spec]"
+        error "no runs of $second under [file join $folder spec]"
     }
-    foreach point [glob -nocomplain -tails -types d -directory [file join $folder spec $short] *] {
+    foreach point [glob -nocomplain -tails -types d -directory [file join $folder spec $first] *] {
         if {$point ni $points} {
-            error "[file join $folder spec $short $point] has no run of $long beside it"
+            error "[file join $folder spec $first $point] has no run of $second beside it"
         }
     }
     set rows {}
     foreach point $points {
         set row [list $point]
-        foreach bench [list $short $long] {
+        foreach bench [list $first $second] {
             set log [file join $folder spec $bench $point run.log]
-            lassign [fs::ngspice::parse $log] figures errors
+            lappend row [list $log {*}[fs::ngspice::parse $log]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# HD3 FORMS
+# The short HD3 form against the long one. Each row is point, short, long and
+# their gap in dB; a run that failed or a log without hd3_db is an error naming
+# the log.
+proc fs::measure::hd3_forms {folder {short core_hd3} {long core_hd3_long}} {
+    set rows {}
+    foreach row [forms $folder $short $long] {
+        set point [lindex $row 0]
+        set values {}
+        foreach run [lrange $row 1 end] {
+            lassign $run log figures errors
             if {[llength $errors]} {
                 error "$log: [join $errors {; }]"
             }
-            lappend row [fs::ngspice::figure $figures hd3_db $log]
+            lappend values [fs::ngspice::figure $figures hd3_db $log]
         }
-        lappend row [expr {[lindex $row 1] - [lindex $row 2]}]
-        lappend rows $row
+        lassign $values short_db long_db
+        lappend rows [list $point $short_db $long_db [expr {$short_db - $long_db}]]
     }
     return $rows
 }
