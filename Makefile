@@ -14,8 +14,10 @@ all: build signoff
 
 HD3_LONG := build/study/hd3long/core_hd3_long.sp
 TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff,build/tables/sky130/$(device)_$(corner).csv))
+SHORT_KLU := core_gm core_hd3 core_tune mismatch_core
+SPARSE := $(SHORT_KLU:%=build/sparse/%_sparse.sp)
 
-build: deps layout build/tables/sky130/squarelaw.csv $(TABLES) $(HD3_LONG)
+build: deps layout build/tables/sky130/squarelaw.csv $(TABLES) $(HD3_LONG) $(SPARSE)
 
 deps:
 	@tools/deps
@@ -169,3 +171,14 @@ hd3long: $(HD3_LONG) $(CORE_GDS)
 	signoff sim signoff/ota_degen.toml core_hd3 core_hd3_long --corner tt,ss -j $$(nproc) --out build/hd3long/extracted
 	tclsh study/hd3long/compare.tcl build/hd3long/schematic
 	tclsh study/hd3long/compare.tcl build/hd3long/extracted
+
+# The short KLU benches without their .option klu line, so on ngspice's default
+# solver (Sparse). The recipe fails unless that one line is all that went.
+build/sparse/%_sparse.sp: benches/%.sp
+	@mkdir -p $(@D)
+	sed -e '1s/$$/, default solver (made by make from $(<F) without its .option klu line)/' \
+	    -e '/^\.option klu /d' $< > $@.new
+	test $$(grep -c '^\.option klu ' $<) = 1
+	test "$$(diff <(sed 1d $<) <(sed 1d $@.new) | grep '^[<>]')" = "$$(grep '^\.option klu ' $< | sed 's/^/< /')"
+	! sed 1d $@.new | grep -Eiq '^[^*]*\<klu\>'
+	mv $@.new $@
