@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long compare chapter clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long crosscheck compare chapter clean
 
 all: build signoff
 
@@ -182,3 +182,23 @@ build/sparse/%_sparse.sp: benches/%.sp
 	test "$$(diff <(sed 1d $<) <(sed 1d $@.new) | grep '^[<>]')" = "$$(grep '^\.option klu ' $< | sed 's/^/< /')"
 	! sed 1d $@.new | grep -Eiq '^[^*]*\<klu\>'
 	mv $@.new $@
+
+# Each short KLU bench beside its Sparse form, once at tt on the extracted netlist,
+# and the figures of the two held together. CROSSCHECK=core_hd3 narrows it.
+# mismatch_core runs two samples because signoff sim refuses --samples 1.
+CROSSCHECK ?= $(SHORT_KLU)
+
+crosscheck: $(CORE_GDS) $(SPARSE)
+	rm -rf build/crosscheck
+	failed=""; \
+	nominal="$(filter-out mismatch_core,$(CROSSCHECK))"; \
+	if [ -n "$$nominal" ]; then \
+	    signoff sim signoff/ota_degen.toml $$(for bench in $$nominal; do echo $$bench $${bench}_sparse; done) \
+	        --corner tt -j $$(nproc) --out build/crosscheck/nominal || failed="$$failed nominal"; \
+	fi; \
+	if [ -n "$(filter mismatch_core,$(CROSSCHECK))" ]; then \
+	    signoff sim signoff/ota_degen.toml mismatch_core mismatch_core_sparse --corner tt --samples 2 --seed 1 \
+	        -j $$(nproc) --out build/crosscheck/samples || failed="$$failed samples"; \
+	fi; \
+	tclsh benches/crosscheck.tcl -benches "$(CROSSCHECK)" build/crosscheck/nominal build/crosscheck/samples || failed="$$failed compare"; \
+	if [ -n "$$failed" ]; then echo "crosscheck: failed in$$failed"; exit 1; fi
