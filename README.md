@@ -53,13 +53,14 @@ After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -see
 | `make squarelaw` | fits the square-law constants of nfet_01v8 and pfet_01v8 from ngspice sweeps into tables/sky130/squarelaw.csv (tables/sky130/fit_squarelaw.tcl), which the sizer's first pass reads |
 | `make tables` | sweeps the gm/ID and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff into tables/sky130/ (tables/sky130/sweep.tcl), which the sizer's second pass reads |
 | `make hd3long` | runs core_hd3 beside its long form (two settling and four measured periods of 4096 points, which make writes from core_hd3.sp) on the schematic at tt, ss and ff and on the extracted netlist at tt and ss, and fails when the two differ by more than 0.3 dB (study/hd3long/compare.tcl) |
+| `make crosscheck` | runs core_gm, core_hd3, core_tune and two samples of mismatch_core once at tt on the extracted netlist beside their Sparse forms, which make build writes from each deck without its `.option klu` line, and fails unless each figure agrees within its limit (benches/crosscheck.tcl, doc/ci_time.md). `CROSSCHECK=core_hd3` narrows it to one bench |
 | `make compare` | sizes each request of benches/sizer/requests.txt, simulates it at tt and prints predicted against simulated Gm and HD3 (benches/sizer/compare.tcl); it fails on any miss, and every miss stands in signoff/pending (doc/sizer.md) |
 | `make chapter` | recomputes the chapter's worked values at its own sizes on the kit and prints them beside the chapter's (benches/chapter/run.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
-CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. At 316d325, with the sizer's compare and chapter tests and the eq. 2.10 fault, it took 10.1 minutes on two cores (2026-12-25): 6.2 minutes of tests, 20 s of build and 3.5 minutes of signoff run. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1.
+CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, `make crosscheck`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. At 316d325, with the sizer's compare and chapter tests and the eq. 2.10 fault, it took 10.1 minutes on two cores (2026-12-25): 6.2 minutes of tests, 20 s of build and 3.5 minutes of signoff run. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1. `make crosscheck` holds the extracted KLU benches to ngspice's default solver and took about 50 s on two cores at 77655a5 (2026-12-25), not yet timed inside a whole CI run.
 
-`make build` rebuilds the square-law constants and all six gm/ID tables under build/tables/sky130/ (eight ngspice runs, about 20 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test.
+`make build` rebuilds the square-law constants and all six gm/ID tables under build/tables/sky130/ (eight ngspice runs, about 20 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test, and the Sparse forms of the short KLU benches for `make crosscheck`.
 
 ## Files
 

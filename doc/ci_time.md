@@ -94,6 +94,43 @@ The target was an eighth of the time before; the after deck takes 1/217 of it (C
 
 offset_core and psrr_core are one deck, mismatch_core, which loads the models once a sample. Its gate search runs .ac at 100 kHz and 1 MHz together, so the signal Gm at 1 MHz comes with the tuning. The null takes a linear step from the tuned Gm and then secant steps, and ended after two operating points in 13 of the after run's 120 samples, three in 104 and four in 3. On the extracted samples 1 to 5 at tt, vos_mv and psrr_db of the one deck equal those of the two decks of the before run to every printed digit (0.164197, 2.64703, -2.26323, -0.0981874 and -1.80549 mV; 72.6161, 75.0331, 70.2, 72.1848 and 71.6718 dB), first with Sparse and again with KLU.
 
+## Solver cross-check
+
+The KLU pivot ratio is not a free choice on the extracted stage, and the short form is held to the long one only outside CI. So `make crosscheck` runs core_gm, core_hd3, core_tune and mismatch_core once at tt on the extracted netlist beside their Sparse forms, which make writes from each deck without its `.option klu` line, and benches/crosscheck.tcl holds the two forms' figures together. mismatch_core runs samples 10001 and 10002 (`--samples 2 --seed 1`), because signoff sim takes no fewer than two.
+
+| figure | limit, KLU less Sparse |
+|---|---|
+| hd3_db | 0.3 dB |
+| gm, gm_1meg, fundamental and idd | 0.1 % of Sparse |
+| every gate voltage and room below vdd | 1 mV |
+| vos_mv | 0.05 mV |
+| psrr_db | 0.5 dB |
+| gm_phase_deg | 0.05 deg (0.1 % of Gm as an angle) |
+| iout_cm_ua, iout_cm_null_ua | 0.02 uA (0.1 % of one side's 18.4 uA) |
+| io_zero_na | 5 nA (0.05 mV at 100 uS) |
+| fft_points | equal |
+
+The iteration counts and gdd_na_per_v, which psrr_db holds, are listed as not compared, and any other figure fails. Every log must also name its own solver (KLU or SPARSE) in each of ngspice's "Using ... as Direct Linear Solver" lines. On the clean tree all 30 compared figures were equal to every printed digit. Note that the tuned benches stop their gate search within 1e-8 A/V of the target (0.01 %), so gm_us agrees by construction there and a solver error in the tuning shows in vdeg_v.
+
+The timed runs are `taskset -c 6,7 make crosscheck` and the fault's command, in the worktree at 77655a5 and in a copy of it with tests/faults/klu_pivot_0p01.patch applied, on 2026-12-25 with other work on the machine's other cores.
+
+| command | tree | wall (s) |
+|---|---|---|
+| `make crosscheck` | clean | 48.2, 51.4, 50.8 |
+| `make crosscheck CROSSCHECK=core_hd3` | clean | 24.8, 25.2 |
+| `make crosscheck CROSSCHECK=core_hd3` | patched | 23.6, 20.1 |
+
+The fault run executes the scoped command on a clean and on a patched copy, so the cross-check and its fault take about 95 s together on two cores, against the plan's 4 minutes. `signoff run signoff/ota_degen.toml --only faults` took 58 s for all three faults on the same two cores. In the third whole run the seconds a run were:
+
+| bench | KLU (s) | Sparse (s) |
+|---|---|---|
+| core_gm | 2.9 | 10.0 |
+| core_hd3 | 5.5 | 18.5 |
+| core_tune | 4.4 | 13.6 |
+| mismatch_core, two samples | 2.0, 2.3 | 5.8, 11.4 |
+
+With the patch, KLU at a pivot ratio of 0.01 did not run core_hd3 to the end at tt. The transient stopped at 12.48 us with "Timestep too small" at node xdut.vss__label7xt108, the deck went on to its FFT over the partial window and printed hd3_db = -6.24818 and fundamental_ua = 2.94662, and ngspice then printed "Error: incomplete or empty netlist". The cross-check reported both error lines, fundamental_ua 70.5 % apart and hd3_db 53.5 dB apart. The same patched deck, run by `signoff sim signoff/ota_degen.toml core_hd3 --corner ss,ff` beside the clean one, ran to the end at ss and ff and read -57.4484 and -59.4458 dB, against -57.3897 and -59.4318 dB from the clean deck, so there it stays within the 0.3 dB that the cross-check allows. The -6.2 dB of the earlier probe above matches the figure of this aborted transient.
+
 ## Projection for release 1
 
 The block's locked rows, its three faults and the stage's remaining rows, counted in runs on a netlist three times the stage's. The seconds a run were measured in one-thread runs of the new decks (one-off probes whose scripts are not kept) on a stand-in made of three extracted stages in one cell (6133 equations), at tt on 2026-12-25, except where the last column says otherwise. A bench of the block without a gate search is counted at the tuned bench's time.
@@ -132,6 +169,7 @@ With make test at twice today's 193 s for the block's own tests, make build at 3
 
 ## Not run
 
+- `.ci/run` as a whole with the cross-check step, and the cross-check on eight cores.
 - The full CI on eight cores after the change, and a run on a fresh machine whose installs are not yet there.
 - `ac lin 2 100k 1meg` gave one frequency point in ngspice 45, so mismatch_core asks for `ac dec 1 100k 1meg`, which gives 100 kHz and 1 MHz exactly.
 - The spur and biquad benches do not exist; their lines in the projection are assumptions, not measurements.
