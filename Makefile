@@ -8,14 +8,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long compare notch chapter clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long crosscheck compare notch chapter clean
 
 all: build signoff
 
 HD3_LONG := build/study/hd3long/core_hd3_long.sp
 TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff,build/tables/sky130/$(device)_$(corner).csv))
+SHORT_KLU := core_gm core_hd3 core_tune mismatch_core
+SPARSE := $(SHORT_KLU:%=build/sparse/%_sparse.sp)
 
-build: deps layout build/tables/sky130/squarelaw.csv $(TABLES) $(HD3_LONG)
+build: deps layout build/tables/sky130/squarelaw.csv $(TABLES) $(HD3_LONG) $(SPARSE)
 
 deps:
 	@tools/deps
@@ -174,3 +176,34 @@ hd3long: $(HD3_LONG) $(CORE_GDS)
 	signoff sim signoff/ota_degen.toml core_hd3 core_hd3_long --corner tt,ss -j $$(nproc) --out build/hd3long/extracted
 	tclsh study/hd3long/compare.tcl build/hd3long/schematic
 	tclsh study/hd3long/compare.tcl build/hd3long/extracted
+
+# The short KLU benches without their .option klu line, so on ngspice's default
+# solver (Sparse). The recipe fails unless that one line is all that went.
+build/sparse/%_sparse.sp: benches/%.sp
+	@mkdir -p $(@D)
+	sed -e '1s/$$/, default solver (made by make from $(<F) without its .option klu line)/' \
+	    -e '/^\.option klu /d' $< > $@.new
+	test $$(grep -c '^\.option klu ' $<) = 1
+	test "$$(diff <(sed 1d $<) <(sed 1d $@.new) | grep '^[<>]')" = "$$(grep '^\.option klu ' $< | sed 's/^/< /')"
+	! sed 1d $@.new | grep -Eiq '^[^*]*\<klu\>'
+	mv $@.new $@
+
+# Each short KLU bench beside its Sparse form, once at tt on the extracted netlist,
+# and the figures of the two held together. CROSSCHECK=core_hd3 narrows it.
+# mismatch_core runs two samples because signoff sim refuses --samples 1.
+CROSSCHECK ?= $(SHORT_KLU)
+
+crosscheck: $(CORE_GDS) $(SPARSE)
+	rm -rf build/crosscheck
+	failed=""; \
+	nominal="$(filter-out mismatch_core,$(CROSSCHECK))"; \
+	if [ -n "$$nominal" ]; then \
+	    signoff sim signoff/ota_degen.toml $$(for bench in $$nominal; do echo $$bench $${bench}_sparse; done) \
+	        --corner tt -j $$(nproc) --out build/crosscheck/nominal || failed="$$failed nominal"; \
+	fi; \
+	if [ -n "$(filter mismatch_core,$(CROSSCHECK))" ]; then \
+	    signoff sim signoff/ota_degen.toml mismatch_core mismatch_core_sparse --corner tt --samples 2 --seed 1 \
+	        -j $$(nproc) --out build/crosscheck/samples || failed="$$failed samples"; \
+	fi; \
+	tclsh benches/crosscheck.tcl -benches "$(CROSSCHECK)" build/crosscheck/nominal build/crosscheck/samples || failed="$$failed compare"; \
+	if [ -n "$$failed" ]; then echo "crosscheck: failed in$$failed"; exit 1; fi
