@@ -107,7 +107,15 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - The crossed compare cannot catch the eq. 2.10 fault, because on the user's request both pairs sit in weak inversion and c3 has no notch at any beta ratio.
      - ``make notch`` (benches/sizer/notch.tcl) sweeps pair 2's width around a fixed pair 1 in strong inversion (tests/cases/notch/pair1.txt, gm/ID 7.96 /V at tt), finds the sign change of c3/c1 and holds its beta ratio to pass 1's eq. 2.10 within 20 %: 1.397 against 1.260 at tt (+10.8 %), 1.438 at ss and 1.337 at ff (doc/sizer.md). It is the command of the eq210_exponents_swapped fault, which signoff counts caught (-82.5 % with the patch). tests/notch.test holds the finder at 19 % and 21 % on both sides, on a table of one sign, at the sweep's end, with two sign changes and with bad runs, and holds the notch of pass 2's table solve within 5 % of ngspice's (-0.24 %). ``fs::compare ota crossed`` prints the finder's result on the user's request (no notch for beta1/beta2 0.5 to 8), a listed miss beside the cancellation gain.
      - covered; the user's request stays open (sizer:predicted:crossed)
+   * - DR-21
+     - A solver setting can misread an extracted figure, and nothing in CI held the KLU benches to another solver.
+     - ``make crosscheck`` in .ci/run, after ``make build``: core_gm, core_hd3, core_tune and two samples of mismatch_core run once at tt on the extracted netlist with KLU and again in their Sparse forms, which make build writes without the ``.option klu`` line and checks to differ by that line alone. benches/crosscheck.tcl holds every figure to its limit (HD3 0.3 dB, Gm 0.1 %, gate voltages 1 mV, vos 0.05 mV, psrr 0.5 dB, and the others in doc/ci_time.md), fails on an error line, a missing, unknown or garbled figure, a missing form or a log that names the other solver, and is tested on written run folders in tests/crosscheck.test. The planted tests/faults/klu_pivot_0p01.patch and its [[fault]] entry run the cross-check scoped to core_hd3, which signoff counts caught. On today's layout the patched KLU transient at tt stops at 12.48 us with "Timestep too small" and the deck reads -6.25 dB from the partial window, so the error line shows too; at ss and ff the same patch runs to the end within 0.06 dB of the clean deck. The case of a silent misread was therefore not reproduced here.
+     - covered
    * - DR-24
      - A notch check on a full request would leave the supply and the tables, since the basic pair of the same Gm and the patched pair 2 need about 1.5 V of overdrive.
      - The notch command takes only the ratio from pass 1's eq. 2.10 code (``fs::squarelaw::notch_ratio``) and never sizes or solves the patched pairs; pair 1 is fixed in tests/cases and refused outside square law's range, the tables or the supply (``notch-case-range``). signoff's fault run finds the command passing on the clean copy and failing with the patch, printing its miss.
      - covered
+   * - DR-26
+     - The default solver runs two to three times slower than KLU on the extracted stage, so a cross-check of every bench, or a fault run of the whole cross-check, would overrun its budget.
+     - Only the short benches are cross-checked, once at tt, and the klu_pivot_0p01 fault runs the cross-check scoped to core_hd3. With ``taskset -c 6,7`` at 77655a5 the whole cross-check took 48 to 51 s and the scoped command 20 to 25 s on each copy, about 95 s with the fault run against the plan's 4 minutes (doc/ci_time.md). Sparse took 3 to 5 times KLU's time a run. No long bench exists yet; the spur bench will need a short form for it.
+     - covered for the core benches; the block's benches are not written
