@@ -130,7 +130,11 @@ proc fs::simulated::figures_at {sizes dir {corner tt} {frequency ""}} {
 # DC transfer of SIZES at tt: a list of {dV current} over +/- the sizes' amplitude
 proc fs::simulated::transfer_at {sizes dir {corner tt}} {
     prepare $dir [deck transfer] $sizes $corner
-    set figures [dict get [run [list $dir] 1 transfer_points] $dir]
+    return [transfer_rows $dir [dict get [run [list $dir] 1 transfer_points] $dir]]
+}
+
+# The rows that a transfer run wrote, as many as its figures say it swept
+proc fs::simulated::transfer_rows {dir figures} {
     set rows [fs::measure::read_columns [file join $dir transfer.txt] 2]
     if {[llength $rows] != [dict get $figures transfer_points]} {
         error "$dir: transfer.txt holds [llength $rows] points, ngspice swept [dict get $figures transfer_points]"

@@ -61,12 +61,7 @@ proc fs::notch::simulated {pair folder corner jobs deck ratios} {
     set found [fs::simulated::run $dirs $jobs transfer_points]
     set values {}
     foreach dir $dirs ratio $drawn {
-        set rows [fs::measure::read_columns [file join $dir transfer.txt] 2]
-        set count [dict get $found $dir transfer_points]
-        if {[llength $rows] != $count} {
-            error "$dir: transfer.txt holds [llength $rows] points, ngspice swept $count"
-        }
-        lappend values [list $ratio [cubic $rows]]
+        lappend values [list $ratio [cubic [fs::simulated::transfer_rows $dir [dict get $found $dir]]]]
     }
     return $values
 }
