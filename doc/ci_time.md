@@ -169,7 +169,7 @@ With make test at twice today's 193 s for the block's own tests, make build at 3
 
 ## Not run
 
-- `.ci/run` as a whole with the cross-check step, and the cross-check on eight cores.
+- The cross-check on eight cores. `.ci/run` as a whole with the cross-check step ran once on two cores, at a35a491 on 2026-12-25 (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone beside ../shared): 805 s, of which make test 488 s, make build 19 s, make crosscheck 36 s and signoff run about 262 s (spec 196 s, faults 65 s).
 - The full CI on eight cores after the change, and a run on a fresh machine whose installs are not yet there.
 - `ac lin 2 100k 1meg` gave one frequency point in ngspice 45, so mismatch_core asks for `ac dec 1 100k 1meg`, which gives 100 kHz and 1 MHz exactly.
 - The spur and biquad benches do not exist; their lines in the projection are assumptions, not measurements.
