@@ -126,8 +126,9 @@ test notch-case-bad {a missing file, key or value, a key twice, an unknown key, 
         [catch {fs::notch::read_case [case_text "$text\nbeta 3"]}] \
         [catch {fs::notch::read_case [case_text [string map {"ip1 100u" "ip1 100q"} $text]]}] \
         [catch {fs::notch::read_case [case_text [string map {"count 7" "count 1"} $text]]}] \
-        [catch {fs::notch::read_case [case_text [string map {"corner tt" "corner nokit"} $text]]}]
-} -result [list 1 1 "[file join $work case.txt]: no width" 1 1 1 1 1 1]
+        [catch {fs::notch::read_case [case_text [string map {"corner tt" "corner nokit"} $text]]} c] \
+        [string match "[file join $work case.txt]:10: unknown corner 'nokit'*" $c]
+} -result [list 1 1 "[file join $work case.txt]: no width" 1 1 1 1 1 1 1]
 
 test notch-case-range {pair 1 must be in square law's range, on a tabled L, with its drains above the gates and below the supply} -body {
     lmap change {{width 400} {length 3} {vdrain 1.1} {vdrain 1.85}} {

@@ -160,8 +160,12 @@ proc fs::predicted::report {design comparison} {
             }
         }
     }
-    lappend lines "  errors: simulated over predicted less one, against pass 2 for Gm and HD3 (linear\
-        ratio) and against pass 1 for the notch and the cancellation gain; a miss is above [format %.0f [expr {$tolerance * 100}]] %"
+    set against "against pass 2 for Gm and HD3 (linear ratio)"
+    if {$topology eq "crossed"} {
+        append against " and against pass 1 for the notch and the cancellation gain"
+    }
+    lappend lines "  errors: simulated over predicted less one, $against; a miss is above\
+        [format %.0f [expr {$tolerance * 100}]] %"
     if {$topology eq "crossed"} {
         set notch [dict get $comparison notch]
         lappend lines "  notch of c3 over pair 2's width at fixed currents: [fs::notch::describe \

@@ -291,7 +291,9 @@ proc fs::notch::read_case {path} {
             error "$path:$number: $name given twice"
         }
         if {$name eq "corner"} {
-            fs::ngspice::corner $value
+            if {[catch {fs::ngspice::corner $value} message]} {
+                error "$path:$number: $message"
+            }
         } elseif {$name eq "count"} {
             if {![string is entier -strict $value] || $value < 2} {
                 error "$path:$number: count '$value' is not a whole number of at least 2"
