@@ -95,3 +95,99 @@ proc fs::netlist::write {sizes path} {
     close $fh
     return $path
 }
+
+# READER
+# The ports and MOS instances of one .subckt: returns a dict with ports (in order)
+# and devices, instance -> {drain gate source bulk model w l nf line}, sizes in um.
+# Continuation lines join their instance, and errors name the file and the line.
+proc fs::netlist::read_cell {path cell} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+
+    # Logical lines, each with the number of its first physical line
+    set logical {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\+(.*)$} $line -> rest]} {
+            if {![llength $logical]} {
+                error "$path:$number: a continuation line with nothing to continue"
+            }
+            lset logical end 1 "[lindex $logical end 1] $rest"
+            continue
+        }
+        lappend logical [list $number $line]
+    }
+
+    set ports ""
+    set devices [dict create]
+    set ended 0
+    foreach entry $logical {
+        lassign $entry number line
+        regsub {\$.*$} $line {} line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+        set first [lindex $words 0]
+        if {$ports eq ""} {
+            if {$first eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+                set ports [lrange $words 2 end]
+                if {![llength $ports]} {
+                    error "$path:$number: .subckt $cell has no ports"
+                }
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set ended 1
+            break
+        }
+        if {[string index $first 0] ne "x"} {
+            error "$path:$number: '[string trim $line]' is not a MOS instance of the sizer's kit"
+        }
+        if {[llength $words] < 6} {
+            error "$path:$number: '[string trim $line]' has fewer than four nets and a model"
+        }
+        if {[dict exists $devices $first]} {
+            error "$path:$number: $first a second time"
+        }
+        lassign [lrange $words 1 5] drain gate source bulk model
+        set sizes [dict create nf 1]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([a-z]+)=(.+)$} $word -> key value]} {
+                error "$path:$number: '$word' is not a parameter"
+            }
+            if {$key ni {w l nf}} {
+                error "$path:$number: $first has $key, which the sizer does not read"
+            }
+            if {![fs::number $value] || !($value > 0)} {
+                error "$path:$number: $first has $key = '$value', not a positive number"
+            }
+            dict set sizes $key $value
+        }
+        foreach key {w l} {
+            if {![dict exists $sizes $key]} {
+                error "$path:$number: $first has no $key"
+            }
+        }
+        set fingers [dict get $sizes nf]
+        if {![string is integer -strict $fingers]} {
+            error "$path:$number: $first has nf = '$fingers', not a whole number"
+        }
+        dict set devices $first [list $drain $gate $source $bulk $model \
+            [expr {double([dict get $sizes w])}] [expr {double([dict get $sizes l])}] $fingers $number]
+    }
+    if {$ports eq ""} {
+        error "$path: no .subckt $cell"
+    }
+    if {!$ended} {
+        error "$path: .subckt $cell has no .ends"
+    }
+    if {![dict size $devices]} {
+        error "$path: .subckt $cell holds no instance"
+    }
+    return [dict create ports $ports devices $devices]
+}

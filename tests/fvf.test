@@ -1,0 +1,163 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require faradsizer
+set cases [file join $root tests cases fvf]
+set stage [file join $root designs ota_degen ota_degen_core.spice]
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+# HAND CIRCUITS
+# Models that ignore the tables: a conductance, and a conductance with a cubic term
+proc conductance {g vgs vds vsb} {
+    expr {$g * $vds}
+}
+
+proc cubic {g k vgs vds vsb} {
+    expr {$g * ($vds + $k * $vds ** 3)}
+}
+
+# Amplitude of the first harmonic of one period of samples
+proc fundamental {samples} {
+    set count [llength $samples]
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach value $samples {
+        set angle [expr {2 * acos(-1) * $index / $count}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        incr index
+    }
+    expr {2 * hypot($real, $imaginary) / $count}
+}
+
+# dV drives node in; R1 from in to x, R2 and C from x to ground; the output is
+# the current of R2 into ground
+proc divider {model1 model2 farads} {
+    dict create unknowns {x 0.0} fixed {} inputs {{in 0.0 1.0}} \
+        devices [dict create r1 [list in 0 x 1.0 $model1] r2 [list x 0 0 1.0 $model2]] \
+        sources {} delivered {1.0 0} capacitors [list [list x 0 $farads]]
+}
+
+test fvf-small-signal-hand {G1 G2 / (G1 + G2 + jwC) at 100 kHz, real and imaginary parts} -body {
+    set g1 1e-4
+    set g2 2e-4
+    set farads 1e-9
+    set circuit [divider [list conductance $g1] [list conductance $g2] $farads]
+    set x [fs::solve::stamped $circuit 0.0 {}]
+    lassign [fs::solve::small_signal $circuit $x 100e3] real imaginary
+    set omega [expr {2 * acos(-1) * 100e3}]
+    set denominator [expr {($g1 + $g2) ** 2 + ($omega * $farads) ** 2}]
+    list [close_to $real [expr {$g1 * $g2 * ($g1 + $g2) / $denominator}] 1e-6] \
+        [close_to $imaginary [expr {-$g1 * $g2 * $omega * $farads / $denominator}] 1e-6]
+} -result {1 1}
+
+test fvf-periodic-hand-linear {the periodic solve of the linear divider: its fundamental within 0.5 % of the hand value and no third harmonic} -body {
+    set g1 1e-4
+    set g2 2e-4
+    set farads 1e-9
+    set circuit [divider [list conductance $g1] [list conductance $g2] $farads]
+    set x [fs::solve::stamped $circuit 0.0 {}]
+    set solved [fs::solve::periodic $circuit $x 0.1 100e3 64 8 1e-9]
+    set samples [dict get $solved samples]
+    set omega [expr {2 * acos(-1) * 100e3}]
+    set hand [expr {0.1 * $g1 * $g2 / hypot($g1 + $g2, $omega * $farads)}]
+    list [close_to [fundamental $samples] $hand 5e-3] [expr {[fs::fit::dft_ratio $samples 3] < 1e-6}]
+} -result {1 1}
+
+test fvf-hd3-hand-cubic {a cubic conductance driven alone: HD3 (k A^2 / 4) / (1 + 3 k A^2 / 4) from the DC path and from the periodic path without capacitors} -body {
+    set k 2.0
+    set amplitude 0.1
+    set circuit [dict create unknowns {} fixed {} inputs {{in 0.0 1.0}} \
+        devices [dict create r1 [list in 0 0 1.0 [list cubic 1e-4 $k]]] sources {} delivered {-1.0 in} capacitors {}]
+    set hand [expr {($k * $amplitude ** 2 / 4) / (1 + 3 * $k * $amplitude ** 2 / 4)}]
+    set fs::fvf::amplitude $amplitude
+    lassign [fs::fvf::hd3 $circuit {} 0] dc
+    set solved [fs::solve::periodic $circuit {} $amplitude 100e3 64 8 1e-9]
+    list [close_to $dc $hand 1e-6] [close_to [fs::fit::dft_ratio [dict get $solved samples] 3] $hand 1e-6]
+} -cleanup {
+    set fs::fvf::amplitude 0.1
+} -result {1 1}
+
+test fvf-periodic-unsettled {a period limit of one that cannot settle is an error, never the samples} -body {
+    set circuit [divider [list conductance 1e-4] [list conductance 2e-4] 1e-9]
+    set x [fs::solve::stamped $circuit 0.0 {}]
+    failure {fs::solve::periodic $circuit $x 0.1 100e3 64 1 1e-9}
+} -match glob -result "the periodic solve did not settle in 1 periods: *"
+
+# READER
+test fvf-read-stage {the drawn stage: its ports and fourteen devices, with nets, sizes and lines} -body {
+    set read [fs::fvf::read $stage]
+    list [dict get $read ports] [dict size [dict get $read devices]] [dict get $read devices xdegb2] \
+        [dict get $read devices xm1a]
+} -result {{inp inn outp outn vdeg vbp vdd vss} 14 {mid vdeg db vss sky130_fd_pr__nfet_03v3_nvt 1.8 0.9 1 21} {d1a inp s1a vss sky130_fd_pr__nfet_01v8 160.0 1.0 80 5}}
+
+test fvf-read-missing {a netlist that is not there} -body {
+    failure {fs::fvf::read [file join $cases nothing.spice]}
+} -match glob -result "no netlist */nothing.spice"
+
+test fvf-read-garbled {a width that is not a number names its line} -body {
+    failure {fs::fvf::read [file join $cases garbled_width.spice]}
+} -match glob -result "*/garbled_width.spice:5: xm1a has w = '1x6', not a positive number"
+
+test fvf-read-resistor {an element other than a MOS instance names its line} -body {
+    failure {fs::fvf::read [file join $cases resistor.spice]}
+} -match glob -result "*/resistor.spice:29: 'rbleed outp outn 1meg' is not a MOS instance of the sizer's kit"
+
+test fvf-read-no-ends {a cell without .ends} -body {
+    failure {fs::fvf::read [file join $cases no_ends.spice]}
+} -match glob -result "*/no_ends.spice: .subckt ota_degen_core has no .ends"
+
+test fvf-read-ports {a cell whose ports are not the stage's} -body {
+    failure {fs::fvf::read [file join $cases ports.spice]}
+} -match glob -result "*/ports.spice: .subckt ota_degen_core has ports inp inn outp outn vtune vbp vdd vss, not inp inn outp outn vdeg vbp vdd vss"
+
+test fvf-read-string-length {a string device at an untabled L names its line and the table} -body {
+    failure {fs::fvf::read [file join $cases string_length.spice]}
+} -match glob -result "*/string_length.spice:19: xdega1: L 0.5 um is not a tabled length of */nfet_03v3_nvt_tt.csv (tabled: 0.9 um)"
+
+test fvf-read-string-model {a string device of a model without a table names its line} -body {
+    failure {fs::fvf::read [file join $cases string_model.spice]}
+} -match glob -result "*/string_model.spice:21: xdegb2: unknown model 'sky130_fd_pr__nfet_05v0_nvt' of kit sky130 *"
+
+test fvf-read-table-missing {a table file that is not there names the table} -body {
+    rename ::fs::tables::path ::fs::tables::path_saved
+    proc ::fs::tables::path {kit model corner} {
+        return [file join $::cases missing_$corner.csv]
+    }
+    try {
+        failure {fs::fvf::read $stage}
+    } finally {
+        rename ::fs::tables::path {}
+        rename ::fs::tables::path_saved ::fs::tables::path
+    }
+} -match glob -result "*/ota_degen_core.spice:5: xm1a: no table */missing_tt.csv"
+
+# WORST AND LEAST
+test fvf-worst-both-orders {the corner of the higher HD3, whichever comes first} -body {
+    list [fs::fvf::worst {tt {hd3 0.001} ss {hd3 0.002}}] [fs::fvf::worst {ss {hd3 0.002} tt {hd3 0.001}}]
+} -result {ss ss}
+
+test fvf-least-both-orders {each device's least headroom over the corners, whichever comes first} -body {
+    set a {tt {headroom {xm2a {0.05 -0.1} xm1a {0.20 0.1}}} ff {headroom {xm2a {0.03 0.1} xm1a {0.25 0.0}}}}
+    set b {ff {headroom {xm2a {0.03 0.1} xm1a {0.25 0.0}}} tt {headroom {xm2a {0.05 -0.1} xm1a {0.20 0.1}}}}
+    list [dict get [fs::fvf::least $a] xm2a] [dict get [fs::fvf::least $a] xm1a] \
+        [dict get [fs::fvf::least $b] xm2a] [dict get [fs::fvf::least $b] xm1a]
+} -result {{0.03 ff 0.1} {0.20 tt 0.1} {0.03 ff 0.1} {0.20 tt 0.1}}
+
+test fvf-least-none {no device outside the triode grid is an error} -body {
+    failure {fs::fvf::least {tt {headroom {}}}}
+} -result "no device outside the triode grid to hold to its headroom"
+
+cleanupTests
