@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long crosscheck compare notch chapter clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long crosscheck compare notch chapter stage clean
 
 all: build signoff
 
@@ -75,6 +75,13 @@ notch:
 # The chapter's worked values recomputed on the kit, beside the chapter's
 chapter:
 	tclsh benches/chapter/run.tcl
+
+# The drawn stage's simulated figures for the sizer's compare: Gm, supply current,
+# HD3 and 40 offset samples at tt, ss and ff at 100 kHz, then Gm and HD3 with the
+# benches slowed to 1 kHz, where the stage is quasi-static
+stage:
+	nice tclsh benches/stage.tcl build/stage/100khz -corners 'tt ss ff' -samples 40 -jobs 4
+	nice tclsh benches/stage.tcl build/stage/1khz -corners 'tt ss ff' -samples 0 -jobs 4 -frequency 1k
 
 test: deps layout $(HD3_LONG)
 	tclsh tests/all.tcl

@@ -24,6 +24,7 @@ source [file join $fs::home pass2.tcl]
 source [file join $fs::home netlist.tcl]
 source [file join $fs::home notch.tcl]
 source [file join $fs::home bench.tcl]
+source [file join $fs::home stage.tcl]
 source [file join $fs::home compare.tcl]
 source [file join $fs::home chapter.tcl]
 

@@ -1,0 +1,8 @@
+slowed deck case: fin at 200 kHz
+.param vpk=0.1 fin=200k
+vinp inp 0 dc 0 ac 0.5 sin(0 {vpk/2} {fin})
+rload inp 0 1k
+.control
+ac lin 1 100k 100k
+.endc
+.end
