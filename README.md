@@ -56,6 +56,7 @@ After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -see
 | `make crosscheck` | runs core_gm, core_hd3, core_tune and two samples of mismatch_core once at tt on the extracted netlist beside their Sparse forms, which make build writes from each deck without its `.option klu` line, and fails unless each figure agrees within its limit (benches/crosscheck.tcl, doc/ci_time.md). `CROSSCHECK=core_hd3` narrows it to one bench |
 | `make compare` | sizes each request of benches/sizer/requests.txt, simulates it at tt and prints predicted against simulated Gm and HD3 (benches/sizer/compare.tcl); it fails on any miss, and every miss stands in signoff/pending (doc/sizer.md) |
 | `make notch` | holds the beta ratio of eq. 2.10 to the notch of the crossed pairs' cubic term that ngspice finds over pair 2's width, on the fixed pair 1 of tests/cases/notch/pair1.txt (benches/sizer/notch.tcl, doc/sizer.md); it is the command of the eq210_exponents_swapped fault |
+| `make stage` | runs core_gm, core_hd3 and 40 mismatch samples on the drawn stage at tt, ss and ff, then core_gm and core_hd3 slowed to 1 kHz, and prints the tables that the sizer's prediction of the stage is compared with (benches/stage.tcl, doc/sizer.md) |
 | `make chapter` | recomputes the chapter's worked values at its own sizes on the kit and prints them beside the chapter's (benches/chapter/run.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 

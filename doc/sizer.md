@@ -226,6 +226,57 @@ The kinds of figure that the benches report are each held to a second method in 
 
 The figures come from a run of the same procedures on 2026-12-25. Pass 2 itself is held to ngspice at one point in tests/pass2.test, and the compare then checks every topology.
 
+### The drawn stage
+
+The sizer's prediction for the drawn input stage, ota_degen_core, is set beside the figures of its own signoff benches. `fs::stage::simulate` runs core_gm, core_hd3 and mismatch_core on the netlist through fs::ngspice, and `fs::stage::report` prints them as a table with one column a corner:
+
+    set figures [fs::stage::simulate designs/ota_degen/ota_degen_core.spice build/stage/100khz -corners {tt ss ff} -samples 40 -jobs 4]
+    puts [fs::stage::report $figures]
+
+At each corner core_gm and core_hd3 run once and mismatch_core once a sample, on the kit's mismatch section (tt_mm and the like) with `.option seed` S to S + N - 1. Every run of every corner goes into one pool, each in its own folder (FOLDER/CORNER/core_gm, FOLDER/CORNER/mismatch_core/seed_S) with one ngspice thread. FOLDER/report.txt keeps the table and says what was run.
+
+| option | meaning | default |
+|---|---|---|
+| `-corners` | corners of fs::ngspice::corner | tt ss ff |
+| `-samples` | mismatch samples a corner; 0 runs none, and 1 is refused because it has no sample sigma | 40 |
+| `-seed` | seed of the first sample | 1 |
+| `-jobs` | runs at once | the cores that `nproc` reports |
+| `-frequency` | where core_gm and core_hd3 tune Gm and measure HD3 (1 kHz to 1 GHz) | 100 kHz |
+
+The result is a dict from corner to figures:
+
+| key | bench | meaning |
+|---|---|---|
+| gm_us, vdeg_v, idd_ua | core_gm | tuned Gm, its degeneration gate and the cell's supply current |
+| hd3_db | core_hd3 | HD3 at 100 mV peak |
+| hd3_vdeg_v, hd3_gm_us, hd3_fft_points, hd3_fundamental_ua | core_hd3 | the HD3 bench's own tuning and FFT |
+| vos_mean_mv, vos_sigma_mv, vos_3sigma_mv | mismatch_core | mean, sample sigma (n - 1) and 3 sigma of the offset |
+| vos_worst_mv | mismatch_core | the mean's magnitude plus 3 sigma, the worse side that doc/ota_degen_core.md tabulates |
+| vos_count, vos_samples_mv | mismatch_core | the number of samples and their offsets in seed order |
+
+The vos keys are absent at `-samples 0`. The folders are read after the pool ends (`fs::stage::collect`). A non-zero exit, an error line, a missing or garbled figure, a missing sample, or samples that all give the same offset stop the command, and every failing folder is named. Each core_gm and core_hd3 log is also held to the frequency asked, from the .ac frequency on ngspice's progress line and from the span of the FFT window.
+
+With `-frequency` other than 100 kHz, core_gm and core_hd3 run from copies in FOLDER/slowed/ that `fs::stage::slowed` writes. The copy changes the `.param` that sets fin and every `ac lin 1 100k 100k` line, and nothing else, so the title line still reads 100 kHz. It is refused, with the deck and line named, when fin is missing or not 100k while a sine source uses it, when a sine source takes its frequency from anything but {fin}, when an ac line has another form or there is none, and when any other line still names 100 kHz. mismatch_core sweeps a decade and is not slowed. Its offset is a DC figure, so its samples run at the bench's own frequencies whatever `-frequency` says.
+
+From `make stage` (benches/stage.tcl) at 9e382d1 on 2026-12-26, on the schematic, 4 runs at once beside other work on 8 cores:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Gm (uS) | 100.000 | 100.005 | 99.9999 |
+| vdeg (V) | 0.766800 | 0.951596 | 0.634056 |
+| idd (uA) | 37.08 | 37.18 | 36.94 |
+| HD3 (dB) | -63.37 | -61.14 | -61.74 |
+| offset mean (mV) | -0.239 | -0.220 | -0.266 |
+| offset sigma (mV) | 1.365 | 1.220 | 1.566 |
+| offset 3 sigma (mV) | 4.096 | 3.660 | 4.699 |
+| offset, worse side (mV) | 4.335 | 3.881 | 4.966 |
+| vdeg at 1 kHz (V) | 0.766781 | 0.951548 | 0.634049 |
+| HD3 at 1 kHz (dB) | -73.70 | -74.03 | -63.85 |
+
+The 100 kHz run of 126 ngspice runs took 137 s of wall time, and the 1 kHz run of 6 took 9 s. The 100 kHz figures agree with those of `make core` in doc/ota_degen_core.md, and the worse side of the offset with its 4.33, 3.88 and 4.97 mV. At 1 kHz the .ac phase of core_gm falls from about -0.5 deg to -0.005 deg, as a tuning at a hundredth of the frequency must, and every log shows its .ac at 1 kHz and an FFT window of 0.992 ms. A copy of the tt deck that printed its time axis ran the window from 1.000 to 1.992 ms. HD3 at 1 kHz at tt equals the FFT at 1 kHz of tests/core_methods.test (-73.70 dB), whose odd fit of the DC transfer gives -73.44 dB. The stage is quasi-static at 1 kHz, so its HD3 there is 10 to 13 dB better than at 100 kHz at tt and ss and 2 dB better at ff.
+
+tests/stage.test holds `fs::stage::slowed` to the changed lines of core_gm and core_hd3 and to the refused decks of tests/cases/stage/decks/, the reader to the written run folders of tests/cases/stage/, and the statistics to the hand value of 1, 2 and 4 in both orders. It also runs the stage at tt with two samples, which must give Gm of 99 to 101 uS, idd of 36 to 38 uA and HD3 below -55 dB, and once at 1 kHz, where HD3 must lie within 1 dB of -73.7 dB.
+
 ## The chapter's worked values on sky130
 
 We simulate the two OTAs that the chapter works through, at its own sizes and currents, to set the kit's figures beside the chapter's. The single-output OTA of figure 2.2 is in benches/chapter/simple_ota.sp and the differential OTA of figure 2.12 in benches/chapter/differential_ota.sp. `fs::chapter::run ?-corner C? ?-dir D? ?-jobs J?` runs both at one corner (tt by default), each in its own folder under build/chapter/CORNER/ with one ngspice thread, and returns their figures. `fs::chapter::report` prints them as the table below. A run that fails, prints an error line or leaves out a figure stops `run` with an error that names its folder.
