@@ -5,6 +5,28 @@ lappend auto_path [file join $root tcl]
 package require faradsizer
 set cases [file join $root tests cases fvf]
 set stage [file join $root designs ota_degen ota_degen_core.spice]
+set work [file join $root build tests fvf]
+file delete -force $work
+file mkdir $work
+
+# SCRIPT with what it prints to stdout sent to CHANNEL
+proc quiet {script channel} {
+    rename ::puts ::puts_saved
+    proc ::puts {args} [string map [list CHANNEL $channel] {
+        set words [lsearch -all -inline -not -exact $args -nonewline]
+        if {[llength $words] == 2 && [lindex $words 0] ne "stdout"} {
+            ::puts_saved {*}$args
+        } else {
+            ::puts_saved CHANNEL [lindex $words end]
+        }
+    }]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        rename ::puts {}
+        rename ::puts_saved ::puts
+    }
+}
 
 proc close_to {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -159,5 +181,111 @@ test fvf-least-both-orders {each device's least headroom over the corners, which
 test fvf-least-none {no device outside the triode grid is an error} -body {
     failure {fs::fvf::least {tt {headroom {}}}}
 } -result "no device outside the triode grid to hold to its headroom"
+
+test fvf-read-table-garbled {a garbled table names the table and its line} -body {
+    rename ::fs::tables::path ::fs::tables::path_saved
+    proc ::fs::tables::path {kit model corner} {
+        return [file join $::root tests cases tables garbled.csv]
+    }
+    try {
+        failure {fs::fvf::read $stage}
+    } finally {
+        rename ::fs::tables::path {}
+        rename ::fs::tables::path_saved ::fs::tables::path
+    }
+} -match glob -result "*/ota_degen_core.spice:5: xm1a: */tables/garbled.csv:*"
+
+test fvf-string-outside {the string's gates on vdd leave the native table: the error names the netlist's line and the table} -body {
+    set read [fs::fvf::read [file join $cases string_on_vdd.spice]]
+    failure {fs::solve::stamped [fs::fvf::circuit $read tt 0.767] 0.0 {}}
+} -match glob -result "no solution at dV 0 V: the first guess lies outside the tables (*/string_on_vdd.spice:19: xdega1: V_GS * V is outside */nfet_03v3_nvt_tt.csv *)"
+
+test fvf-tune-out-of-reach {a Gm the string cannot reach up to the supply is an error} -body {
+    set fs::fvf::target 1e-3
+    failure {fs::fvf::tune [fs::fvf::circuit [fs::fvf::read $stage] tt 0.9] 100e3}
+} -cleanup {
+    set fs::fvf::target 100e-6
+} -match glob -result "Gm stays below 1 mS up to vdeg * V"
+
+# LIMITS OF THE COMPARE
+test fvf-limits-vdeg {20 mV apart in either sense: 19.9 mV holds, 20.1 mV misses} -body {
+    set limit [dict get $fs::predicted::stage_limits "vdeg V"]
+    lmap simulated {0.7869 0.7871 0.7471 0.7469} {
+        dict get [fs::predicted::stage_row "vdeg V" tt $simulated 0.767 $limit] miss
+    }
+} -result {0 1 0 1}
+
+test fvf-limits-relative {HD3 and Gm at 20 %, supply current at 5 %, offset sigma at 25 %, each just inside and just past, above and below} -body {
+    set result {}
+    foreach {name limit} {HD3 0.2 "Gm uS" 0.2 "supply uA" 0.05 "offset sigma mV" 0.25} {
+        foreach factor [list [expr {1 + $limit - 0.001}] [expr {1 + $limit + 0.001}] \
+            [expr {1 - $limit + 0.001}] [expr {1 - $limit - 0.001}]] {
+            lappend result [dict get [fs::predicted::stage_row $name tt [expr {$factor * 2.0}] 2.0 \
+                [dict get $fs::predicted::stage_limits $name]] miss]
+        }
+    }
+    set result
+} -result {0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1}
+
+test fvf-limits-garbled {a figure that is not a number, and a limit of an unknown kind} -body {
+    list [failure {fs::predicted::stage_row "vdeg V" tt nan 0.767 {absolute 0.02}}] \
+        [failure {fs::predicted::stage_row HD3 tt 1e-3 1e-3 {percent 20}}]
+} -result {{cannot compare 'nan' with '0.767'} {HD3: limit kind 'percent' is neither relative nor absolute}}
+
+# AGAINST NGSPICE
+# V_DS - 2 I_D / gm of every device outside the string at the peak, from ngspice's
+# own operating point, beside the solve's
+test fvf-headroom-ngspice {each device's margin at tt and the peak within 5 mV of ngspice's} -body {
+    set vdeg 0.767
+    set figures [fs::ngspice::run [file join $work headroom] [file join $cases headroom.sp] \
+        [dict merge [fs::ngspice::corner tt] [list vdg $vdeg dvin 0.1]] [list $stage]]
+    set read [fs::fvf::read $stage]
+    set circuit [fs::fvf::circuit $read tt $vdeg]
+    set margins [fs::fvf::margins $read $circuit [fs::solve::stamped $circuit 0.0 {}] tt 0.1]
+    set far {}
+    dict for {name margin} $margins {
+        set vds [expr {abs([dict get $figures ${name}_vds])}]
+        set simulated [expr {$vds - 2.0 * abs([dict get $figures ${name}_id]) / [dict get $figures ${name}_gm]}]
+        if {abs($margin - $simulated) > 5e-3} {
+            lappend far "$name [format %.4f $margin] against [format %.4f $simulated] V"
+        }
+    }
+    list [dict size $margins] $far
+} -result {10 {}}
+
+# The DC solve against the benches slowed to 1 kHz, where the stage is quasi-static,
+# on the linear ratio
+test fvf-dc-against-1khz {HD3 of the DC solve within 20 % of the bench at 1 kHz at tt, ss and ff} -body {
+    set solved [fs::fvf::run $stage {tt ss ff} 0]
+    set simulated [fs::stage::simulate $stage [file join $work slowed] -corners {tt ss ff} -samples 0 \
+        -jobs [fs::ngspice::cores] -frequency 1k]
+    set lines {}
+    set far {}
+    foreach corner {tt ss ff} {
+        set predicted [dict get $solved corners $corner hd3]
+        set bench [dict get $simulated $corner hd3_db]
+        set error [expr {10 ** ($bench / 20.0) / $predicted - 1}]
+        lappend lines [format "%s DC solve %.2f dB, 1 kHz bench %.2f dB, %+.1f %%" $corner \
+            [fs::fit::db $predicted] $bench [expr {100 * $error}]]
+        if {abs($error) > 0.2} {
+            lappend far $corner
+        }
+    }
+    set fh [open [file join $work dc_against_1khz.txt] w]
+    puts $fh [join $lines \n]
+    close $fh
+    set far
+} -result {}
+
+# The whole compare, printed into build/tests/fvf/compare.txt
+test fvf-compare-drawn {fs::compare ota degen -stage fvf: no miss at tt} -body {
+    set fh [open [file join $work compare.txt] w]
+    try {
+        set comparison [quiet {fs::compare ota degen -stage fvf -dir [file join $work compare]} $fh]
+    } finally {
+        close $fh
+    }
+    list [llength [dict get $comparison rows]] [dict get $comparison misses]
+} -result {15 {}}
 
 cleanupTests

@@ -1,5 +1,14 @@
 namespace eval fs::predicted {
     variable notch_sweep {0.5 8 7}  ;# least and greatest beta1/beta2, and the count
+    # The drawn stage's rows: the kind of error and its limit
+    variable stage_limits {
+        "Gm uS"              {relative 0.2}
+        "vdeg V"             {absolute 0.020}
+        "HD3"                {relative 0.2}
+        "supply uA"          {relative 0.05}
+        "offset sigma mV"    {relative 0.25}
+    }
+    variable stage_target tt
 }
 
 # Relative error of a simulated figure against its prediction
@@ -72,6 +81,19 @@ proc fs::compare {what args} {
         error "fs::compare: ota TOPOLOGY ?-dir DIR? ?-frequency F? ?-jobs N? or chapter"
     }
     set args [lassign $args topology]
+    if {[dict exists $args -stage] && [llength $args] % 2 == 0} {
+        if {$topology ne "degen"} {
+            error "fs::compare: -stage is an option of degen only"
+        }
+        set stage [dict get $args -stage]
+        set args [dict remove $args -stage]
+        if {$stage eq "fvf"} {
+            return [fs::predicted::stage $what $args]
+        }
+        if {$stage ne "pair"} {
+            error "fs::compare: -stage '$stage' is neither pair nor fvf"
+        }
+    }
     set design [fs::simulated::design $what $topology]
     set options [fs::simulated::options fs::compare $args [list -dir "" \
         -frequency $fs::simulated::frequency -jobs [fs::ngspice::cores]]]
@@ -179,6 +201,115 @@ proc fs::predicted::report {design comparison} {
         lappend lines "  misses: [join [dict get $comparison misses] {, }]"
     } else {
         lappend lines "  misses: none"
+    }
+    return [join $lines \n]
+}
+
+# THE DRAWN STAGE
+# The fvf solve of the stage's netlist against its core benches at tt, ss and ff.
+# Gm is predicted at the gate that the bench tuned, so that its row holds the
+# solve's Gm and not the tuning; vdeg, HD3, supply current and offset are each
+# taken at the solve's own tuned gate.
+proc fs::predicted::stage {what arguments} {
+    variable stage_limits
+    variable stage_target
+    if {$what ne "ota"} {
+        error "unknown block '$what' (known: ota)"
+    }
+    set netlist [file join $fs::root designs ota_degen ota_degen_core.spice]
+    set options [fs::simulated::options "fs::compare ota degen -stage fvf" $arguments [list -netlist $netlist \
+        -dir [file join $fs::root build compare ota_degen_fvf] -jobs [fs::ngspice::cores] -samples 40 -seed 1]]
+    dict with options {}
+    set corners $fs::fvf::corners
+
+    set predicted [fs::fvf::run ${-netlist} $corners]
+    set simulated [fs::stage::simulate ${-netlist} ${-dir} -corners $corners -samples ${-samples} \
+        -seed ${-seed} -jobs ${-jobs}]
+    set read [fs::fvf::read ${-netlist}]
+
+    set rows {}
+    foreach corner $corners {
+        set solved [dict get $predicted corners $corner]
+        set bench [dict get $simulated $corner]
+        set retuned [fs::fvf::gm_at $read $corner [dict get $bench vdeg_v]]
+        set pairs [list \
+            "Gm uS" [dict get $bench gm_us] [expr {[dict get $retuned gm] * 1e6}] \
+            "vdeg V" [dict get $bench vdeg_v] [dict get $solved vdeg] \
+            "HD3" [ratio [dict get $bench hd3_db]] [dict get $solved hd3] \
+            "supply uA" [dict get $bench idd_ua] [expr {[dict get $solved idd] * 1e6}]]
+        if {[dict exists $bench vos_sigma_mv]} {
+            lappend pairs "offset sigma mV" [dict get $bench vos_sigma_mv] [expr {[dict get $solved offset_sigma] * 1e3}]
+        }
+        foreach {name value prediction} $pairs {
+            lappend rows [stage_row $name $corner $value $prediction [dict get $stage_limits $name]]
+        }
+    }
+    set misses {}
+    set beyond {}
+    foreach row $rows {
+        if {![dict get $row miss]} continue
+        if {[dict get $row corner] eq $stage_target} {
+            lappend misses [dict get $row name]
+        } else {
+            lappend beyond "[dict get $row name] at [dict get $row corner]"
+        }
+    }
+    set comparison [dict create stage fvf netlist ${-netlist} predicted $predicted simulated $simulated \
+        rows $rows misses $misses beyond $beyond samples ${-samples}]
+    puts [stage_report $comparison]
+    return $comparison
+}
+
+# A row of the drawn stage: the error relative or absolute, against its limit
+proc fs::predicted::stage_row {name corner simulated predicted limit} {
+    lassign $limit kind most
+    if {$kind eq "relative"} {
+        set error [error_of $simulated $predicted]
+    } elseif {$kind eq "absolute"} {
+        if {![fs::number $simulated] || ![fs::number $predicted]} {
+            error "cannot compare '$simulated' with '$predicted'"
+        }
+        set error [expr {$simulated - $predicted}]
+    } else {
+        error "$name: limit kind '$kind' is neither relative nor absolute"
+    }
+    return [dict create name $name corner $corner simulated $simulated predicted $predicted \
+        error $error kind $kind limit $most miss [expr {abs($error) > $most}]]
+}
+
+proc fs::predicted::stage_report {comparison} {
+    variable stage_target
+    set predicted [dict get $comparison predicted]
+    set corners [dict keys [dict get $predicted corners]]
+    set lines [list "fs::compare ota degen -stage fvf: the fvf solve of [file tail [dict get $comparison netlist]]\
+        on the tables against its core benches in ngspice, Gm tuned to 100 uS at 100 kHz,\
+        [dict get $comparison samples] mismatch samples a corner; $stage_target is the target"]
+    lappend lines [format "  %-18s %-4s %12s %12s %10s %10s" figure corner predicted simulated error limit]
+    foreach row [dict get $comparison rows] {
+        set name [dict get $row name]
+        set shown [lmap value [list [dict get $row predicted] [dict get $row simulated]] {
+            switch -- $name {
+                HD3 {format "%.1f dB" [fs::fit::db $value]}
+                "vdeg V" {format %.4f $value}
+                "offset sigma mV" {format %.3f $value}
+                default {format %.2f $value}
+            }
+        }]
+        if {[dict get $row kind] eq "relative"} {
+            set error [format %+.1f%% [expr {[dict get $row error] * 100}]]
+            set limit [format %.0f%% [expr {[dict get $row limit] * 100}]]
+        } else {
+            set error [format "%+.1f mV" [expr {[dict get $row error] * 1e3}]]
+            set limit [format "%.0f mV" [expr {[dict get $row limit] * 1e3}]]
+        }
+        set mark [expr {[dict get $row miss] ? (([dict get $row corner] eq $stage_target) ? " miss" : " beyond") : ""}]
+        lappend lines [format "  %-18s %-4s %12s %12s %10s %10s%s" $name [dict get $row corner] {*}$shown $error $limit $mark]
+    }
+    lappend lines "  errors: simulated over predicted less one, HD3 on the linear ratio, vdeg as simulated less predicted"
+    lappend lines [fs::fvf::report $predicted]
+    lappend lines "  misses at $stage_target: [expr {[llength [dict get $comparison misses]] ? [join [dict get $comparison misses] {, }] : "none"}]"
+    if {[llength [dict get $comparison beyond]]} {
+        lappend lines "  beyond the limit at the other corners, printed only: [join [dict get $comparison beyond] {, }]"
     }
     return [join $lines \n]
 }

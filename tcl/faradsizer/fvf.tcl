@@ -142,7 +142,7 @@ proc fs::fvf::capacitors {circuit read corner x} {
         set vds [expr {$sign * ([dict get $voltages $drain] - $vs)}]
         set vsb [expr {$sign * ($vs - [dict get $voltages $bulk])}]
         set farads [expr {$w * [dict get [fs::tables::lookup $handle $l $vgs $vds $vsb] cgg]}]
-        if {[fs::tables::region $handle $vgs $vds] eq "t"} {
+        if {[fs::tables::region $handle $l $vgs $vds $vsb] eq "t"} {
             lappend capacitors [list $gate $source [expr {$farads / 2.0}]] [list $gate $drain [expr {$farads / 2.0}]]
         } else {
             lappend capacitors [list $gate $source $farads]
@@ -268,27 +268,36 @@ proc fs::fvf::offset {read circuit x gm} {
     return [dict create sigma [dict get $combined sigma] shares [dict get $combined shares] rows $rows]
 }
 
-# V_DS - 2 / (gm/ID) of every device outside the triode grid, its least over the
-# trough, the quiescent point and the peak
+# V_DS - 2 / (gm/ID) of every device outside the triode grid at input dV, with
+# voltages and currents in each device's own frame
+proc fs::fvf::margins {read circuit x corner dv} {
+    variable kit
+    set solved [fs::solve::stamped $circuit $dv $x]
+    set voltages [fs::solve::voltages $circuit $dv $solved]
+    set margins [dict create]
+    dict for {name device} [dict get $read devices] {
+        lassign [dict get $circuit devices $name] drain gate source - - bulk
+        set model [lindex $device 4]
+        set l [lindex $device 6]
+        set handle [fs::tables::load [fs::tables::path $kit $model $corner]]
+        set sign [expr {[polarity $model] eq "n" ? 1.0 : -1.0}]
+        set vs [dict get $voltages $source]
+        set vgs [expr {$sign * ([dict get $voltages $gate] - $vs)}]
+        set vds [expr {$sign * ([dict get $voltages $drain] - $vs)}]
+        set vsb [expr {$sign * ($vs - [dict get $voltages $bulk])}]
+        if {[fs::tables::region $handle $l $vgs $vds $vsb] eq "t"} continue
+        set gm_id [dict get [fs::tables::lookup $handle $l $vgs $vds $vsb] gm_id]
+        dict set margins $name [expr {$vds - 2.0 / $gm_id}]
+    }
+    return $margins
+}
+
+# Each device's least margin over the trough, the quiescent point and the peak
 proc fs::fvf::headroom {read circuit x corner} {
     variable amplitude
-    variable kit
     set least [dict create]
     foreach dv [list [expr {-$amplitude}] 0.0 $amplitude] {
-        set solved [fs::solve::stamped $circuit $dv $x]
-        set voltages [fs::solve::voltages $circuit $dv $solved]
-        dict for {name device} [dict get $read devices] {
-            lassign [dict get $circuit devices $name] drain gate source - - bulk
-            set model [lindex $device 4]
-            set handle [fs::tables::load [fs::tables::path $kit $model $corner]]
-            set sign [expr {[polarity $model] eq "n" ? 1.0 : -1.0}]
-            set vs [dict get $voltages $source]
-            set vgs [expr {$sign * ([dict get $voltages $gate] - $vs)}]
-            set vds [expr {$sign * ([dict get $voltages $drain] - $vs)}]
-            set vsb [expr {$sign * ($vs - [dict get $voltages $bulk])}]
-            if {[fs::tables::region $handle $vgs $vds] eq "t"} continue
-            set gm_id [dict get [fs::tables::lookup $handle [lindex $device 6] $vgs $vds $vsb] gm_id]
-            set margin [expr {$vds - 2.0 / $gm_id}]
+        dict for {name margin} [margins $read $circuit $x $corner $dv] {
             if {![dict exists $least $name] || $margin < [lindex [dict get $least $name] 0]} {
                 dict set least $name [list $margin $dv]
             }
