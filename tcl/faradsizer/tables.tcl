@@ -2,7 +2,7 @@ package require csv
 
 namespace eval fs::tables {
     variable kits {
-        sky130 {prefix sky130_fd_pr__ models {nfet_01v8 pfet_01v8} corners {tt ss ff}}
+        sky130 {prefix sky130_fd_pr__ models {nfet_01v8 pfet_01v8 nfet_03v3_nvt} corners {tt ss ff}}
     }
     variable header {grid l_um vsb_v vds_v vgs_v id_ua_um gm_id_v gm_gds vt_v cgg_ff_um}
     variable columns {gm_id gm_gds vt cgg}
@@ -66,9 +66,15 @@ proc fs::tables::load {path} {
     return $handle
 }
 
+# Every L of the table, over all its grids
 proc fs::tables::lengths {handle} {
     variable table
     return $table($handle,lengths)
+}
+
+proc fs::tables::grids {handle} {
+    variable table
+    return $table($handle,grids)
 }
 
 # Returns a dict of the grid's axes: l, vsb, vds and vgs, each sorted.
@@ -77,8 +83,22 @@ proc fs::tables::axes {handle grid} {
     if {$grid ni {s t}} {
         error "grid '$grid' is neither s nor t"
     }
-    dict create l $table($handle,lengths) vsb $table($handle,$grid,vsb) \
+    if {$grid ni $table($handle,grids)} {
+        error "$table($handle,path) has no $grid grid"
+    }
+    dict create l $table($handle,$grid,l) vsb $table($handle,$grid,vsb) \
         vds $table($handle,$grid,vds) vgs $table($handle,$grid,vgs)
+}
+
+# The file, or the grid of the file where the grids differ on AXIS, for errors
+proc fs::tables::location {handle grid axis} {
+    variable table
+    foreach other $table($handle,grids) {
+        if {$table($handle,$other,$axis) ne $table($handle,$grid,$axis)} {
+            return "the $grid grid of $table($handle,path)"
+        }
+    }
+    return $table($handle,path)
 }
 
 # READER
@@ -132,10 +152,12 @@ proc fs::tables::parse {handle path text} {
     }
 
     # Complete grids
+    set grids {}
     foreach grid {s t} {
         if {![info exists seen($grid,l)]} {
-            error "$path: no $grid grid"
+            continue
         }
+        lappend grids $grid
         foreach axis {l vsb vds vgs} {
             set axes($axis) [lsort -real -unique $seen($grid,$axis)]
         }
@@ -161,14 +183,12 @@ proc fs::tables::parse {handle path text} {
         set table($handle,$grid,range) [list [lindex $axes(vds) 0] [lindex $axes(vds) end] \
             [lindex $axes(vgs) 0] [lindex $axes(vgs) end]]
     }
-    if {$table($handle,s,l) ne $table($handle,t,l)} {
-        error "$path: the s grid has L [join $table($handle,s,l) {, }] um and the t grid [join $table($handle,t,l) {, }] um"
-    }
-    set table($handle,lengths) $table($handle,s,l)
+    set table($handle,grids) $grids
+    set table($handle,lengths) [lsort -real -unique [concat {*}[lmap grid $grids {set table($handle,$grid,l)}]]]
     set table($handle,path) $path
 
     # Node data along V_GS
-    foreach grid {s t} {
+    foreach grid $grids {
         set vgs_axis $table($handle,$grid,vgs)
         set li -1
         foreach l $table($handle,$grid,l) {
@@ -376,10 +396,17 @@ proc fs::tables::node_slope {widths secants k} {
 }
 
 # QUERIES
-proc fs::tables::length_index {handle l} {
+# Index of L among the lengths of GRID, or of the whole table without one
+proc fs::tables::length_index {handle l {grid ""}} {
     variable table
     variable length_tolerance
-    set lengths $table($handle,lengths)
+    if {$grid eq ""} {
+        set lengths $table($handle,lengths)
+        set where $table($handle,path)
+    } else {
+        set lengths $table($handle,$grid,l)
+        set where [location $handle $grid l]
+    }
     set k [lsearch -sorted -real -bisect $lengths $l]
     foreach index [list $k [expr {$k + 1}]] {
         if {$index >= 0 && $index < [llength $lengths]
@@ -387,36 +414,55 @@ proc fs::tables::length_index {handle l} {
             return $index
         }
     }
-    error "L $l um is not a tabled length of $table($handle,path) (tabled: [join $lengths {, }] um)"
+    error "L $l um is not a tabled length of $where (tabled: [join $lengths {, }] um)"
 }
 
-# The t grid covers the degeneration devices around V_DS = 0, the s grid the rest.
-proc fs::tables::region {handle vgs vds} {
+# The t grid covers the degeneration devices around V_DS = 0, the s grid the rest. A point
+# goes to the first of them whose V_GS and V_DS ranges hold it and which has its L and
+# V_SB, so the nfet's s grid also serves triode points at V_SB above the t grid's.
+proc fs::tables::region {handle l vgs vds vsb} {
     variable table
     variable edge
-    foreach grid {t s} {
+    set grids [lmap grid {t s} {
+        if {$grid ni $table($handle,grids)} continue
+        set grid
+    }]
+    set inside {}
+    set ranges {}
+    foreach grid $grids {
         lassign $table($handle,$grid,range) vds_low vds_high vgs_low vgs_high
         if {$vds >= $vds_low - $edge && $vds <= $vds_high + $edge
             && $vgs >= $vgs_low - $edge && $vgs <= $vgs_high + $edge} {
-            return $grid
+            lappend inside $grid
         }
-    }
-    set ranges {}
-    foreach grid {t s} {
-        lassign $table($handle,$grid,range) vds_low vds_high vgs_low vgs_high
         lappend ranges "$grid grid V_DS $vds_low to $vds_high V at V_GS $vgs_low to $vgs_high V"
     }
-    error "V_GS $vgs V, V_DS $vds V is outside $table($handle,path) ([join $ranges {; }])"
+    if {![llength $inside]} {
+        error "V_GS $vgs V, V_DS $vds V is outside $table($handle,path) ([join $ranges {; }])"
+    }
+
+    set messages {}
+    foreach grid $inside {
+        if {![catch {
+            length_index $handle $l $grid
+            span $handle $grid vsb $vsb V_SB
+        } message]} {
+            return $grid
+        }
+        lappend messages $message
+    }
+    error [lindex $messages 0]
 }
 
-# Nodes around X on AXIS: returns {low high interval}, where nodes low to high feed the
-# cubic of the interval that holds X. A point on a node needs that node alone.
-proc fs::tables::span {handle axis x name} {
+# Nodes around X on an axis of GRID: returns {low high interval}, where nodes low to high
+# feed the cubic of the interval that holds X. A point on a node needs that node alone.
+proc fs::tables::span {handle grid name x label} {
     variable table
     variable edge
+    set axis $table($handle,$grid,$name)
     set count [llength $axis]
     if {$x < [lindex $axis 0] - $edge || $x > [lindex $axis end] + $edge} {
-        error "$name $x V is outside $table($handle,path) ([lindex $axis 0] to [lindex $axis end] V)"
+        error "$label $x V is outside [location $handle $grid $name] ([lindex $axis 0] to [lindex $axis end] V)"
     }
     set k [lsearch -sorted -real -bisect $axis $x]
     if {$k < 0} {
@@ -437,8 +483,10 @@ proc fs::tables::span {handle axis x name} {
 # V_DS and V_SB.
 proc fs::tables::current {handle l vgs vds vsb} {
     variable table
-    set li [length_index $handle $l]
-    set grid [region $handle $vgs $vds]
+    # An L of no grid is named ahead of the point's ranges
+    length_index $handle $l
+    set grid [region $handle $l $vgs $vds $vsb]
+    set li [length_index $handle $l $grid]
 
     set gate $table($handle,$grid,vgs)
     set k [lsearch -sorted -real -bisect $gate $vgs]
@@ -453,8 +501,8 @@ proc fs::tables::current {handle l vgs vds vsb} {
 
     set drain $table($handle,$grid,vds)
     set body $table($handle,$grid,vsb)
-    lassign [span $handle $drain $vds V_DS] dlow dhigh dk
-    lassign [span $handle $body $vsb V_SB] slow shigh sk
+    lassign [span $handle $grid vds $vds V_DS] dlow dhigh dk
+    lassign [span $handle $grid vsb $vsb V_SB] slow shigh sk
 
     set along_body {}
     for {set si $slow} {$si <= $shigh} {incr si} {
@@ -522,15 +570,15 @@ proc fs::tables::lookup {handle l vgs vds vsb} {
     variable table
     variable columns
     set result [dict create id [current $handle $l $vgs $vds $vsb]]
-    set li [length_index $handle $l]
-    set grid [region $handle $vgs $vds]
+    set grid [region $handle $l $vgs $vds $vsb]
+    set li [length_index $handle $l $grid]
 
     set gate $table($handle,$grid,vgs)
     set drain $table($handle,$grid,vds)
     set body $table($handle,$grid,vsb)
-    lassign [span $handle $gate $vgs V_GS] glow ghigh gk
-    lassign [span $handle $drain $vds V_DS] dlow dhigh dk
-    lassign [span $handle $body $vsb V_SB] slow shigh sk
+    lassign [span $handle $grid vgs $vgs V_GS] glow ghigh gk
+    lassign [span $handle $grid vds $vds V_DS] dlow dhigh dk
+    lassign [span $handle $grid vsb $vsb V_SB] slow shigh sk
 
     foreach column $columns {
         set along_body {}
