@@ -13,7 +13,7 @@ STUDY := plain fvf reuse
 all: build signoff
 
 HD3_LONG := build/study/hd3long/core_hd3_long.sp
-TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff,build/tables/sky130/$(device)_$(corner).csv))
+TABLES := $(foreach device,nfet_01v8 pfet_01v8 nfet_03v3_nvt,$(foreach corner,tt ss ff,build/tables/sky130/$(device)_$(corner).csv))
 SHORT_KLU := core_gm core_hd3 core_tune mismatch_core
 SPARSE := $(SHORT_KLU:%=build/sparse/%_sparse.sp)
 
@@ -150,8 +150,9 @@ squarelaw:
 build/tables/sky130/squarelaw.csv: tables/sky130/fit_squarelaw.tcl tcl/faradsizer/lawfit.tcl tcl/faradsizer/ngspice.tcl
 	tclsh tables/sky130/fit_squarelaw.tcl -out $@ -runs build/tables/squarelaw_rebuilt
 
-# gm/ID and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff for the sizer's
-# second pass, rebuilt under build/ in the same way. One run writes all six.
+# gm/ID and gm/gds tables of nfet_01v8, pfet_01v8 and the string's nfet_03v3_nvt at tt,
+# ss and ff for the sizer's second pass, rebuilt under build/ in the same way. One run
+# writes all nine.
 tables:
 	tclsh tables/sky130/sweep.tcl
 

@@ -4,23 +4,53 @@ lappend auto_path [file join $root tcl]
 package require faradsizer
 
 # GRID
-set devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+# Each device has a saturation grid (s), a triode grid around V_DS = 0 (t), or both, with
+# lengths and V_SB nodes of its own. The triode V_GS nodes lie on the grid's gate step.
 set corners {tt ss ff}
-set width 2                     ;# um, nf 1
-set lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4}
-set bulk {0 0.2 0.4}
-set drain {0.05 0.1 0.2 0.4 0.9 1.4}
 set supply 1.8
-set gate_step 0.05
-set triode_span 0.2
+set gate_step 0.05              ;# V, saturation V_GS
+set drain {0.05 0.1 0.2 0.4 0.9 1.4}
 set triode_step 0.005
-# The pfet goes without V_SG = 0.6 V to keep the tables inside the budget. It is below
-# threshold at every corner, and its rows there are mostly ngspice's gmin current.
-set triode_gates {
-    sky130_fd_pr__nfet_01v8 {0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.95 1.15 1.45 1.8}
-    sky130_fd_pr__pfet_01v8 {0.8 1.05 1.4 1.8}
+# The nfet's s grid reaches V_SB 0.6 V because the drawn follower's source sits at up to
+# 0.414 V at ss. No form puts a pfet in triode, so the pfet has no t grid.
+# The nvt string sits at V_GS 0.33 to 0.58 V over the corners, 0.2 V either side over
+# the tuning window, and at V_SB 0.26 to 0.42 V. There a V_SB step of 0.1 V reads as
+# well as one of 50 mV, while a V_GS step of 0.1 V misses by up to 1.7 % at ff.
+set devices {
+    sky130_fd_pr__nfet_01v8 {
+        width 2
+        s {
+            lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3.55 4}
+            bulk {0 0.2 0.4 0.6}
+        }
+        t {
+            lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4}
+            bulk {0 0.2 0.4}
+            span 0.2
+            gate_step 0.05
+            gates {0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.95 1.15 1.45 1.8}
+        }
+    }
+    sky130_fd_pr__pfet_01v8 {
+        width 2
+        s {
+            lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 6 9}
+            bulk {0 0.2 0.4}
+        }
+    }
+    sky130_fd_pr__nfet_03v3_nvt {
+        width 1.8
+        note "the drawn width, since the model is binned in W"
+        t {
+            lengths {0.9}
+            bulk {0 0.1 0.2 0.3 0.4 0.5 0.6}
+            span 0.05
+            gate_step 0.05
+            gates {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1}
+        }
+    }
 }
-set budget 9500000              ;# bytes, all six tables together
+set budget 9500000              ;# bytes, all tables together
 set quantities {gm gds gmbs gbd vth cgg vgs vds}
 
 set out [file join $root tables sky130]
@@ -86,17 +116,49 @@ proc polarity {device} {
     return [expr {$letter eq "n" ? 1 : -1}]
 }
 
-# Instances by L and V_SB, each as {l vsb_mv body_node}
-proc instances {} {
-    global lengths bulk
+# Instances over the union of the grids' L and V_SB, each as
+# {l vsb_mv body_node grids}, where grids lists the grids that keep the instance
+proc instances {device} {
+    global devices
+    set spec [dict get $devices $device]
+    set grids [lmap grid {s t} {
+        if {![dict exists $spec $grid]} continue
+        set grid
+    }]
+    set lengths {}
+    set bulk {}
+    foreach grid $grids {
+        lappend lengths {*}[dict get $spec $grid lengths]
+        lappend bulk {*}[lmap value [dict get $spec $grid bulk] {mv $value}]
+    }
+    set bulk [lsort -integer -unique $bulk]
     set list {}
-    foreach l $lengths {
+    foreach l [lsort -real -unique $lengths] {
         set index 0
         foreach vsb $bulk {
-            lappend list [list $l [mv $vsb] b[incr index]]
+            incr index
+            set kept {}
+            foreach grid $grids {
+                if {[lsearch -exact -real [dict get $spec $grid lengths] $l] >= 0
+                    && $vsb in [lmap value [dict get $spec $grid bulk] {mv $value}]} {
+                    lappend kept $grid
+                }
+            }
+            if {[llength $kept]} {
+                lappend list [list $l $vsb b$index $kept]
+            }
         }
     }
     return $list
+}
+
+proc bulk_nodes {device} {
+    set nodes {}
+    foreach instance [instances $device] {
+        lassign $instance - vsb body
+        dict set nodes $body $vsb
+    }
+    return $nodes
 }
 
 proc vectors {device index} {
@@ -113,7 +175,9 @@ proc vectors {device index} {
 # source's frame: the gate and drain sources hold V_SG and V_SD, the bulk sits V_BS above
 # the source, and each drain ammeter reads the current from source to drain.
 proc deck {device} {
-    global width bulk supply gate_step drain triode_span triode_step triode_gates
+    global devices supply gate_step drain triode_step
+    set spec [dict get $devices $device]
+    set width [dict get $spec width]
     set sign [polarity $device]
     set lines [list "gm/ID sweep of $device, W $width um, nf 1"]
     if {$sign > 0} {
@@ -121,14 +185,14 @@ proc deck {device} {
     } else {
         lappend lines "vg 0 g 0" "vd 0 d 0"
     }
-    set index 0
-    foreach vsb $bulk {
-        incr index
-        lappend lines [expr {$sign > 0 ? "vb$index 0 b$index $vsb" : "vb$index b$index 0 $vsb"}]
+    dict for {body vsb} [bulk_nodes $device] {
+        set name v$body
+        lappend lines [expr {$sign > 0 ? "$name 0 $body [volts $vsb]" : "$name $body 0 [volts $vsb]"}]
     }
 
+    set instances [instances $device]
     set index 0
-    foreach instance [instances] {
+    foreach instance $instances {
         lassign $instance l vsb body
         incr index
         if {$sign > 0} {
@@ -141,21 +205,35 @@ proc deck {device} {
 
     # Long save and wrdata lines are refused ("too many args"), so each instance gets its own
     lappend lines .control "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    for {set index 1} {$index <= [llength [instances]]} {incr index} {
+    for {set index 1} {$index <= [llength $instances]} {incr index} {
         lappend lines "save [join [vectors $device $index]]"
     }
-    set gates [dict get $triode_gates $device]
-    lappend lines "dc vg 0 $supply $gate_step vd $gate_step [tcl::mathfunc::max {*}$drain] $gate_step"
-    for {set index 1} {$index <= [llength [instances]]} {incr index} {
-        lappend lines "wrdata s$index.txt [join [vectors $device $index]]"
+    if {[dict exists $spec s]} {
+        lappend lines "dc vg 0 $supply $gate_step vd $gate_step [tcl::mathfunc::max {*}$drain] $gate_step"
+        lappend lines {*}[writes $device s]
     }
-    lappend lines "dc vd -$triode_span $triode_span $triode_step vg [tcl::mathfunc::min {*}$gates]\
-        [tcl::mathfunc::max {*}$gates] $gate_step"
-    for {set index 1} {$index <= [llength [instances]]} {incr index} {
-        lappend lines "wrdata t$index.txt [join [vectors $device $index]]"
+    if {[dict exists $spec t]} {
+        set triode [dict get $spec t]
+        set gates [dict get $triode gates]
+        set span [dict get $triode span]
+        lappend lines "dc vd -$span $span $triode_step vg [tcl::mathfunc::min {*}$gates]\
+            [tcl::mathfunc::max {*}$gates] [dict get $triode gate_step]"
+        lappend lines {*}[writes $device t]
     }
     lappend lines .endc .end
     return [join $lines \n]\n
+}
+
+proc writes {device grid} {
+    set lines {}
+    set index 0
+    foreach instance [instances $device] {
+        incr index
+        if {$grid in [lindex $instance 3]} {
+            lappend lines "wrdata $grid$index.txt [join [vectors $device $index]]"
+        }
+    }
+    return $lines
 }
 
 # SWEEP OUTPUT
@@ -262,12 +340,10 @@ proc terminal {values vds rs rd} {
 }
 
 # Series resistances from the drop between the terminal and the inner voltages at the
-# two strongest points of the saturation grid, which must agree.
-proc resistances {points path} {
-    global supply drain
-    set gate [mv $supply]
+# two points of a grid with the highest V_GS and V_DS, which must agree.
+proc resistances {points gate drains path} {
     set found {}
-    foreach vds [lrange [lsort -integer [lmap value $drain {mv $value}]] end-1 end] {
+    foreach vds $drains {
         lassign [dict get $points $vds,$gate] current - - - - - - inner_vgs inner_vds
         set rs [expr {($gate / 1000.0 - $inner_vgs) / $current}]
         set rd [expr {($vds / 1000.0 - $inner_vds) / $current - $rs}]
@@ -284,8 +360,7 @@ proc resistances {points path} {
 }
 
 # I_D/W in uA/um, gm/ID and gm/gds at one point
-proc figures {values vds rs rd where} {
-    global width
+proc figures {values vds rs rd width where} {
     if {[catch {
         lassign [terminal $values $vds $rs $rd] current gate output
         list [expr {$current * 1e6 / $width}] [expr {$gate / $current}] [expr {$gate / $output}]
@@ -300,7 +375,7 @@ proc finite {value} {
 }
 
 # I_D keeps six digits for the transfer solve, while four are ample for the ratios,
-# V_T and C_gg and keep the six tables inside the budget.
+# V_T and C_gg and keep the tables inside the budget.
 proc row {fields where} {
     foreach field [lrange $fields 1 end] {
         if {![finite $field]} {
@@ -312,82 +387,101 @@ proc row {fields where} {
 
 # TABLE
 proc table {device corner dir} {
-    global width supply gate_step drain triode_span triode_step triode_gates
+    global devices supply gate_step drain triode_step
+    set spec [dict get $devices $device]
+    set width [dict get $spec width]
     set sign [polarity $device]
     set step [mv $gate_step]
     set saturation_gates [span 0 [mv $supply] $step]
     set saturation_drains [lsort -integer [lmap value $drain {mv $value}]]
     set swept_drains [span $step [lindex $saturation_drains end] $step]
-    set gates [lsort -integer [lmap value [dict get $triode_gates $device] {mv $value}]]
-    set swept_gates [span [lindex $gates 0] [lindex $gates end] $step]
-    set triode_drains [span -[mv $triode_span] [mv $triode_span] [mv $triode_step]]
-    set neighbours [list -[mv $triode_step] [mv $triode_step]]
+    if {[dict exists $spec t]} {
+        set triode [dict get $spec t]
+        set gates [lsort -integer [lmap value [dict get $triode gates] {mv $value}]]
+        set swept_gates [span [lindex $gates 0] [lindex $gates end] [mv [dict get $triode gate_step]]]
+        set triode_span [mv [dict get $triode span]]
+        set triode_drains [span -$triode_span $triode_span [mv $triode_step]]
+        set neighbours [list -[mv $triode_step] [mv $triode_step]]
+    }
 
     set temperature [dict get [fs::ngspice::corner $corner] temp]
+    set note [expr {[dict exists $spec note] ? ", [dict get $spec note]" : ""}]
     set lines [list "# generated by tables/sky130/sweep.tcl from ngspice .dc sweeps of sky130.lib.spice:\
-        $device at $corner, $temperature C, W $width um, nf 1; do not edit"]
+        $device at $corner, $temperature C, W $width um, nf 1$note; do not edit"]
     lappend lines grid,l_um,vsb_v,vds_v,vgs_v,id_ua_um,gm_id_v,gm_gds,vt_v,cgg_ff_um
 
     set saturation {}
-    set triode {}
+    set triode_rows {}
     set index 0
-    foreach instance [instances] {
-        lassign $instance l vsb
+    foreach instance [instances $device] {
+        lassign $instance l vsb - grids
         incr index
         set names [vectors $device $index]
 
-        set path [file join $dir s$index.txt]
-        set points [read_sweep $path $names $sign vgs $saturation_gates $saturation_gates \
-            $swept_drains $saturation_drains]
-        lassign [resistances $points $path] rs rd
-        foreach vds $saturation_drains {
-            foreach vgs $saturation_gates {
-                set values [dict get $points $vds,$vgs]
-                set where $path:[lindex $values end]
-                lassign [lrange $values 5 6] vth cgg
-                lappend saturation [row [list s $l [volts $vsb] [volts $vds] [volts $vgs] \
-                    {*}[figures $values $vds $rs $rd $where] [expr {abs($vth)}] [expr {$cgg * 1e15 / $width}]] $where]
+        if {"s" in $grids} {
+            set path [file join $dir s$index.txt]
+            set points [read_sweep $path $names $sign vgs $saturation_gates $saturation_gates \
+                $swept_drains $saturation_drains]
+            lassign [resistances $points [mv $supply] [lrange $saturation_drains end-1 end] $path] rs rd
+            foreach vds $saturation_drains {
+                foreach vgs $saturation_gates {
+                    set values [dict get $points $vds,$vgs]
+                    set where $path:[lindex $values end]
+                    lassign [lrange $values 5 6] vth cgg
+                    lappend saturation [row [list s $l [volts $vsb] [volts $vds] [volts $vgs] \
+                        {*}[figures $values $vds $rs $rd $width $where] [expr {abs($vth)}] \
+                        [expr {$cgg * 1e15 / $width}]] $where]
+                }
             }
         }
 
-        set path [file join $dir t$index.txt]
-        set points [read_sweep $path $names $sign vds $triode_drains $triode_drains $swept_gates $gates]
-        foreach vds $triode_drains {
-            foreach vgs $gates {
-                set values [dict get $points $vds,$vgs]
-                set where $path:[lindex $values end]
-                if {$vds == 0} {
-                    # At V_DS = 0 the current and gm vanish: write I_D and gm/gds as 0, and
-                    # gm/ID as the mean of its values one step either side, its limit there.
-                    set sum 0.0
-                    foreach side $neighbours {
-                        set other [dict get $points $side,$vgs]
-                        set sum [expr {$sum + [lindex [figures $other $side $rs $rd $path:[lindex $other end]] 1]}]
+        if {"t" in $grids} {
+            set path [file join $dir t$index.txt]
+            set points [read_sweep $path $names $sign vds $triode_drains $triode_drains $swept_gates $gates]
+            if {"s" ni $grids} {
+                lassign [resistances $points [lindex $gates end] [lrange $triode_drains end-1 end] $path] rs rd
+            }
+            foreach vds $triode_drains {
+                foreach vgs $gates {
+                    set values [dict get $points $vds,$vgs]
+                    set where $path:[lindex $values end]
+                    if {$vds == 0} {
+                        # At V_DS = 0 the current and gm vanish: write I_D and gm/gds as 0, and
+                        # gm/ID as the mean of its values one step either side, its limit there.
+                        set sum 0.0
+                        foreach side $neighbours {
+                            set other [dict get $points $side,$vgs]
+                            set sum [expr {$sum + [lindex [figures $other $side $rs $rd $width \
+                                $path:[lindex $other end]] 1]}]
+                        }
+                        set measured [list 0 [expr {$sum / 2}] 0]
+                    } else {
+                        set measured [figures $values $vds $rs $rd $width $where]
                     }
-                    set measured [list 0 [expr {$sum / 2}] 0]
-                } else {
-                    set measured [figures $values $vds $rs $rd $where]
+                    lassign [lrange $values 5 6] vth cgg
+                    lappend triode_rows [row [list t $l [volts $vsb] [volts $vds] [volts $vgs] \
+                        {*}$measured [expr {abs($vth)}] [expr {$cgg * 1e15 / $width}]] $where]
                 }
-                lassign [lrange $values 5 6] vth cgg
-                lappend triode [row [list t $l [volts $vsb] [volts $vds] [volts $vgs] \
-                    {*}$measured [expr {abs($vth)}] [expr {$cgg * 1e15 / $width}]] $where]
             }
         }
     }
-    return [join [concat $lines $saturation $triode] \n]\n
+    return [join [concat $lines $saturation $triode_rows] \n]\n
 }
 
-proc main {devices corners runs out jobs budget} {
-    global gate_step drain triode_gates triode_step
+proc main {corners runs out jobs budget} {
+    global devices gate_step drain
     on_step [lmap value $drain {mv $value}] [mv $gate_step] "saturation V_DS"
-    dict for {device gates} $triode_gates {
-        on_step [lmap value $gates {mv $value}] [mv $gate_step] "triode V_GS of $device"
+    dict for {device spec} $devices {
+        if {[dict exists $spec t]} {
+            on_step [lmap value [dict get $spec t gates] {mv $value}] [mv [dict get $spec t gate_step]] \
+                "triode V_GS of $device"
+        }
     }
 
     # DECKS
     file mkdir $runs
     set dirs [dict create]
-    foreach device $devices {
+    foreach device [dict keys $devices] {
         set deck [file join $runs $device.sp]
         write_file $deck [deck $device]
         foreach corner $corners {
@@ -413,7 +507,7 @@ proc main {devices corners runs out jobs budget} {
     # TABLES
     set tables [dict create]
     set total 0
-    foreach device $devices {
+    foreach device [dict keys $devices] {
         foreach corner $corners {
             set text [table $device $corner [dict get $dirs $device,$corner]]
             set name [string map {sky130_fd_pr__ {}} $device]_$corner.csv
@@ -427,10 +521,12 @@ proc main {devices corners runs out jobs budget} {
     file mkdir $out
     dict for {name text} $tables {
         write_file [file join $out $name] $text
+        puts [format "%-24s %7d rows %9d bytes" $name [expr {[regexp -all \n $text] - 2}] [string length $text]]
     }
+    puts [format "%-24s %7s      %9d bytes of %d" total "" $total $budget]
 }
 
-if {[catch {main $devices $corners $runs $out $jobs $budget} message]} {
+if {[catch {main $corners $runs $out $jobs $budget} message]} {
     puts stderr "sweep: $message"
     exit 1
 }
