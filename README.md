@@ -51,7 +51,7 @@ After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -see
 | `make tuning` | runs the tuning study (study/tuning/) for every degeneration candidate at the eleven points and prints one line a candidate with its least room below vdd, least gate voltage and worst HD3 (doc/tuning_study.md) |
 | `make study` | runs the input stage study (study/input_stage/run.tcl) for every candidate, and the drawn cell before and after its offset repair; it ends with an error because two variants, kept as records, cannot be tuned at every point (doc/input_stage_study.md) |
 | `make squarelaw` | fits the square-law constants of nfet_01v8 and pfet_01v8 from ngspice sweeps into tables/sky130/squarelaw.csv (tables/sky130/fit_squarelaw.tcl), which the sizer's first pass reads |
-| `make tables` | sweeps the gm/ID and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff into tables/sky130/ (tables/sky130/sweep.tcl), which the sizer's second pass reads |
+| `make tables` | sweeps the gm/ID and gm/gds tables of nfet_01v8, pfet_01v8 and nfet_03v3_nvt at tt, ss and ff into tables/sky130/ (tables/sky130/sweep.tcl), which the sizer's second pass reads |
 | `make hd3long` | runs core_hd3 beside its long form (two settling and four measured periods of 4096 points, which make writes from core_hd3.sp) on the schematic at tt, ss and ff and on the extracted netlist at tt and ss, and fails when the two differ by more than 0.3 dB (study/hd3long/compare.tcl) |
 | `make crosscheck` | runs core_gm, core_hd3, core_tune and two samples of mismatch_core once at tt on the extracted netlist beside their Sparse forms, which make build writes from each deck without its `.option klu` line, and fails unless each figure agrees within its limit (benches/crosscheck.tcl, doc/ci_time.md). `CROSSCHECK=core_hd3` narrows it to one bench |
 | `make compare` | sizes each request of benches/sizer/requests.txt, simulates it at tt and prints predicted against simulated Gm and HD3 (benches/sizer/compare.tcl); it fails on any miss, and every miss stands in signoff/pending (doc/sizer.md) |
@@ -61,7 +61,7 @@ After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -see
 
 CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, `make crosscheck`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. At 316d325, with the sizer's compare and chapter tests and the eq. 2.10 fault, it took 10.1 minutes on two cores (2026-12-25): 6.2 minutes of tests, 20 s of build and 3.5 minutes of signoff run. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1. At a35a491, with the notch check, the solver cross-check and the klu_pivot_0p01 fault, it took 13.4 minutes on two cores (2026-12-25): 8.1 minutes of tests, 19 s of build, 36 s of `make crosscheck`, which holds the extracted KLU benches to ngspice's default solver, and 4.4 minutes of signoff run, 65 s of it in the three faults.
 
-`make build` rebuilds the square-law constants and all six gm/ID tables under build/tables/sky130/ (eight ngspice runs, about 20 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test, and the Sparse forms of the short KLU benches for `make crosscheck`.
+`make build` rebuilds the square-law constants and all nine gm/ID tables under build/tables/sky130/ (eleven ngspice runs, the tables' nine in about 27 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test, and the Sparse forms of the short KLU benches for `make crosscheck`.
 
 ## Files
 

@@ -88,23 +88,88 @@ In square law the crossed pair gains little over a basic pair on the same curren
 
 ## Tables
 
-Pass 2 reads one table a device and corner, tables/sky130/nfet_01v8_tt.csv to pfet_01v8_ff.csv, written by tables/sky130/sweep.tcl (`make tables`). The generator runs one ngspice deck a device and corner through sky130.lib.spice, so the models load six times in all, with a pool of workers and one thread a run. Every device is one finger of W 2 um, and a layout drawn from these sizes must use fingers of that width, because the models are binned in W. Pass 2 gives its widths unrounded, and it does not yet flag a width that is not a whole number of 2 um fingers. Each row holds I_D/W, gm/ID, gm/gds, V_T and the gate capacitance per um. For the pfet every voltage and the current are magnitudes in the source's frame, so its table reads like an nfet's.
+Pass 2 reads one table a device and corner, written by tables/sky130/sweep.tcl (`make tables`). There are nine: nfet_01v8, pfet_01v8 and nfet_03v3_nvt, each at tt, ss and ff (tables/sky130/nfet_01v8_tt.csv and so on). The generator runs one ngspice deck a device and corner through sky130.lib.spice, so the models load nine times in all, with a pool of workers and one thread a run. Because the models are binned in W, each device is swept as one finger of a fixed width, and a layout drawn from these sizes must use fingers of that width. That is 2 um for nfet_01v8 and pfet_01v8. Pass 2 gives its widths unrounded, and it does not yet flag a width that is not a whole number of 2 um fingers. The nfet_03v3_nvt is swept at W 1.8 um, the width of the drawn stage's degeneration string, and the first line of its files says so. Each row holds I_D/W, gm/ID, gm/gds, V_T and the gate capacitance per um. For the pfet every voltage and the current are magnitudes in the source's frame, so its table reads like an nfet's.
 
-| grid | L (um) | V_SB (V) | V_DS (V) | V_GS (V) |
-|---|---|---|---|---|
-| saturation | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 | 0, 0.2, 0.4 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
-| triode, nfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.95, 1.15, 1.45, 1.8 |
-| triode, pfet | as above | as above | -0.2 to 0.2 in 5 mV steps | 0.8, 1.05, 1.4, 1.8 |
+A table holds a saturation grid (s), a triode grid around V_DS = 0 (t), or both, and each grid has lengths and V_SB nodes of its own:
 
-The six files hold 171,180 rows and 9,342,958 bytes together, under the 10 MB that the repository allows. The steps were set by that budget and by the 0.2 % test below. A V_GS step of 10 mV over both grids, as first planned, would take about 11 times the rows. The nfet's triode grid starts at 0.3 V, because the degeneration devices of the degen topology sit near the pair's own V_GS, which is below 0.5 V for a wide pair in weak inversion. With the grid starting at 0.4 V, pass 2 of the user's degen request at L 4 um left the tables at its first width (`pass2-degen-long` in tests/pass2.test now runs that request). The pfet has fewer triode nodes, since no topology of the sizer puts a pfet in triode. The nfet_03v3_nvt of the drawn input stage's degeneration is not tabled, because no topology of the sizer uses it and the budget is spent.
+| table | grid | L (um) | V_SB (V) | V_DS (V) | V_GS (V) |
+|---|---|---|---|---|---|
+| nfet_01v8 | s | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3.55, 4 | 0, 0.2, 0.4, 0.6 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
+| nfet_01v8 | t | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 | 0, 0.2, 0.4 | -0.2 to 0.2 in 5 mV steps | 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.95, 1.15, 1.45, 1.8 |
+| pfet_01v8 | s | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4, 6, 9 | 0, 0.2, 0.4 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
+| nfet_03v3_nvt | t | 0.9 | 0 to 0.6 in 0.1 V steps | -0.05 to 0.05 in 5 mV steps | 0 to 1 in 50 mV steps |
 
-For V_DS below zero the model works with source and drain exchanged. The generator turns the model's gm, gds and gmbs into the derivatives in the table's own frame, and it corrects them for the source and drain series resistances, which the model's figures leave out (up to 17 % at L 0.15 um). At V_DS = 0 the current is written as zero and gm/ID as the mean of the rows at -5 and +5 mV, which is its limit there. V_T at negative V_DS is the model's own, that of the exchanged device.
+The drawn stage (designs/ota_degen/ota_degen_core.spice) added these grids (DR-25):
 
-The tables are read by tcl/faradsizer/tables.tcl. Along V_GS each interval is a cubic Hermite piece whose end slopes are the tabled gm/ID, limited so that the curve stays monotone. It is taken on ln|I_D| or on I_D, whichever is nearer a quadratic over the interval (for a quadratic the secant equals the mean of the end slopes), so ln|I_D| below threshold and often I_D in strong inversion. Along V_DS the triode grid uses a monotone cubic on its 5 mV nodes, and the saturation grid, whose nodes lie far apart, a cubic Hermite whose end slopes are the tabled gds (gm/ID times I_D over gm/gds). Along V_SB it uses a monotone cubic on ln|I_D|, because the body effect is exponential below threshold. `lookup` gives gm/ID as the slope of the interpolated ln|I_D|. A point outside a grid, or an L that is not tabled, is an error, and so is a missing, garbled or truncated table, named by file and line.
+- L 3.55 um in the nfet's s grid, for the feedback device M2 and the mirror M3.
+- V_SB 0.6 V in the nfet's s grid, because the follower M1 (nfet_01v8, L 1 um) has its source at up to 0.414 V at ss, past the 0.4 V node. The t grid keeps V_SB 0 to 0.4 V.
+- L 6 and 9 um in the pfet's grid, for the output loads and the follower's current sources.
+- The nfet_03v3_nvt triode table, for the four series devices of the degeneration at L 0.9 um. At the stage's bias they sit at V_GS 0.33 V (ff), 0.43 V (tt) and 0.58 V (ss), with their sources at V_SB 0.26 to 0.42 V and V_DS within +/- 25 mV. The tuning window of 80 to 121 uS moves V_GS by about 0.2 V either way.
 
-tests/tables.test holds interpolated I_D of nfet_01v8 at tt to a direct ngspice .op at three off-grid points within 0.2 %: in triode near V_DS = 0 (V_GS 0.975 V, V_DS 12.5 mV, V_SB 0.1 V), at a pair's bias (V_GS 0.525 V, V_DS 0.65 V, V_SB 0.3 V) and elsewhere (L 0.5 um, V_GS 1.137 V, V_DS 0.27 V, V_SB 0.17 V). The same three comparisons run outside the test on 2026-12-25 gave +0.019 %, -0.004 % and -0.178 %. It also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at the triode grid's least V_GS and at V_DS = 0.2 V, the two interpolations do not join exactly (0.3 % at V_GS 0.4 V and V_DS 66 mV in a probe on 2026-12-25, not kept, when the triode grid started there).
+The pfet lost its triode grid, since no form puts a pfet in triode, and its rows pay for the new ones.
 
-A full sweep took 12.6 and 8.9 s on eight cores (`time tclsh tables/sky130/sweep.tcl`, two runs) and 22.8 and 21.2 s on two (`time taskset -c 0,1 tclsh tables/sky130/sweep.tcl -jobs 2`), on 2026-12-25 with the node lists above. Because the sweep is that short, `make build` in CI rebuilds all six tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
+We chose the native device's steps against ngspice .dc sweeps of the same device at 11 off-grid V_SB values, 13 V_DS values within +/- 25 mV and V_GS in 11.3 mV steps, at each corner (a probe on 2026-12-26, not kept). Over the stage's region (V_GS within 0.2 V of the corner's bias, V_SB 0.2 to 0.45 V, |V_DS| above 1 mV) the worst error of I_D was:
+
+| V_GS step | V_SB step | rows a corner | tt | ss | ff |
+|---|---|---|---|---|---|
+| 50 mV | 0.1 V | 3,087 | 0.017 % | 0.005 % | 0.080 % |
+| 50 mV | 50 mV | 5,733 | 0.017 % | 0.005 % | 0.111 % |
+| 25 mV | 0.1 V | 6,027 | 0.020 % | 0.005 % | 0.052 % |
+| 0.1 V | 0.1 V | 1,617 | 0.063 % | 0.005 % | 0.43 % |
+| 0.1 V | 50 mV | 3,003 | 0.063 % | 0.005 % | 1.72 % |
+
+The coarse V_GS step misses at ff, where the low end of the window lies near threshold, and the finer steps gain nothing that the 0.2 % test can see. We took 50 mV and 0.1 V, which leaves about 520 kB of the budget free. The slope of I_D with V_SB, taken over 10 mV, agrees with the same sweeps within 0.5 % at every corner with the 0.1 V step (0.74 % at ff with 50 mV). Below |V_DS| = 1 mV and in weak inversion the 5 mV V_DS step misses by up to 5.7 % (ff, V_GS 14 mV, V_DS -0.1 mV), where the current is nearly zero.
+
+| file | rows | bytes |
+|---|---|---|
+| nfet_01v8_tt.csv | 43,788 | 2,397,743 |
+| nfet_01v8_ss.csv | 43,788 | 2,391,260 |
+| nfet_01v8_ff.csv | 43,788 | 2,408,971 |
+| pfet_01v8_tt.csv | 7,992 | 420,889 |
+| pfet_01v8_ss.csv | 7,992 | 418,524 |
+| pfet_01v8_ff.csv | 7,992 | 425,346 |
+| nfet_03v3_nvt_tt.csv | 3,087 | 171,674 |
+| nfet_03v3_nvt_ss.csv | 3,087 | 173,763 |
+| nfet_03v3_nvt_ff.csv | 3,087 | 170,535 |
+| total | 164,601 | 8,978,705 |
+
+These are the figures that the generator prints (`tclsh tables/sky130/sweep.tcl -jobs 4`, 2026-12-26). The generator refuses to write the tables above 9,500,000 bytes together, which keeps them under the 10 MB that the repository allows. The steps were set by that budget and by the 0.2 % test below. A V_GS step of 10 mV over every grid would take about 11 times the rows. The nfet's triode grid starts at 0.3 V, because the degeneration devices of the degen topology sit near the pair's own V_GS, which is below 0.5 V for a wide pair in weak inversion. With the grid starting at 0.4 V, pass 2 of the user's degen request at L 4 um left the tables at its first width (`pass2-degen-long` in tests/pass2.test now runs that request).
+
+For V_DS below zero the model works with source and drain exchanged. The generator turns the model's gm, gds and gmbs into the derivatives in the table's own frame, and it corrects them for the source and drain series resistances, which the model's figures leave out (up to 17 % at L 0.15 um). The resistances are read from the drop to the inner nodes at the two points of highest V_GS and V_DS of the s grid, or of the t grid for the native device, which has no s grid. At V_DS = 0 the current is written as zero and gm/ID as the mean of the rows at -5 and +5 mV, which is its limit there. V_T at negative V_DS is the model's own, that of the exchanged device.
+
+The tables are read by tcl/faradsizer/tables.tcl. A point is read from the t grid when that grid holds its V_GS, V_DS, L and V_SB, and from the s grid otherwise. So an nfet at V_DS 0.1 V reads the s grid at V_SB above 0.4 V or at L 3.55 um. Along V_GS each interval is a cubic Hermite piece whose end slopes are the tabled gm/ID, limited so that the curve stays monotone. It is taken on ln|I_D| or on I_D, whichever is nearer a quadratic over the interval (for a quadratic the secant equals the mean of the end slopes), so ln|I_D| below threshold and often I_D in strong inversion. Along V_DS the triode grid uses a monotone cubic on its 5 mV nodes, and the saturation grid, whose nodes lie far apart, a cubic Hermite whose end slopes are the tabled gds (gm/ID times I_D over gm/gds). Along V_SB it uses a monotone cubic on ln|I_D|, because the body effect is exponential below threshold. `lookup` gives gm/ID as the slope of the interpolated ln|I_D|. A point outside every grid, or an L that is not tabled, is an error that names the file and the tabled range, and the grid where the grids differ on that axis. A missing, garbled or truncated table is an error named by file and line.
+
+The node at V_SB 0.6 V moves the nfet's saturation readings between V_SB 0.2 and 0.4 V, because the slope of the cubic at 0.4 V now comes from both neighbours instead of the one-sided end form. The pair's sources sit at 0.25 V, so pass 2's figures moved with it. These are some of the figures of `tclsh tests/pass2.test`, `tclsh tests/notch.test` and `tclsh tests/compare.test` before and after the new tables, both run on 2026-12-26:
+
+| figure | before | after |
+|---|---|---|
+| peak gm/ID at L 1 um, V_DS 0.9 V, V_SB 0.25 V (`pass2-gm-id-peak`) | 28.906 /V at V_GS 0.34 V | 28.919 /V at V_GS 0.33 V |
+| table solve against ngspice .dc, degen at tt (`pass2-against-ngspice`) | Gm -0.001 %, HD3 -52.11 against -52.10 dB | Gm -0.027 %, HD3 -52.06 against -52.10 dB |
+| undegenerated pair at 100 uS, HD3 at ff (`pass2-undegenerated-user`) | -35.24 dB | -35.26 dB |
+| user's degen request at L 1 um, best pair and held HD3 | 37.09 um, -43.9 dB at ff | 37.01 um, -43.9 dB at ss |
+| user's degen request at L 4 um (`pass2-degen-long`) | 139.8 um, -42.89 dB at ss | 139.4 um, -42.86 dB at ss |
+| Gm at code 16 against the closed form (`pass2-code-closed-form`) | 88.77 against 88.92 uS | 88.77 against 88.93 uS |
+| user's crossed request, pairs | 85.70 and 68.05 um, Gm 100.66 uS | 86.45 and 69.71 um, Gm 100.61 uS |
+| notch of the table solve (`notch-second-method`) | 1.3932 (-0.24 %) | 1.3924 (-0.29 %) |
+
+tests/tables.test holds interpolated I_D of the committed tables to a direct ngspice .op at off-grid points within 0.2 %. Each comparison prints its figures, and those below come from `tclsh tests/tables.test` on 2026-12-26:
+
+| point | device, corner | V_GS (V) | V_DS (V) | V_SB (V) | L (um) | table against ngspice |
+|---|---|---|---|---|---|---|
+| triode near V_DS = 0 | nfet_01v8, tt | 0.975 | 0.0125 | 0.1 | 1 | +0.019 % |
+| a pair's bias | nfet_01v8, tt | 0.525 | 0.65 | 0.3 | 1 | -0.0055 % |
+| elsewhere | nfet_01v8, tt | 1.137 | 0.27 | 0.17 | 0.5 | -0.178 % |
+| string device | nfet_03v3_nvt, tt | 0.43 | 0.021 | 0.34 | 0.9 | +0.0001 % |
+| string device | nfet_03v3_nvt, ss | 0.58 | 0.023 | 0.41 | 0.9 | -0.0003 % |
+| string device | nfet_03v3_nvt, ff | 0.33 | -0.017 | 0.27 | 0.9 | +0.0001 % |
+| feedback device M2 | nfet_01v8, tt | 0.72 | 0.33 | 0 | 3.55 | +0.224 % |
+| follower's source | pfet_01v8, tt | 1.46 | 1.07 | 0 | 9 | +0.001 % |
+
+The feedback device misses, and `tables-ngspice-feedback` fails. Its V_DS of 0.33 V lies in the knee between the s grid's nodes at 0.2 and 0.4 V, where the Hermite along V_DS reads high. At the neighbouring V_DS nodes the same gate reads within 0.005 %, and the same miss shows at L 2 and 4 um. A V_DS node at 0.3 V for both devices brings it to 0.006 % and the nine tables to 9,444,075 bytes (a probe on 2026-12-26, not kept). The point at a pair's bias moved from -0.0045 % to -0.0055 % with the V_SB node at 0.6 V.
+
+The test also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at the triode grid's least V_GS and at V_DS = 0.2 V, the two interpolations do not join exactly (0.3 % at V_GS 0.4 V and V_DS 66 mV in a probe on 2026-12-25, not kept, when the triode grid started there). The same holds where the nfet's triode grid ends at V_SB 0.4 V. Small tables in tests/cases/tables hold the reader to a table of one grid and to grids of their own lengths and V_SB, and tests on the committed tables hold each new limit, read exactly at the limit and refused just past it.
+
+A full sweep took 18.6 and 19.4 s with four workers (`time tclsh tables/sky130/sweep.tcl -jobs 4`) and 27.1 and 26.9 s on two cores (`time taskset -c 0,1 tclsh tables/sky130/sweep.tcl -jobs 2`), two runs each on 2026-12-26. Because the sweep is that short, `make build` in CI rebuilds all nine tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
 
 ## Pass 2
 
