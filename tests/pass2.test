@@ -328,7 +328,7 @@ test pass2-undegenerated-kept {a result already out of reach for Gm stays so, an
         [catch {undegenerated met -40.0 {}} message] $message
 } -result {{{out of reach} tt} 1 {no corner to judge}}
 
-test pass2-undegenerated-user {degen at -35.3 dB with R = 0 misses at ff (-35.2 dB), at -35.1 dB it is met} -body {
+test pass2-undegenerated-user {degen at -35.3 dB with R = 0 misses at ff (-35.2x dB), at -35.1 dB it is met} -body {
     set result {}
     foreach hd3 {-35.3 -35.1} {
         set code [catch {quiet -topology degen -gm 100u -vin_pk 100m -hd3 $hd3 -ibias 20u -lmin 1} design]
@@ -337,7 +337,7 @@ test pass2-undegenerated-user {degen at -35.3 dB with R = 0 misses at ff (-35.2 
             lappend result [dict get $design pass2 figures worst_corner] \
                 [expr {[dict get $design pass2 figures worst_hd3_db] <= $hd3}]
         } else {
-            lappend result [regexp {HD3 out of reach .* -35\.2 dB at ff} $design]
+            lappend result [regexp {HD3 out of reach .* -35\.2[0-9] dB at ff} $design]
         }
     }
     set result

@@ -9,19 +9,24 @@ package require faradsizer
 set corners {tt ss ff}
 set supply 1.8
 set gate_step 0.05              ;# V, saturation V_GS
-set drain {0.05 0.1 0.2 0.4 0.9 1.4}
+set resistance_drains {0.9 1.4} ;# V, where the series resistances are read
 set triode_step 0.005
 # The nfet's s grid reaches V_SB 0.6 V because the drawn follower's source sits at up to
 # 0.414 V at ss. No form puts a pfet in triode, so the pfet has no t grid.
 # The nvt string sits at V_GS 0.33 to 0.58 V over the corners, 0.2 V either side over
 # the tuning window, and at V_SB 0.26 to 0.42 V. There a V_SB step of 0.1 V reads as
 # well as one of 50 mV, while a V_GS step of 0.1 V misses by up to 1.7 % at ff.
+# The nfet's 0.3 V drain node splits the knee where the drawn feedback device sits
+# (V_DS 0.29 to 0.41 V, V_dsat 0.21 V). Without it the interpolated current misses
+# by 0.22 % there, and the stage's DC HD3 by 10 dB. The pfet's 1.8 V node covers the
+# follower sources at ff (V_SD up to 1.61 V) and the bench's vbp diode.
 set devices {
     sky130_fd_pr__nfet_01v8 {
         width 2
         s {
             lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3.55 4}
             bulk {0 0.2 0.4 0.6}
+            drains {0.05 0.1 0.2 0.3 0.4 0.9 1.4}
         }
         t {
             lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4}
@@ -36,6 +41,7 @@ set devices {
         s {
             lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4 6 9}
             bulk {0 0.2 0.4}
+            drains {0.05 0.1 0.2 0.4 0.9 1.4 1.8}
         }
     }
     sky130_fd_pr__nfet_03v3_nvt {
@@ -175,7 +181,7 @@ proc vectors {device index} {
 # source's frame: the gate and drain sources hold V_SG and V_SD, the bulk sits V_BS above
 # the source, and each drain ammeter reads the current from source to drain.
 proc deck {device} {
-    global devices supply gate_step drain triode_step
+    global devices supply gate_step triode_step
     set spec [dict get $devices $device]
     set width [dict get $spec width]
     set sign [polarity $device]
@@ -209,7 +215,7 @@ proc deck {device} {
         lappend lines "save [join [vectors $device $index]]"
     }
     if {[dict exists $spec s]} {
-        lappend lines "dc vg 0 $supply $gate_step vd $gate_step [tcl::mathfunc::max {*}$drain] $gate_step"
+        lappend lines "dc vg 0 $supply $gate_step vd $gate_step [tcl::mathfunc::max {*}[dict get $spec s drains]] $gate_step"
         lappend lines {*}[writes $device s]
     }
     if {[dict exists $spec t]} {
@@ -340,7 +346,7 @@ proc terminal {values vds rs rd} {
 }
 
 # Series resistances from the drop between the terminal and the inner voltages at the
-# two points of a grid with the highest V_GS and V_DS, which must agree.
+# two points of a grid at its highest V_GS and a high V_DS, which must agree.
 proc resistances {points gate drains path} {
     set found {}
     foreach vds $drains {
@@ -387,14 +393,16 @@ proc row {fields where} {
 
 # TABLE
 proc table {device corner dir} {
-    global devices supply gate_step drain triode_step
+    global devices supply gate_step triode_step resistance_drains
     set spec [dict get $devices $device]
     set width [dict get $spec width]
     set sign [polarity $device]
     set step [mv $gate_step]
     set saturation_gates [span 0 [mv $supply] $step]
-    set saturation_drains [lsort -integer [lmap value $drain {mv $value}]]
-    set swept_drains [span $step [lindex $saturation_drains end] $step]
+    if {[dict exists $spec s]} {
+        set saturation_drains [lsort -integer [lmap value [dict get $spec s drains] {mv $value}]]
+        set swept_drains [span $step [lindex $saturation_drains end] $step]
+    }
     if {[dict exists $spec t]} {
         set triode [dict get $spec t]
         set gates [lsort -integer [lmap value [dict get $triode gates] {mv $value}]]
@@ -422,7 +430,7 @@ proc table {device corner dir} {
             set path [file join $dir s$index.txt]
             set points [read_sweep $path $names $sign vgs $saturation_gates $saturation_gates \
                 $swept_drains $saturation_drains]
-            lassign [resistances $points [mv $supply] [lrange $saturation_drains end-1 end] $path] rs rd
+            lassign [resistances $points [mv $supply] [lmap value $resistance_drains {mv $value}] $path] rs rd
             foreach vds $saturation_drains {
                 foreach vgs $saturation_gates {
                     set values [dict get $points $vds,$vgs]
@@ -469,9 +477,18 @@ proc table {device corner dir} {
 }
 
 proc main {corners runs out jobs budget} {
-    global devices gate_step drain
-    on_step [lmap value $drain {mv $value}] [mv $gate_step] "saturation V_DS"
+    global devices gate_step resistance_drains
     dict for {device spec} $devices {
+        if {[dict exists $spec s]} {
+            set drains [lmap value [dict get $spec s drains] {mv $value}]
+            on_step $drains [mv $gate_step] "saturation V_DS of $device"
+            foreach value $resistance_drains {
+                if {[mv $value] ni $drains} {
+                    error "the series resistances are read at V_DS [volts [mv $value]] V, which is not\
+                        a saturation node of $device"
+                }
+            }
+        }
         if {[dict exists $spec t]} {
             on_step [lmap value [dict get $spec t gates] {mv $value}] [mv [dict get $spec t gate_step]] \
                 "triode V_GS of $device"

@@ -172,22 +172,28 @@ proc fs::fvf::tune {circuit frequency} {
     set high 0.9
     set f_low [apply $evaluate $low]
     while {$f_low > 0.0} {
+        set above "Gm stays above [fs::squarelaw::engineering $target S] down to vdeg [format %.2f $low] V"
         if {$low - 0.1 < $vdeg_least - 1e-9} {
-            error "Gm stays above [fs::squarelaw::engineering $target S] down to vdeg [format %.2f $low] V"
+            error $above
         }
         set high $low
         set low [expr {$low - 0.1}]
-        set f_low [apply $evaluate $low]
+        if {[catch {apply $evaluate $low} f_low]} {
+            error "$above, and at [format %.2f $low] V the stage has no solution: $f_low"
+        }
     }
     set f_high [apply $evaluate $high]
     while {$f_high < 0.0} {
+        set below "Gm stays below [fs::squarelaw::engineering $target S] up to vdeg [format %.2f $high] V"
         if {$high + 0.1 > $vdd + 1e-9} {
-            error "Gm stays below [fs::squarelaw::engineering $target S] up to vdeg [format %.2f $high] V"
+            error $below
         }
         set low $high
         set f_low $f_high
         set high [expr {$high + 0.1}]
-        set f_high [apply $evaluate $high]
+        if {[catch {apply $evaluate $high} f_high]} {
+            error "$below, and at [format %.2f $high] V the stage has no solution: $f_high"
+        }
     }
     set side 0
     for {set step 0} {$step < $tunes_most} {incr step} {
@@ -310,10 +316,7 @@ proc fs::fvf::headroom {read circuit x corner} {
 # vdeg tuned for Gm at the frequency asked, then the figures there. With VDEG
 # given, the figures at that gate instead.
 proc fs::fvf::corner {read corner {at ""} {vdeg ""}} {
-    variable frequency
-    if {$at ne ""} {
-        set frequency $at
-    }
+    set frequency [expr {$at eq "" ? $fs::fvf::frequency : $at}]
     set circuit [circuit $read $corner 0.9]
     if {$vdeg eq ""} {
         lassign [tune $circuit $frequency] vdeg x
@@ -336,10 +339,7 @@ proc fs::fvf::corner {read corner {at ""} {vdeg ""}} {
 # The figures at a given vdeg without the distortion and offset runs: Gm at
 # FREQUENCY and the supply current
 proc fs::fvf::gm_at {read corner vdeg {at ""}} {
-    variable frequency
-    if {$at ne ""} {
-        set frequency $at
-    }
+    set frequency [expr {$at eq "" ? $fs::fvf::frequency : $at}]
     set circuit [circuit $read $corner $vdeg]
     set x [fs::solve::stamped $circuit 0.0 {}]
     dict set circuit capacitors [capacitors $circuit $read $corner $x]
@@ -383,13 +383,10 @@ proc fs::fvf::least {corners} {
 # The stage of the netlist PATH at each corner, vdeg tuned for Gm at FREQUENCY
 # (0 for the DC solve)
 proc fs::fvf::run {path {corners ""} {at ""}} {
-    variable frequency
     if {$corners eq ""} {
         set corners $fs::fvf::corners
     }
-    if {$at ne ""} {
-        set frequency $at
-    }
+    set frequency [expr {$at eq "" ? $fs::fvf::frequency : $at}]
     set read [read $path]
     set figures [dict create]
     foreach corner $corners {

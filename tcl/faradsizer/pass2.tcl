@@ -30,6 +30,24 @@ proc fs::pass2::handle {kit corner} {
     return [fs::tables::load [fs::tables::path $kit $model $corner]]
 }
 
+# Lengths that every grid of the table holds, since the degeneration devices read
+# the triode grid and the pair the saturation grid
+proc fs::pass2::lengths {handle} {
+    set common ""
+    foreach grid [fs::tables::grids $handle] {
+        set lengths [dict get [fs::tables::axes $handle $grid] l]
+        if {$common eq ""} {
+            set common $lengths
+        } else {
+            set common [lmap value $common {
+                if {$value ni $lengths} continue
+                set value
+            }]
+        }
+    }
+    return $common
+}
+
 # V_GS at which I_D/W is DENSITY, by bisection; I_D rises with V_GS
 proc fs::pass2::gate_range {handle} {
     set gates [dict get [fs::tables::axes $handle s] vgs]
@@ -206,8 +224,15 @@ proc fs::pass2::start {design} {
     set kit [dict get $request kit]
     set length [dict get $request lmin]
     set handle [handle $kit tt]
-    if {[catch {fs::tables::length_index $handle $length}]} {
-        error "-lmin [format %g $length]: pass 2 has tables at L [join [lmap value [fs::tables::lengths $handle] {format %g $value}] {, }] um only"
+    set lengths [lengths $handle]
+    set tabled 0
+    foreach value $lengths {
+        if {abs($value - $length) <= $fs::tables::length_tolerance} {
+            set tabled 1
+        }
+    }
+    if {!$tabled} {
+        error "-lmin [format %g $length]: pass 2 has tables at L [join [lmap value $lengths {format %g $value}] {, }] um only"
     }
     set model [model $kit tt $length]
     set topology [dict get $design topology]
@@ -702,7 +727,7 @@ proc fs::pass2::hold_undegenerated {design result} {
         dict set result status "out of reach"
         dict set result which HD3
         dict set result why "square law met HD3 with no degeneration, but the pair alone gives\
-            [format %.1f $held] dB at $corner; ask a lower -hd3 so that pass 1 sizes a degeneration"
+            [format %.2f $held] dB at $corner; ask a lower -hd3 so that pass 1 sizes a degeneration"
     }
     return $result
 }
