@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), the review of the block step around the drawn input stage adds five more (DR-11 to DR-15), the review of the block around the re-sized stage adds four (DR-16 to DR-19), and the review of the sizer's form for the drawn stage, the crossed notch check and the solver cross-check adds seven (DR-20 to DR-26), of which this table holds DR-20, DR-21, DR-24 and DR-26 so far. Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
+The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), the review of the block step around the drawn input stage adds five more (DR-11 to DR-15), the review of the block around the re-sized stage adds four (DR-16 to DR-19), and the review of the sizer's form for the drawn stage, the crossed notch check and the solver cross-check adds seven (DR-20 to DR-26), of which this table holds DR-20, DR-21 and DR-23 to DR-26 so far (DR-22 comes with the fvf form's sizing rules). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -111,9 +111,17 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - A solver setting can misread an extracted figure, and nothing in CI held the KLU benches to another solver.
      - ``make crosscheck`` in .ci/run, after ``make build``: core_gm, core_hd3, core_tune and two samples of mismatch_core run once at tt on the extracted netlist with KLU and again in their Sparse forms, which make build writes without the ``.option klu`` line and checks to differ by that line alone. benches/crosscheck.tcl holds every figure to its limit (HD3 0.3 dB, Gm 0.1 %, gate voltages 1 mV, vos 0.05 mV, psrr 0.5 dB, and the others in doc/ci_time.md), fails on an error line, a missing, unknown or garbled figure, a missing form or a log that names the other solver, and is tested on written run folders in tests/crosscheck.test. The planted tests/faults/klu_pivot_0p01.patch and its [[fault]] entry run the cross-check scoped to core_hd3, which signoff counts caught. On today's layout the patched KLU transient at tt stops at 12.48 us with "Timestep too small" and the deck reads -6.25 dB from the partial window, so the error line shows too; at ss and ff the same patch runs to the end within 0.06 dB of the clean deck. The case of a silent misread was therefore not reproduced here.
      - covered
+   * - DR-23
+     - A DC half-circuit solve misses the drawn stage's HD3: holding the string's midpoint moved the DC HD3 by 8.3 dB at tt, and at 100 kHz the follower loop's gain falls with the 340 fF of M2's and M3's gates on d1, so even an exact DC solve misses the 100 kHz bench by 10 to 13 dB.
+     - The fvf solve (tcl/faradsizer/fvf.tcl) takes both sides of the stage from its netlist with every inner net an unknown, and HD3 at 100 kHz comes from a periodic solve of the same equations with the tabled gate capacitances (86 and 254 fF on d1 at tt). ``fs::compare ota degen -stage fvf`` holds it to core_hd3 within 20 % on the linear ratio: -64.1 against -63.4 dB at tt, -62.2 against -61.1 dB at ss and -62.9 against -61.7 dB at ff (``fvf-compare-drawn`` in tests/fvf.test, doc/sizer.md). ``fvf-dc-against-1khz`` holds the DC solve to core_hd3 slowed to 1 kHz within 20 % (-73.1 against -73.7, -74.0 against -74.0 and -65.1 against -63.9 dB). The DC solve first missed by 10 dB at tt, because the saturation grid had no V_DS node between 0.2 and 0.4 V, where M2 sits in the knee; the node at 0.3 V brought it to 0.6 dB. Hand circuits in tests/fvf.test hold the small-signal solve to G1 G2 / (G1 + G2 + jwC), the periodic solve's fundamental to the same divider within 0.5 %, and both HD3 paths to a cubic conductance's closed form.
+     - covered
    * - DR-24
      - A notch check on a full request would leave the supply and the tables, since the basic pair of the same Gm and the patched pair 2 need about 1.5 V of overdrive.
      - The notch command takes only the ratio from pass 1's eq. 2.10 code (``fs::squarelaw::notch_ratio``) and never sizes or solves the patched pairs; pair 1 is fixed in tests/cases and refused outside square law's range, the tables or the supply (``notch-case-range``). signoff's fault run finds the command passing on the clean copy and failing with the patch, printing its miss.
+     - covered
+   * - DR-25
+     - The native device's triode table does not fit the tables' budget on the existing form, and the pfet lengths of the drawn stage add more.
+     - The pfet's triode grid is gone, and each grid has lengths and V_SB nodes of its own: nfet_03v3_nvt at L 0.9 um and W 1.8 um, V_DS -50 to 50 mV in 5 mV steps, V_SB 0 to 0.6 V in 0.1 V steps and V_GS 0 to 1 V in 50 mV steps; nfet_01v8 at L 3.55 um and V_SB 0.6 V and V_DS 0.3 V in its saturation grid; pfet_01v8 at L 6 and 9 um and V_SD 1.8 V. The nine tables take 9,443,314 bytes against the generator's gate of 9,500,000 (doc/sizer.md), and the rebuilt check holds the three new files as the six old. tests/tables.test holds them to a direct ngspice .op within 0.2 %: the string device at tt, ss and ff (+0.0001 %, -0.0003 %, +0.0001 %), the feedback device at L 3.55 um (+0.0056 %) and the follower source at L 9 um (+0.0012 %), and each new limit is read exactly at its edge and refused just past it.
      - covered
    * - DR-26
      - The default solver runs two to three times slower than KLU on the extracted stage, so a cross-check of every bench, or a fault run of the whole cross-check, would overrun its budget.

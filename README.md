@@ -21,7 +21,7 @@ To load the package from tclsh, in the project's root:
 
 `fs::size` prints the sizes and predicted figures of its two passes side by side and returns them as a dict: pass 1 is the chapter's square-law design, and pass 2 corrects it with gm/ID tables of the kit swept in ngspice (doc/sizer.md).
 
-After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's.
+After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's. The drawn input stage is evaluated from its own netlist by pass 2's fvf solve (`fs::fvf::run designs/ota_degen/ota_degen_core.spice`), and `fs::compare ota degen -stage fvf` holds that solve to the stage's core benches at tt, ss and ff (doc/sizer.md). The tool does not yet size the stage, so `fs::size ota -topology degen` still sizes the chapter's pair alone.
 
 ## Tools
 
@@ -62,7 +62,7 @@ After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -see
 
 CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, `make crosscheck`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. At 316d325, with the sizer's compare and chapter tests and the eq. 2.10 fault, it took 10.1 minutes on two cores (2026-12-25): 6.2 minutes of tests, 20 s of build and 3.5 minutes of signoff run. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1. At a35a491, with the notch check, the solver cross-check and the klu_pivot_0p01 fault, it took 13.4 minutes on two cores (2026-12-25): 8.1 minutes of tests, 19 s of build, 36 s of `make crosscheck`, which holds the extracted KLU benches to ngspice's default solver, and 4.4 minutes of signoff run, 65 s of it in the three faults.
 
-`make build` rebuilds the square-law constants and all nine gm/ID tables under build/tables/sky130/ (eleven ngspice runs, the tables' nine in about 27 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test, and the Sparse forms of the short KLU benches for `make crosscheck`.
+`make build` rebuilds the square-law constants and all nine gm/ID tables under build/tables/sky130/ (eleven ngspice runs, the tables' nine in about 25 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test, and the Sparse forms of the short KLU benches for `make crosscheck`.
 
 ## Files
 

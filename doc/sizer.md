@@ -94,9 +94,9 @@ A table holds a saturation grid (s), a triode grid around V_DS = 0 (t), or both,
 
 | table | grid | L (um) | V_SB (V) | V_DS (V) | V_GS (V) |
 |---|---|---|---|---|---|
-| nfet_01v8 | s | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3.55, 4 | 0, 0.2, 0.4, 0.6 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
+| nfet_01v8 | s | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3.55, 4 | 0, 0.2, 0.4, 0.6 | 0.05, 0.1, 0.2, 0.3, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
 | nfet_01v8 | t | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 | 0, 0.2, 0.4 | -0.2 to 0.2 in 5 mV steps | 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.95, 1.15, 1.45, 1.8 |
-| pfet_01v8 | s | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4, 6, 9 | 0, 0.2, 0.4 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4 | 0 to 1.8 in 50 mV steps |
+| pfet_01v8 | s | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4, 6, 9 | 0, 0.2, 0.4 | 0.05, 0.1, 0.2, 0.4, 0.9, 1.4, 1.8 | 0 to 1.8 in 50 mV steps |
 | nfet_03v3_nvt | t | 0.9 | 0 to 0.6 in 0.1 V steps | -0.05 to 0.05 in 5 mV steps | 0 to 1 in 50 mV steps |
 
 The drawn stage (designs/ota_degen/ota_degen_core.spice) added these grids (DR-25):
@@ -104,6 +104,8 @@ The drawn stage (designs/ota_degen/ota_degen_core.spice) added these grids (DR-2
 - L 3.55 um in the nfet's s grid, for the feedback device M2 and the mirror M3.
 - V_SB 0.6 V in the nfet's s grid, because the follower M1 (nfet_01v8, L 1 um) has its source at up to 0.414 V at ss, past the 0.4 V node. The t grid keeps V_SB 0 to 0.4 V.
 - L 6 and 9 um in the pfet's grid, for the output loads and the follower's current sources.
+- V_DS 0.3 V in the nfet's s grid, because the feedback device M2 sits in the knee of saturation (V_DS 0.29 to 0.41 V against a V_dsat of 0.21 V). Between the old nodes at 0.2 and 0.4 V the Hermite along V_DS read its current 0.22 % high, and that error moved with the signal, so the fvf solve's DC HD3 came out at -62.9 dB at tt against the bench's -73.7 dB at 1 kHz. With the node it reads -73.1 dB.
+- V_SD 1.8 V in the pfet's s grid, because the follower sources reach V_SD 1.61 V at the peak at ff and the bench's vbp diode sits at 1.46 V at tt, both past the old 1.4 V node. The series resistances are read at V_DS 0.9 and 1.4 V for every device, since at 1.8 V the nfet's drop no longer agrees with them to 1e-4.
 - The nfet_03v3_nvt triode table, for the four series devices of the degeneration at L 0.9 um. At the stage's bias they sit at V_GS 0.33 V (ff), 0.43 V (tt) and 0.58 V (ss), with their sources at V_SB 0.26 to 0.42 V and V_DS within +/- 25 mV. The tuning window of 80 to 121 uS moves V_GS by about 0.2 V either way.
 
 The pfet lost its triode grid, since no form puts a pfet in triode, and its rows pay for the new ones.
@@ -118,28 +120,28 @@ We chose the native device's steps against ngspice .dc sweeps of the same device
 | 0.1 V | 0.1 V | 1,617 | 0.063 % | 0.005 % | 0.43 % |
 | 0.1 V | 50 mV | 3,003 | 0.063 % | 0.005 % | 1.72 % |
 
-The coarse V_GS step misses at ff, where the low end of the window lies near threshold, and the finer steps gain nothing that the 0.2 % test can see. We took 50 mV and 0.1 V, which leaves about 520 kB of the budget free. The slope of I_D with V_SB, taken over 10 mV, agrees with the same sweeps within 0.5 % at every corner with the 0.1 V step (0.74 % at ff with 50 mV). Below |V_DS| = 1 mV and in weak inversion the 5 mV V_DS step misses by up to 5.7 % (ff, V_GS 14 mV, V_DS -0.1 mV), where the current is nearly zero.
+The coarse V_GS step misses at ff, where the low end of the window lies near threshold, and the finer steps gain nothing that the 0.2 % test can see. We took 50 mV and 0.1 V, which left about 520 kB of the budget free before the drain nodes at 0.3 and 1.8 V took most of it. The slope of I_D with V_SB, taken over 10 mV, agrees with the same sweeps within 0.5 % at every corner with the 0.1 V step (0.74 % at ff with 50 mV). Below |V_DS| = 1 mV and in weak inversion the 5 mV V_DS step misses by up to 5.7 % (ff, V_GS 14 mV, V_DS -0.1 mV), where the current is nearly zero.
 
 | file | rows | bytes |
 |---|---|---|
-| nfet_01v8_tt.csv | 43,788 | 2,397,743 |
-| nfet_01v8_ss.csv | 43,788 | 2,391,260 |
-| nfet_01v8_ff.csv | 43,788 | 2,408,971 |
-| pfet_01v8_tt.csv | 7,992 | 420,889 |
-| pfet_01v8_ss.csv | 7,992 | 418,524 |
-| pfet_01v8_ff.csv | 7,992 | 425,346 |
+| nfet_01v8_tt.csv | 45,416 | 2,482,855 |
+| nfet_01v8_ss.csv | 45,416 | 2,476,186 |
+| nfet_01v8_ff.csv | 45,416 | 2,494,778 |
+| pfet_01v8_tt.csv | 9,324 | 490,318 |
+| pfet_01v8_ss.csv | 9,324 | 487,374 |
+| pfet_01v8_ff.csv | 9,324 | 495,831 |
 | nfet_03v3_nvt_tt.csv | 3,087 | 171,674 |
 | nfet_03v3_nvt_ss.csv | 3,087 | 173,763 |
 | nfet_03v3_nvt_ff.csv | 3,087 | 170,535 |
-| total | 164,601 | 8,978,705 |
+| total | 173,481 | 9,443,314 |
 
-These are the figures that the generator prints (`tclsh tables/sky130/sweep.tcl -jobs 4`, 2026-12-26). The generator refuses to write the tables above 9,500,000 bytes together, which keeps them under the 10 MB that the repository allows. The steps were set by that budget and by the 0.2 % test below. A V_GS step of 10 mV over every grid would take about 11 times the rows. The nfet's triode grid starts at 0.3 V, because the degeneration devices of the degen topology sit near the pair's own V_GS, which is below 0.5 V for a wide pair in weak inversion. With the grid starting at 0.4 V, pass 2 of the user's degen request at L 4 um left the tables at its first width (`pass2-degen-long` in tests/pass2.test now runs that request).
+These are the figures that the generator prints (`tclsh tables/sky130/sweep.tcl -jobs 4` at 69495e2, 2026-12-26). The generator refuses to write the tables above 9,500,000 bytes together, which keeps them under the 10 MB that the repository allows. The steps were set by that budget and by the 0.2 % test below. A V_GS step of 10 mV over every grid would take about 11 times the rows. The nfet's triode grid starts at 0.3 V, because the degeneration devices of the degen topology sit near the pair's own V_GS, which is below 0.5 V for a wide pair in weak inversion. With the grid starting at 0.4 V, pass 2 of the user's degen request at L 4 um left the tables at its first width (`pass2-degen-long` in tests/pass2.test now runs that request).
 
 For V_DS below zero the model works with source and drain exchanged. The generator turns the model's gm, gds and gmbs into the derivatives in the table's own frame, and it corrects them for the source and drain series resistances, which the model's figures leave out (up to 17 % at L 0.15 um). The resistances are read from the drop to the inner nodes at the two points of highest V_GS and V_DS of the s grid, or of the t grid for the native device, which has no s grid. At V_DS = 0 the current is written as zero and gm/ID as the mean of the rows at -5 and +5 mV, which is its limit there. V_T at negative V_DS is the model's own, that of the exchanged device.
 
 The tables are read by tcl/faradsizer/tables.tcl. A point is read from the t grid when that grid holds its V_GS, V_DS, L and V_SB, and from the s grid otherwise. So an nfet at V_DS 0.1 V reads the s grid at V_SB above 0.4 V or at L 3.55 um. Along V_GS each interval is a cubic Hermite piece whose end slopes are the tabled gm/ID, limited so that the curve stays monotone. It is taken on ln|I_D| or on I_D, whichever is nearer a quadratic over the interval (for a quadratic the secant equals the mean of the end slopes), so ln|I_D| below threshold and often I_D in strong inversion. Along V_DS the triode grid uses a monotone cubic on its 5 mV nodes, and the saturation grid, whose nodes lie far apart, a cubic Hermite whose end slopes are the tabled gds (gm/ID times I_D over gm/gds). Along V_SB it uses a monotone cubic on ln|I_D|, because the body effect is exponential below threshold. `lookup` gives gm/ID as the slope of the interpolated ln|I_D|. A point outside every grid, or an L that is not tabled, is an error that names the file and the tabled range, and the grid where the grids differ on that axis. A missing, garbled or truncated table is an error named by file and line.
 
-The node at V_SB 0.6 V moves the nfet's saturation readings between V_SB 0.2 and 0.4 V, because the slope of the cubic at 0.4 V now comes from both neighbours instead of the one-sided end form. The pair's sources sit at 0.25 V, so pass 2's figures moved with it. These are some of the figures of `tclsh tests/pass2.test`, `tclsh tests/notch.test` and `tclsh tests/compare.test` before and after the new tables, both run on 2026-12-26:
+The node at V_SB 0.6 V moves the nfet's saturation readings between V_SB 0.2 and 0.4 V, because the slope of the cubic at 0.4 V now comes from both neighbours instead of the one-sided end form. The pair's sources sit at 0.25 V, so pass 2's figures moved with it. These are some of the figures of `tclsh tests/pass2.test`, `tclsh tests/notch.test` and `tclsh tests/compare.test` before and after the new tables, both run on 2026-12-26. The drain nodes at 0.3 and 1.8 V, added after, moved none of them (the same procedures run once more at 69495e2), since the pairs' drains sit at V_DS 0.9 V:
 
 | figure | before | after |
 |---|---|---|
@@ -150,26 +152,26 @@ The node at V_SB 0.6 V moves the nfet's saturation readings between V_SB 0.2 and
 | user's degen request at L 4 um (`pass2-degen-long`) | 139.8 um, -42.89 dB at ss | 139.4 um, -42.86 dB at ss |
 | Gm at code 16 against the closed form (`pass2-code-closed-form`) | 88.77 against 88.92 uS | 88.77 against 88.93 uS |
 | user's crossed request, pairs | 85.70 and 68.05 um, Gm 100.66 uS | 86.45 and 69.71 um, Gm 100.61 uS |
-| notch of the table solve (`notch-second-method`) | 1.3932 (-0.24 %) | 1.3924 (-0.29 %) |
+| notch of the table solve (`notch-second-method`) | 1.3932 (-0.24 %) | 1.3924 (-0.30 %) |
 
-tests/tables.test holds interpolated I_D of the committed tables to a direct ngspice .op at off-grid points within 0.2 %. Each comparison prints its figures, and those below come from `tclsh tests/tables.test` on 2026-12-26:
+tests/tables.test holds interpolated I_D of the committed tables to a direct ngspice .op at off-grid points within 0.2 %. Each comparison prints its figures, and those below come from `tclsh tests/tables.test` at 69495e2 on 2026-12-26:
 
 | point | device, corner | V_GS (V) | V_DS (V) | V_SB (V) | L (um) | table against ngspice |
 |---|---|---|---|---|---|---|
 | triode near V_DS = 0 | nfet_01v8, tt | 0.975 | 0.0125 | 0.1 | 1 | +0.019 % |
 | a pair's bias | nfet_01v8, tt | 0.525 | 0.65 | 0.3 | 1 | -0.0055 % |
-| elsewhere | nfet_01v8, tt | 1.137 | 0.27 | 0.17 | 0.5 | -0.178 % |
+| elsewhere | nfet_01v8, tt | 1.137 | 0.27 | 0.17 | 0.5 | -0.0005 % |
 | string device | nfet_03v3_nvt, tt | 0.43 | 0.021 | 0.34 | 0.9 | +0.0001 % |
 | string device | nfet_03v3_nvt, ss | 0.58 | 0.023 | 0.41 | 0.9 | -0.0003 % |
 | string device | nfet_03v3_nvt, ff | 0.33 | -0.017 | 0.27 | 0.9 | +0.0001 % |
-| feedback device M2 | nfet_01v8, tt | 0.72 | 0.33 | 0 | 3.55 | +0.224 % |
+| feedback device M2 | nfet_01v8, tt | 0.72 | 0.33 | 0 | 3.55 | +0.0056 % |
 | follower's source | pfet_01v8, tt | 1.46 | 1.07 | 0 | 9 | +0.001 % |
 
-The feedback device misses, and `tables-ngspice-feedback` fails. Its V_DS of 0.33 V lies in the knee between the s grid's nodes at 0.2 and 0.4 V, where the Hermite along V_DS reads high. At the neighbouring V_DS nodes the same gate reads within 0.005 %, and the same miss shows at L 2 and 4 um. A V_DS node at 0.3 V for both devices brings it to 0.006 % and the nine tables to 9,444,075 bytes (a probe on 2026-12-26, not kept). The point at a pair's bias moved from -0.0045 % to -0.0055 % with the V_SB node at 0.6 V.
+Before the 0.3 V drain node the feedback device missed by +0.224 %, in the knee between the nodes at 0.2 and 0.4 V, and the point called elsewhere, at V_DS 0.27 V, by -0.178 %. The point at a pair's bias moved from -0.0045 % to -0.0055 % with the V_SB node at 0.6 V.
 
 The test also holds a square-law table of pass 1's constants to its law within 1e-4 at a dozen off-grid points. Three of those points and a monotonicity sweep miss, because that law has a hard corner at V_DS = V_ov which falls between grid nodes (listed in tests/misses, and in signoff/pending under sizer:tables:sky130). Where the two grids meet, at the triode grid's least V_GS and at V_DS = 0.2 V, the two interpolations do not join exactly (0.3 % at V_GS 0.4 V and V_DS 66 mV in a probe on 2026-12-25, not kept, when the triode grid started there). The same holds where the nfet's triode grid ends at V_SB 0.4 V. Small tables in tests/cases/tables hold the reader to a table of one grid and to grids of their own lengths and V_SB, and tests on the committed tables hold each new limit, read exactly at the limit and refused just past it.
 
-A full sweep took 18.6 and 19.4 s with four workers (`time tclsh tables/sky130/sweep.tcl -jobs 4`) and 27.1 and 26.9 s on two cores (`time taskset -c 0,1 tclsh tables/sky130/sweep.tcl -jobs 2`), two runs each on 2026-12-26. Because the sweep is that short, `make build` in CI rebuilds all nine tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
+A full sweep took 16.9 s with four workers (`time tclsh tables/sky130/sweep.tcl -jobs 4`) and 25.3 s on two cores (`time taskset -c 6,7 tclsh tables/sky130/sweep.tcl -jobs 2`), one run each at 69495e2 on 2026-12-26, the two-core run writing the same bytes. Because the sweep is that short, `make build` in CI rebuilds all nine tables under build/tables/sky130/, and signoff's rebuilt check holds the committed copies to them byte for byte.
 
 ## Pass 2
 
@@ -191,12 +193,12 @@ Each is in tests/pass2.test, which CI runs in `make test`.
 | figure | second method | result |
 |---|---|---|
 | Gm and HD3 of the solve | a table of the square law with pass 1's constants (tests/cases/tables/squarelaw_nfet.csv), which must give pass 1's figures back | basic: Gm within 0.5 %, HD3 within 0.3 dB (-54.09 dB against -54.19 dB). Crossed at 100 uA and 150 mV: Gm within 0.5 %, HD3 by the DFT within 0.5 dB of pass 1 (-79.2 dB against -79.1 dB) and more than 6 dB below the basic pair. Adaptive: below -100 dB (-147.9 dB) |
-| Gm and HD3 of the solve on the kit's tables | an ngspice .dc of the same degen circuit at tt (pair W 40 um, degeneration W 12 um, fingers of 2 um, tests/cases/pass2/degen_dc.sp), fitted with the same cubic | Gm 96.04 uS in both, HD3 -52.11 dB against -52.10 dB. The test allows 0.2 % and 0.2 dB |
+| Gm and HD3 of the solve on the kit's tables | an ngspice .dc of the same degen circuit at tt (pair W 40 um, degeneration W 12 um, fingers of 2 um, tests/cases/pass2/degen_dc.sp), fitted with the same cubic | Gm -0.027 % apart, HD3 -52.06 dB against -52.10 dB on the nine tables (-0.001 % and -52.11 dB on the six before them). The test allows 0.2 % and 0.2 dB |
 | Gm at a code | 1/Gm = 2/gm + R (1 + gmb/gm) with gm and gmb of the pair from the table, at code 16 and a = 20 | within 1 %. The form without the body term misses by more than 5 %, since the pair's sources move |
 | DAC offset a | Gm at codes 0 and 31 at every corner for a and a + 1 | a holds both ends and a + 1 does not |
 | sources at 0.25 V | a solve at dV = 0 | within 1 uV, and each side carries its I_P |
 
-The tests hold the limits. The figures in the result column come from the same comparisons run outside the tests on 2026-12-25.
+The tests hold the limits. The figures in the result column come from the same comparisons run outside the tests on 2026-12-25, and those of the kit's tables once more at 69495e2 on 2026-12-26.
 
 A tail that the pair cannot carry, a garbled or missing table, an L between the tabled ones and a request that pass 2 cannot meet each give an error. No test reaches the 20th step of the adjustment, because every request tried stops earlier, at the widest pair, at a step that leaves the tables, or at the least HD3 over the pair's width.
 
@@ -204,14 +206,49 @@ On the square-law table the solve follows pass 1 down to the crossed pair's -125
 
 ### The user's requests in pass 2
 
-From tests/pass2.test (`pass2-user-commands`, which keeps the output in build/tests/pass2/user_commands.txt), run on 2026-12-25:
+From tests/pass2.test (`pass2-user-commands`, which keeps the output in build/tests/pass2/user_commands.txt), run at 69495e2 on 2026-12-26 on the nine tables:
 
 | request | pass 2 |
 |---|---|
-| degen, 100 uS, 100 mV, -50 dB, 20 uA, L 1 um | HD3 out of reach with the current given. The best of 15 steps is a pair of 37.1 um with degeneration of 12.5 um at tt (17.9 um at ss, 9.1 um at ff). HD3 is -63.2 dB at tt by the cubic and -58.2 dB by the DFT, but -44.0 dB at ss and -43.9 dB at ff (the worse of cubic and DFT), where the cancellation of the side-by-side devices no longer holds. No DAC offset holds both code ends at every corner, because code 31 at ss reaches only 115.9 uS with a = 1 |
-| crossed, 100 uS, ratio 2, 20 uA, L 1 um | met in 6 steps: pairs of 85.7 and 68.1 um, Gm 100.66 uS. HD3 is -38.5 dB at tt (-40.5 at ss, -35.9 at ff) at 41.5 mV, against pass 1's -67.3 dB. Pair 2 asked for gm/ID 34, beyond the table's peak of 28.9, and the cancellation of eq. 2.10 does not hold in weak inversion |
+| degen, 100 uS, 100 mV, -50 dB, 20 uA, L 1 um | HD3 out of reach with the current given. The best of 15 steps is a pair of 37.0 um with degeneration of 12.5 um at tt (17.8 um at ss, 9.1 um at ff). HD3 is -62.9 dB at tt by the cubic and -58.0 dB by the DFT, but -43.9 dB at ss and -44.0 dB at ff (the worse of cubic and DFT), where the cancellation of the side-by-side devices no longer holds. No DAC offset holds both code ends at every corner, because code 31 at ss reaches only 115.9 uS with a = 1 |
+| crossed, 100 uS, ratio 2, 20 uA, L 1 um | met in 6 steps: pairs of 86.5 and 69.7 um, Gm 100.61 uS. HD3 is -38.5 dB at tt (-40.5 at ss, -35.9 at ff) at 41.5 mV, against pass 1's -67.3 dB. Pair 2 asked for gm/ID 34, beyond the table's peak of 28.9, and the cancellation of eq. 2.10 does not hold in weak inversion |
 
 Pass 2 thus agrees with DR-1 and DR-7: the degenerated pair at 20 uA a side cannot hold -50 dB at 100 mV peak over the three corners. The tuning code would also need to move HD3's cancellation with the corner, which it does not.
+
+### The drawn stage (fvf form)
+
+The chapter's degenerated pair does not meet the user's degen request at ss and ff on 20 uA a side, while the drawn stage, a flipped voltage follower on each side with a native triode string, meets it on 18.4 uA a side. Pass 2 therefore evaluates the drawn stage itself from its netlist:
+
+    set run [fs::fvf::run designs/ota_degen/ota_degen_core.spice]
+    puts [fs::fvf::report $run]
+
+`fs::fvf::read` reads the cell with the package's netlist reader (`fs::netlist::read_cell`) and checks every device against the tables, so a model without a table or an untabled L is an error that names the netlist's line. The circuit is the core benches' own. The inputs sit at 0.9 V plus and minus dV/2, the outputs are held at 0.9 V, and vbp comes from the benches' 4.6 uA into one finger group of the follower sources on a supply of its own. Every net inside the cell is an unknown, so both sides are solved together with the string's three inner nodes. A half circuit that holds the string's midpoint moved the DC HD3 by 8.3 dB at tt in the review probe (DR-23). Each device reads its own table at its own L, and a pfet reads its table in the source's frame.
+
+The solve is damped Newton with a Jacobian built from each device's partial derivatives (four table reads a device), `fs::solve::stamped`. At each corner:
+
+| figure | how |
+|---|---|
+| vdeg | tuned for the real part of Gm at 100 kHz to 100 uS within 1e-4, by regula falsi with the Illinois step, as core_gm does. The bracket starts at 0.6 and 0.9 V and widens in 0.1 V steps between 0.3 V and the supply. |
+| Gm | small signal at 100 kHz about the quiescent point, from (G + jwC) v = -(b + jw b_q) with the gate capacitances below (`fs::solve::small_signal`) |
+| supply current | the current that the cell draws from vdd at dV = 0, the bench's diode being on its own supply |
+| HD3 | from one period of the output for dV = 100 mV sin(wt) at 100 kHz. `fs::solve::periodic` steps the same equations with the capacitor currents by second-order backward differences, 64 steps a period, one backward Euler step to start, from the DC point, until the state at the end of a period moves less than 0.1 uV from the last, in at most 8 periods. It settles in 2 at every corner. |
+| HD3 at DC | the same equations at the sine's 64 sample points with no capacitor current |
+| offset sigma | a 1 mV step in series with each device's gate at dV = 0, the change of output current over the DC Gm giving the offset per volt of threshold, times the threshold sigma of the kit's matching constants (`fs::mismatch::sigma_vt`), summed in quadrature as benches/offset_shares.tcl does with ngspice |
+| least headroom | V_DS - 2 / (gm/ID) of every device outside the triode grid, at the trough, the quiescent point and the peak, the least over the corners |
+
+Each device's tabled C_gg at the quiescent point lies between its gate and its source, or half to each side of the channel for a device in the triode grid. On d1 this gives 86 fF of M2's gate and 254 fF of M3's at tt, the 340 fF that lowers the follower loop's gain at 100 kHz. 64 steps a period read HD3 within 0.05 dB of 256 on a probe copy of the stage with L 4 um in place of its 3.55, 6 and 9 um (2026-12-26, not kept). A period limit that does not settle is an error, never the last samples.
+
+From `fvf-compare-drawn` and `fvf-dc-against-1khz` in tests/fvf.test at 69495e2 on 2026-12-26 (build/tests/fvf/compare.txt and dc_against_1khz.txt):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vdeg for 100 uS (V) | 0.7669 | 0.9516 | 0.6353 |
+| supply current (uA) | 37.08 | 37.14 | 36.97 |
+| HD3 at 100 kHz (dB) | -64.1 | -62.2 | -62.9 |
+| HD3 at DC (dB) | -73.1 | -74.0 | -65.1 |
+| offset sigma (mV) | 1.279 | 1.132 | 1.478 |
+
+The least headroom is 43 mV, M2's at ss at the trough of its side, then 109 mV of the followers at ss. The fvf solve takes about 4 s a corner.
 
 ## Predicted against simulated
 
@@ -242,14 +279,14 @@ The signal runs at the specification's 100 kHz unless `-frequency` says otherwis
 
 ### Results at tt
 
-From `compare-four` in tests/compare.test, which keeps the printed tables in build/tests/compare/report.txt, run on 2026-12-25 with the benches at 100 kHz (the figures at 10 kHz, from the run before the change, were the same to every printed digit):
+From `compare-four` in tests/compare.test, which keeps the printed tables in build/tests/compare/report.txt, run at 69495e2 on 2026-12-26 on the nine tables, with the benches at 100 kHz:
 
 | request | Gm uS, pass 2 / simulated | HD3 dB, pass 2 / simulated | misses |
 |---|---|---|---|
-| basic, 100 uS, 20 uA, 50 mV | 100.00 / 100.56 (+0.6 %) | -51.7 / -51.5 (+1.5 %) | none |
-| crossed, the user's command (100 uS, ratio 2, 20 uA, 41.5 mV) | 100.71 / 100.77 (+0.1 %) | -38.5 / -38.4 (+1.1 %) | notch, cancellation gain |
-| degen, 100 uS, 100 mV, -43 dB, 20 uA | 99.01 / 98.64 (-0.4 %) | -54.6 / -54.7 (-1.6 %) | none |
-| adaptive, 100 uS, 10 uA, 50 mV | 100.00 / 99.92 (-0.1 %) | -45.0 / -45.1 (-1.7 %) | none |
+| basic, 100 uS, 20 uA, 50 mV | 100.00 / 100.56 (+0.6 %) | -51.7 / -51.5 (+1.7 %) | none |
+| crossed, the user's command (100 uS, ratio 2, 20 uA, 41.5 mV) | 100.66 / 100.79 (+0.1 %) | -38.5 / -38.4 (+1.1 %) | notch, cancellation gain |
+| degen, 100 uS, 100 mV, -43 dB, 20 uA | 99.01 / 98.65 (-0.4 %) | -54.5 / -54.7 (-2.0 %) | none |
+| adaptive, 100 uS, 10 uA, 50 mV | 100.00 / 100.08 (+0.1 %) | -45.0 / -45.1 (-1.4 %) | none |
 
 The user's degen command asks -50 dB, which pass 2 holds at no corner (DR-7), so the degen request asks -43 dB at the same Gm, peak and current. Its pass 2 met in 7 steps with HD3 at its worst at ss.
 
@@ -277,7 +314,7 @@ The tt row is `make notch` and the patched row signoff's fault run, both on 2026
 
 tests/notch.test holds the finder on small tables of c3/c1 against the ratio: a notch 21 % above or below the prediction misses and one 19 % away holds, a table of one sign reports no notch, a sign change in the sweep's last interval and a zero on its last ratio are both found, two sign changes are undecided, a bracket across the limit is undecided, and the sweep taken in falling order finds the same notch. A run that prints no point count or a garbled one, or writes fewer points than it claims, fails, and so do a garbled case file and a pair 1 outside square law's range. As a second method, the notch of pass 2's table solve of the same circuit lies within 5 % of the ngspice notch (1.3932 against 1.3965 at tt, -0.24 %, printed by the test on 2026-12-25).
 
-On the user's crossed request both pairs sit in weak inversion, and `fs::compare ota crossed` runs the same finder over pair 2's width from 0.5 to 8 on the request's own pair 1. c3/c1 stays between -39.3 and -19.6 /V2 there (41.5 mV peak), so there is no notch to hold, and the compare lists it as a miss beside the cancellation gain (sizer:predicted:crossed).
+On the user's crossed request both pairs sit in weak inversion, and `fs::compare ota crossed` runs the same finder over pair 2's width from 0.5 to 8 on the request's own pair 1. c3/c1 stays between -39.4 and -19.7 /V2 there (41.5 mV peak, compare.test at 69495e2), so there is no notch to hold, and the compare lists it as a miss beside the cancellation gain (sizer:predicted:crossed).
 
 ### Checks of the benches
 
@@ -293,7 +330,29 @@ The figures come from a run of the same procedures on 2026-12-25. Pass 2 itself 
 
 ### The drawn stage
 
-The sizer's prediction for the drawn input stage, ota_degen_core, is set beside the figures of its own signoff benches. `fs::stage::simulate` runs core_gm, core_hd3 and mismatch_core on the netlist through fs::ngspice, and `fs::stage::report` prints them as a table with one column a corner:
+`fs::compare ota degen -stage fvf` holds the fvf solve of pass 2 to the stage's own core benches in ngspice at tt, ss and ff, with 40 mismatch samples a corner. tt is the target, and ss and ff are printed beside it. Gm is predicted at the gate that the bench tuned, so that its row tests the solve's Gm rather than the tuning. vdeg, HD3, supply current and offset are each taken at the solve's own tuned gate. `-netlist`, `-dir`, `-jobs`, `-samples` and `-seed` may be given.
+
+| row | error | limit |
+|---|---|---|
+| Gm | simulated over predicted less one | 20 % |
+| vdeg | simulated less predicted | 20 mV |
+| HD3 at 100 kHz | on the linear ratio | 20 % |
+| supply current | simulated over predicted less one | 5 % |
+| offset sigma | the sample sigma of 40 samples over the predicted | 25 % |
+
+A row past its limit at tt is a miss, listed under the table and in the result's misses. At ss and ff it is printed as beyond the limit. From `fvf-compare-drawn` in tests/fvf.test at 69495e2 on 2026-12-26 (build/tests/fvf/compare.txt):
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| Gm (uS), predicted / simulated | 99.97 / 100.00 (+0.0 %) | 99.99 / 100.00 (+0.0 %) | 99.46 / 100.00 (+0.5 %) |
+| vdeg (V) | 0.7669 / 0.7668 (-0.1 mV) | 0.9516 / 0.9516 (-0.0 mV) | 0.6353 / 0.6341 (-1.2 mV) |
+| HD3 (dB) | -64.1 / -63.4 (+8.9 %) | -62.2 / -61.1 (+12.9 %) | -62.9 / -61.7 (+14.0 %) |
+| supply current (uA) | 37.08 / 37.08 (-0.0 %) | 37.14 / 37.18 (+0.1 %) | 36.97 / 36.94 (-0.1 %) |
+| offset sigma (mV) | 1.279 / 1.365 (+6.8 %) | 1.132 / 1.220 (+7.8 %) | 1.478 / 1.566 (+6.0 %) |
+
+No row misses at tt, and none is beyond its limit at ss or ff. The solve reads HD3 about 1 dB better than the bench at every corner and the offset sigma 6 to 8 % low. As a second method for the DC path, `fvf-dc-against-1khz` holds the DC solve's HD3 to core_hd3 slowed to 1 kHz: -73.14 against -73.70 dB at tt (-6.2 %), -73.99 against -74.03 dB at ss (-0.4 %) and -65.14 against -63.85 dB at ff (+16.0 %), each within 20 %. `fvf-headroom-ngspice` holds each device's V_DS - 2 I_D / gm at the peak at tt to ngspice's own operating point (tests/cases/fvf/headroom.sp) within 5 mV.
+
+The simulated side is `fs::stage::simulate`, which can also be run alone. It runs core_gm, core_hd3 and mismatch_core on the netlist through fs::ngspice, and `fs::stage::report` prints them as a table with one column a corner:
 
     set figures [fs::stage::simulate designs/ota_degen/ota_degen_core.spice build/stage/100khz -corners {tt ss ff} -samples 40 -jobs 4]
     puts [fs::stage::report $figures]
