@@ -123,26 +123,31 @@ proc fs::fvf::with_vdeg {circuit vdeg} {
     return $circuit
 }
 
+# A device's table, L and biases in its own frame at the solved VOLTAGES:
+# {handle l vgs vds vsb}
+proc fs::fvf::frame {read circuit name corner voltages} {
+    variable kit
+    lassign [dict get $circuit devices $name] drain gate source - - bulk
+    set model [lindex [dict get $read devices $name] 4]
+    set sign [expr {[polarity $model] eq "n" ? 1.0 : -1.0}]
+    set vs [dict get $voltages $source]
+    list [fs::tables::load [fs::tables::path $kit $model $corner]] [lindex [dict get $read devices $name] 6] \
+        [expr {$sign * ([dict get $voltages $gate] - $vs)}] [expr {$sign * ([dict get $voltages $drain] - $vs)}] \
+        [expr {$sign * ($vs - [dict get $voltages $bulk])}]
+}
+
 # GATE CAPACITANCES
 # Each device's tabled C_gg at the solved point lies between its gate and its
 # source, or half to each side of the channel where the device sits in the
 # triode grid.
 proc fs::fvf::capacitors {circuit read corner x} {
-    variable kit
     set voltages [fs::solve::voltages $circuit 0.0 $x]
     set capacitors {}
     dict for {name device} [dict get $read devices] {
-        lassign [dict get $circuit devices $name] drain gate source w - bulk
-        set model [lindex $device 4]
-        set l [lindex $device 6]
-        set handle [fs::tables::load [fs::tables::path $kit $model $corner]]
-        set sign [expr {[polarity $model] eq "n" ? 1.0 : -1.0}]
-        set vs [dict get $voltages $source]
-        set vgs [expr {$sign * ([dict get $voltages $gate] - $vs)}]
-        set vds [expr {$sign * ([dict get $voltages $drain] - $vs)}]
-        set vsb [expr {$sign * ($vs - [dict get $voltages $bulk])}]
-        set farads [expr {$w * [dict get [fs::tables::lookup $handle $l $vgs $vds $vsb] cgg]}]
-        if {[fs::tables::region $handle $l $vgs $vds $vsb] eq "t"} {
+        lassign [dict get $circuit devices $name] drain gate source w
+        set bias [frame $read $circuit $name $corner $voltages]
+        set farads [expr {$w * [dict get [fs::tables::lookup {*}$bias] cgg]}]
+        if {[fs::tables::region {*}$bias] eq "t"} {
             lappend capacitors [list $gate $source [expr {$farads / 2.0}]] [list $gate $drain [expr {$farads / 2.0}]]
         } else {
             lappend capacitors [list $gate $source $farads]
@@ -277,23 +282,13 @@ proc fs::fvf::offset {read circuit x gm} {
 # V_DS - 2 / (gm/ID) of every device outside the triode grid at input dV, with
 # voltages and currents in each device's own frame
 proc fs::fvf::margins {read circuit x corner dv} {
-    variable kit
     set solved [fs::solve::stamped $circuit $dv $x]
     set voltages [fs::solve::voltages $circuit $dv $solved]
     set margins [dict create]
     dict for {name device} [dict get $read devices] {
-        lassign [dict get $circuit devices $name] drain gate source - - bulk
-        set model [lindex $device 4]
-        set l [lindex $device 6]
-        set handle [fs::tables::load [fs::tables::path $kit $model $corner]]
-        set sign [expr {[polarity $model] eq "n" ? 1.0 : -1.0}]
-        set vs [dict get $voltages $source]
-        set vgs [expr {$sign * ([dict get $voltages $gate] - $vs)}]
-        set vds [expr {$sign * ([dict get $voltages $drain] - $vs)}]
-        set vsb [expr {$sign * ($vs - [dict get $voltages $bulk])}]
-        if {[fs::tables::region $handle $l $vgs $vds $vsb] eq "t"} continue
-        set gm_id [dict get [fs::tables::lookup $handle $l $vgs $vds $vsb] gm_id]
-        dict set margins $name [expr {$vds - 2.0 / $gm_id}]
+        set bias [frame $read $circuit $name $corner $voltages]
+        if {[fs::tables::region {*}$bias] eq "t"} continue
+        dict set margins $name [expr {[lindex $bias 3] - 2.0 / [dict get [fs::tables::lookup {*}$bias] gm_id]}]
     }
     return $margins
 }

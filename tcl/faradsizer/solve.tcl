@@ -85,9 +85,7 @@ proc fs::solve::point {circuit dv {guess {}}} {
     variable iterations_most
     variable residual_most
     variable residual_aim
-    variable step_most
     variable delta
-    variable halvings_most
     set nodes [dict keys [dict get $circuit unknowns]]
     set count [llength $nodes]
     set x [expr {[llength $guess] ? $guess : [dict values [dict get $circuit unknowns]]}]
@@ -124,27 +122,18 @@ proc fs::solve::point {circuit dv {guess {}}} {
         }
 
         # DAMPING
-        set longest [largest $step]
-        set factor [expr {$longest > $step_most ? $step_most / $longest : 1.0}]
-        set accepted 0
-        for {set halving 0} {$halving < $halvings_most} {incr halving} {
-            set trial {}
-            foreach value $x change $step {
-                lappend trial [expr {$value + $factor * $change}]
-            }
-            if {[catch {residuals $circuit [voltages $circuit $dv $trial]} tried]} {
-                set outside $tried
-            } elseif {[largest $tried] < $norm} {
-                set accepted 1
-                break
-            }
-            set factor [expr {$factor / 2.0}]
+        set evaluate [list apply {{circuit dv trial} {
+            list [fs::solve::residuals $circuit [fs::solve::voltages $circuit $dv $trial]]
+        }} $circuit $dv]
+        lassign [damped $x $step $norm $evaluate] accepted trial tried left
+        if {$left ne ""} {
+            set outside $left
         }
         if {!$accepted} {
             break
         }
         set x $trial
-        set r $tried
+        set r [lindex $tried 0]
         set norm [largest $r]
     }
     if {$norm > $residual_most} {
@@ -157,6 +146,28 @@ proc fs::solve::point {circuit dv {guess {}}} {
             ($iteration run): [format %.3g [expr {$norm * 1e9}]] nA left at node $worst$why"
     }
     return $x
+}
+
+# The Newton step from X cut to at most step_most and halved until the residual
+# falls below NORM; EVALUATE takes the unknowns and returns a list whose first
+# element is the residual, and a trial that leaves the tables counts as worse.
+# Returns {accepted trial evaluated outside}, outside being the last such error.
+proc fs::solve::damped {x step norm evaluate} {
+    variable step_most
+    variable halvings_most
+    set longest [largest $step]
+    set factor [expr {$longest > $step_most ? $step_most / $longest : 1.0}]
+    set outside ""
+    for {set halving 0} {$halving < $halvings_most} {incr halving} {
+        set trial [lmap value $x change $step {expr {$value + $factor * $change}}]
+        if {[catch {{*}$evaluate $trial} tried]} {
+            set outside $tried
+        } elseif {[largest [lindex $tried 0]] < $norm} {
+            return [list 1 $trial $tried $outside]
+        }
+        set factor [expr {$factor / 2.0}]
+    }
+    return [list 0 {} {} $outside]
 }
 
 proc fs::solve::output {circuit voltages} {
@@ -371,16 +382,13 @@ proc fs::solve::stamped {circuit dv guess {scale 0.0} {history {}}} {
     variable transient_most
     variable residual_most
     variable residual_aim
-    variable step_most
-    variable halvings_most
     set index [index_of $circuit]
     set count [dict size $index]
     if {![llength $history]} {
         set history [lrepeat $count 0.0]
     }
     set farads [expr {$scale != 0.0 ? [capacitance $circuit $index] : {}}]
-    set evaluate {{x} {
-        upvar 1 circuit circuit dv dv index index scale scale history history farads farads
+    set evaluate [list apply {{circuit dv index scale history farads x} {
         set voltages [fs::solve::voltages $circuit $dv $x]
         lassign [fs::solve::system $circuit $voltages $index] r matrix
         if {$scale != 0.0} {
@@ -391,9 +399,9 @@ proc fs::solve::stamped {circuit dv guess {scale 0.0} {history {}}} {
             }]
         }
         list $r $matrix
-    }}
+    }} $circuit $dv $index $scale $history $farads]
     set x [expr {[llength $guess] ? $guess : [dict values [dict get $circuit unknowns]]}]
-    if {[catch {apply $evaluate $x} found]} {
+    if {[catch {{*}$evaluate $x} found]} {
         error "no solution at dV [format %.4g $dv] V: the first guess lies outside the tables ($found)"
     }
     lassign $found r matrix
@@ -403,18 +411,9 @@ proc fs::solve::stamped {circuit dv guess {scale 0.0} {history {}}} {
         if {[catch {fs::fit::solve $augmented} step]} {
             error "no solution at dV [format %.4g $dv] V: singular Jacobian at iteration [expr {$iteration + 1}]"
         }
-        set longest [largest $step]
-        set factor [expr {$longest > $step_most ? $step_most / $longest : 1.0}]
-        set accepted 0
-        for {set halving 0} {$halving < $halvings_most} {incr halving} {
-            set trial [lmap value $x change $step {expr {$value + $factor * $change}}]
-            if {[catch {apply $evaluate $trial} tried]} {
-                set outside $tried
-            } elseif {[largest [lindex $tried 0]] < $norm} {
-                set accepted 1
-                break
-            }
-            set factor [expr {$factor / 2.0}]
+        lassign [damped $x $step $norm $evaluate] accepted trial tried left
+        if {$left ne ""} {
+            set outside $left
         }
         if {!$accepted} {
             break
