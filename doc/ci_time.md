@@ -131,6 +131,29 @@ The fault run executes the scoped command on a clean and on a patched copy, so t
 
 With the patch, KLU at a pivot ratio of 0.01 did not run core_hd3 to the end at tt. The transient stopped at 12.48 us with "Timestep too small" at node xdut.vss__label7xt108, the deck went on to its FFT over the partial window and printed hd3_db = -6.24818 and fundamental_ua = 2.94662, and ngspice then printed "Error: incomplete or empty netlist". The cross-check reported both error lines, fundamental_ua 70.5 % apart and hd3_db 53.5 dB apart. The same patched deck, run by `signoff sim signoff/ota_degen.toml core_hd3 --corner ss,ff` beside the clean one, ran to the end at ss and ff and read -57.4484 and -59.4458 dB, against -57.3897 and -59.4318 dB from the clean deck, so there it stays within the 0.3 dB that the cross-check allows. The -6.2 dB of the earlier probe above matches the figure of this aborted transient.
 
+## The drawn stage in make test
+
+The fvf solve of the drawn stage and its compare came with tests/fvf.test, and the nine tables with more .op points in tests/tables.test. At 14dccec `.ci/run` on two cores took about 21.5 minutes (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone beside ../shared, 2026-12-26): make test 868 s (529 passed, 0 failed), make build 34 s, make crosscheck 43 s, and signoff run from 945 s into the run, with its spec check at 213 s and its three faults at 120 s.
+
+Each test file alone on two cores, one after another with `taskset -c 4,5` (tests/fvf.test on `taskset -c 6,7` beside them) at 4b08cbb on 2026-12-26, with other work on the machine:
+
+| file | wall (s) |
+|---|---|
+| fvf.test | 356 |
+| compare.test | 241 |
+| thick_oxide.test | 78 |
+| pass2.test | 75 |
+| offset_methods.test | 62 |
+| notch.test | 44 |
+| tables.test | 42 |
+| core_tune.test | 39 |
+| chapter.test | 37 |
+| core_methods.test, hd3_form.test | 27 each |
+| stage.test | 16 |
+| the other twelve | 45 together |
+
+Most of fvf.test is `fvf-compare-drawn`, which runs core_gm, core_hd3 and 40 mismatch samples at tt, ss and ff on the schematic (126 ngspice runs, 137 s with four workers in the stage's own timing run) beside the fvf solve, about 5 s a corner. make test now takes about 14.5 minutes on two cores, well past the plan's 6 minutes for installs, make test and make build together.
+
 ## Projection for release 1
 
 The block's locked rows, its three faults and the stage's remaining rows, counted in runs on a netlist three times the stage's. The seconds a run were measured in one-thread runs of the new decks (one-off probes whose scripts are not kept) on a stand-in made of three extracted stages in one cell (6133 equations), at tt on 2026-12-25, except where the last column says otherwise. A bench of the block without a gate search is counted at the tuned bench's time.
@@ -153,7 +176,9 @@ The block's locked rows, its three faults and the stage's remaining rows, counte
 | drc, lvs, pex | | | 27 | three times today's 9 s |
 | signoff run, on two cores | | | 1550 (25.8 min) | CPU s over two |
 
-With make test at twice today's 193 s for the block's own tests, make build at 30 s and two minutes of installs on a fresh machine, release 1 comes to about 35 minutes on two cores, against the target of 40 and the limit of 60. The mismatch samples are half of it and the spur bench a quarter. The spur's transient is the least certain line: its step count depends on how ngspice follows the counter's edges, and it has no short form yet.
+With make test at twice the 193 s of 2072f4b for the block's own tests, make build at 30 s and two minutes of installs on a fresh machine, release 1 came to about 35 minutes on two cores when this projection was made, against the target of 40 and the limit of 60. The mismatch samples are half of it and the spur bench a quarter. The spur's transient is the least certain line: its step count depends on how ngspice follows the counter's edges, and it has no short form yet.
+
+make test has since grown to 868 s on two cores at 14dccec, the sizer's compares (compare.test and fvf.test) taking about two thirds of it. Counted from there, with three more minutes of the block's own tests, the cross-check's 43 s and signoff run's 25.8 minutes, release 1 comes to about 47 minutes on two cores: past the target of 40, inside the limit of 60. The compares' ngspice runs on the schematic are the first place to look, for example the 80 mismatch samples at ss and ff that fvf.test's compare prints beside tt.
 
 ## Targets
 
@@ -163,9 +188,9 @@ With make test at twice today's 193 s for the block's own tests, make build at 3
 | short form within 0.3 dB of the long form (schematic tt, ss, ff; extracted tt, ss) | 0.0195 dB at most | met |
 | numerical floor below -100 dB | -142.7 dB | met |
 | one-deck offset within 0.05 mV and PSRR within 0.1 dB of two decks, five samples | equal to every printed digit | met |
-| `.ci/run` at most 25 minutes on two cores | 6.6 min | met |
-| `signoff run` at most 18 minutes of it | 3.4 min | met |
-| projection for release 1 at most 40 minutes | about 35 min | met, as a projection |
+| `.ci/run` at most 25 minutes on two cores | 21.5 min at 14dccec (6.6 min at 2072f4b) | met |
+| `signoff run` at most 18 minutes of it | 5.7 min at 14dccec (3.4 min at 2072f4b) | met |
+| projection for release 1 at most 40 minutes | about 47 min from 14dccec (35 min from 2072f4b) | missed, as a projection |
 
 ## Not run
 
