@@ -277,6 +277,11 @@ test fvf-dc-against-1khz {HD3 of the DC solve within 20 % of the bench at 1 kHz 
     set far
 } -result {}
 
+test fvf-compare-options {-stage on another topology, an unknown stage and an unknown option are refused before any run} -body {
+    list [failure {fs::compare ota basic -stage fvf}] [failure {fs::compare ota degen -stage both}] \
+        [failure {fs::compare ota degen -stage fvf -bogus 1}]
+} -result {{fs::compare: -stage is an option of degen only} {fs::compare: -stage 'both' is neither pair nor fvf} {fs::compare ota degen -stage fvf: unknown option '-bogus' (known: -netlist, -dir, -jobs, -samples, -seed)}}
+
 # The whole compare, printed into build/tests/fvf/compare.txt
 test fvf-compare-drawn {fs::compare ota degen -stage fvf: no miss at tt} -body {
     set fh [open [file join $work compare.txt] w]

@@ -81,7 +81,7 @@ proc fs::compare {what args} {
         error "fs::compare: ota TOPOLOGY ?-dir DIR? ?-frequency F? ?-jobs N? or chapter"
     }
     set args [lassign $args topology]
-    if {[dict exists $args -stage] && [llength $args] % 2 == 0} {
+    if {[llength $args] % 2 == 0 && [dict exists $args -stage]} {
         if {$topology ne "degen"} {
             error "fs::compare: -stage is an option of degen only"
         }
