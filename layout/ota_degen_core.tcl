@@ -515,7 +515,7 @@ proc array_summary {array} {
     if {[dict exists $array mirror]} {
         set line "[join $names { }]: [dict get $array model] W [dict get $array w] L [dict get $array l]\
             nf 2 and [expr {$fingers - 2}], one array, [lindex $names 0] at both ends"
-        if {abs([dict get $array w] - 2.0) > 1e-6} {append line " (finger width is not the tabled 2 um)"}
+        append line [width_note [dict get $array model] [dict get $array w]]
         return $line
     }
     set each [expr {$fingers / [llength $names]}]
@@ -531,8 +531,17 @@ proc array_summary {array} {
 
 proc size_summary {names model w l fingers how} {
     set line "[join $names { }]: $model W $w L $l nf $fingers each, $how"
-    if {abs($w - 2.0) > 1e-6} {append line " (finger width is not the tabled 2 um)"}
+    append line [width_note $model $w]
     return $line
+}
+
+# The sizer's tables are swept at one finger width a model (tables/sky130/sweep.tcl)
+proc width_note {model w} {
+    set tabled [expr {[string match *nfet_03v3_nvt $model] ? 1.8 : 2.0}]
+    if {abs($w - $tabled) > 1e-6} {
+        return " (finger width is not the tabled [format %g $tabled] um)"
+    }
+    return ""
 }
 
 # Via stacks every 2 um from a metal 1 tap to the metal 3 rail over it

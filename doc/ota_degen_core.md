@@ -139,7 +139,7 @@ idd at the nine points is 36.8 to 37.2 uA, 43.7 uA at ss_rlow and 32.2 to 32.4 u
 
 ## Layout
 
-layout/ota_degen_core.tcl reads the cell's netlist and draws it in Magic with the kit's device generators. The follower pair is a common-centroid array (ABBA over BAAB) with a dummy at each end of each row, inside a p-tap guard ring on vss, now 20 fingers a slot. M2 and M3 of each side are one array of 8 fingers with M2's two fingers at its ends and M3's six between them, so both centroids fall at the middle of the array; the two sides' arrays are translated copies, not mirror images, so a gradient moves both sides' ratios alike. The four degeneration devices are one diffusion of four fingers with strips s1a, da, mid, db and s1b, so the two halves are mirror images about mid and the inner nodes need no wiring. The generator finds such a series string in the netlist (three or more single-finger devices of one size and gate joined by nets that nothing else touches) and places it at the far end of the nfet row. It is drawn by the kit's own Magic generator for nfet_03v3_nvt, which keeps the 1.8 V contact and poly extension sizes, and it sits on a thick-oxide substrate tap of its own, so that the thick-oxide region grown round the tap merges with the one round the device and covers the gate poly out to its contacts. The thin-oxide tap of the rest of the row stops 0.8 um short of it, which keeps the 0.18 um that the kit's rules ask between thick oxide and thin diffusion or tap. The follower sources and the loads are each one interdigitated array with the drains alternating, and the pfet row now ends over the nfet row instead of starting at it. The generator prints a drawn area of 3383.4 um2 (`make layout`, 2026-12-25) (3849.7 um2 with the nfet_01v8_lvt degeneration), and signoff's figure ota_degen_core.area_um2 is 3387.1 um2, because the thick-oxide region that Magic grows reaches 0.02 um past the vss rail. The block has 20,000 um2. Finger widths of 2.2 um on M2 and M3 and of 1.8 um on the degeneration are flagged by the generator as not the tabled 2 um.
+layout/ota_degen_core.tcl reads the cell's netlist and draws it in Magic with the kit's device generators. The follower pair is a common-centroid array (ABBA over BAAB) with a dummy at each end of each row, inside a p-tap guard ring on vss, now 20 fingers a slot. M2 and M3 of each side are one array of 8 fingers with M2's two fingers at its ends and M3's six between them, so both centroids fall at the middle of the array; the two sides' arrays are translated copies, not mirror images, so a gradient moves both sides' ratios alike. The four degeneration devices are one diffusion of four fingers with strips s1a, da, mid, db and s1b, so the two halves are mirror images about mid and the inner nodes need no wiring. The generator finds such a series string in the netlist (three or more single-finger devices of one size and gate joined by nets that nothing else touches) and places it at the far end of the nfet row. It is drawn by the kit's own Magic generator for nfet_03v3_nvt, which keeps the 1.8 V contact and poly extension sizes, and it sits on a thick-oxide substrate tap of its own, so that the thick-oxide region grown round the tap merges with the one round the device and covers the gate poly out to its contacts. The thin-oxide tap of the rest of the row stops 0.8 um short of it, which keeps the 0.18 um that the kit's rules ask between thick oxide and thin diffusion or tap. The follower sources and the loads are each one interdigitated array with the drains alternating, and the pfet row now ends over the nfet row instead of starting at it. The generator prints a drawn area of 3383.4 um2 (`make layout`, 2026-12-25) (3849.7 um2 with the nfet_01v8_lvt degeneration), and signoff's figure ota_degen_core.area_um2 is 3387.1 um2, because the thick-oxide region that Magic grows reaches 0.02 um past the vss rail. The block has 20,000 um2. Finger widths of 2.2 um on M2 and M3 are flagged by the generator as not the tabled 2 um. The degeneration's 1.8 um is the width at which the sizer's nfet_03v3_nvt table is swept, and is not flagged (`make layout` at b756d8f, 2026-12-26).
 
 checks/guard_ring.py finds the follower pair by the gates on inp and inn and passes with all 160 gates inside the ring (`make guard` on 2026-12-25). checks/original.py found no kit cell equal to the cell (`make original` on 2026-12-25). checks/thick_oxide.py runs the kit's full KLayout deck, sky130A.lydrc, with its FEOL rules on and finds none of its 32 thick-oxide rules broken (`make thick` on 2026-12-25). It stands in because signoff's drc leaves those rules out (layout:thick_oxide in signoff/pending). `signoff run` passes drc, lvs and pex on the cell and catches the planted guard_ring_removed fault.
 
