@@ -133,7 +133,15 @@ With the patch, KLU at a pivot ratio of 0.01 did not run core_hd3 to the end at 
 
 ## The drawn stage in make test
 
-The fvf solve of the drawn stage and its compare came with tests/fvf.test, and the nine tables with more .op points in tests/tables.test. At 14dccec `.ci/run` on two cores took about 21.5 minutes (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone beside ../shared, 2026-12-26): make test 868 s (529 passed, 0 failed), make build 34 s, make crosscheck 43 s, and signoff run from 945 s into the run, with its spec check at 213 s and its three faults at 120 s.
+The fvf solve of the drawn stage and its compare came with tests/fvf.test, and the nine tables with more .op points in tests/tables.test. At 14dccec `.ci/run` on two cores took about 21.5 minutes (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone beside ../shared, 2026-12-26): make test 868 s (529 passed, 0 failed), make build 34 s, make crosscheck 43 s, and signoff run from 945 s into the run, with its spec check at 213 s and its three faults at 120 s. The same command at b756d8f, which added one option test and a refactor of the Newton line search, took 2084 s (34.7 minutes) half an hour later: make test 1327 s (530 passed), make build 48 s, make crosscheck 98 s, signoff run from 1473 s, its spec check 441 s and its faults 168 s. The spec check and the cross-check run benches that neither commit touched, and they took twice as long as before, so the machine itself was slower during that run. We take the two runs as the spread of this machine, not as a cost of the refactor.
+
+| step | 14dccec (s) | b756d8f (s) |
+|---|---|---|
+| make test | 868 | 1327 |
+| make build | 34 | 48 |
+| make crosscheck | 43 | 98 |
+| signoff run | about 345 | about 611 |
+| total | about 1290 | 2084 |
 
 Each test file alone on two cores, one after another with `taskset -c 4,5` (tests/fvf.test on `taskset -c 6,7` beside them) at 4b08cbb on 2026-12-26, with other work on the machine:
 
@@ -152,7 +160,7 @@ Each test file alone on two cores, one after another with `taskset -c 4,5` (test
 | stage.test | 16 |
 | the other twelve | 45 together |
 
-Most of fvf.test is `fvf-compare-drawn`, which runs core_gm, core_hd3 and 40 mismatch samples at tt, ss and ff on the schematic (126 ngspice runs, 137 s with four workers in the stage's own timing run) beside the fvf solve, about 5 s a corner. make test now takes about 14.5 minutes on two cores, well past the plan's 6 minutes for installs, make test and make build together.
+Most of fvf.test is `fvf-compare-drawn`, which runs core_gm, core_hd3 and 40 mismatch samples at tt, ss and ff on the schematic (126 ngspice runs, 137 s with four workers in the stage's own timing run) beside the fvf solve, about 5 s a corner. make test now takes 14.5 to 22 minutes on two cores, well past the plan's 6 minutes for installs, make test and make build together.
 
 ## Projection for release 1
 
@@ -178,7 +186,7 @@ The block's locked rows, its three faults and the stage's remaining rows, counte
 
 With make test at twice the 193 s of 2072f4b for the block's own tests, make build at 30 s and two minutes of installs on a fresh machine, release 1 came to about 35 minutes on two cores when this projection was made, against the target of 40 and the limit of 60. The mismatch samples are half of it and the spur bench a quarter. The spur's transient is the least certain line: its step count depends on how ngspice follows the counter's edges, and it has no short form yet.
 
-make test has since grown to 868 s on two cores at 14dccec, the sizer's compares (compare.test and fvf.test) taking about two thirds of it. Counted from there, with three more minutes of the block's own tests, the cross-check's 43 s and signoff run's 25.8 minutes, release 1 comes to about 47 minutes on two cores: past the target of 40, inside the limit of 60. The compares' ngspice runs on the schematic are the first place to look, for example the 80 mismatch samples at ss and ff that fvf.test's compare prints beside tt.
+make test has since grown to 868 s on two cores at 14dccec, the sizer's compares (compare.test and fvf.test) taking about two thirds of it. Counted from there, with three more minutes of the block's own tests, the cross-check's 43 s and signoff run's 25.8 minutes, release 1 comes to about 47 minutes on two cores: past the target of 40, inside the limit of 60. On the slower run at b756d8f the same count reaches the limit, since every step there took 1.5 to 2.3 times as long. The compares' ngspice runs on the schematic are the first place to look, for example the 80 mismatch samples at ss and ff that fvf.test's compare prints beside tt.
 
 ## Targets
 
@@ -188,8 +196,8 @@ make test has since grown to 868 s on two cores at 14dccec, the sizer's compares
 | short form within 0.3 dB of the long form (schematic tt, ss, ff; extracted tt, ss) | 0.0195 dB at most | met |
 | numerical floor below -100 dB | -142.7 dB | met |
 | one-deck offset within 0.05 mV and PSRR within 0.1 dB of two decks, five samples | equal to every printed digit | met |
-| `.ci/run` at most 25 minutes on two cores | 21.5 min at 14dccec (6.6 min at 2072f4b) | met |
-| `signoff run` at most 18 minutes of it | 5.7 min at 14dccec (3.4 min at 2072f4b) | met |
+| `.ci/run` at most 25 minutes on two cores | 21.5 min at 14dccec, 34.7 min at b756d8f on a slower machine (6.6 min at 2072f4b) | missed on the slower run |
+| `signoff run` at most 18 minutes of it | 5.7 min at 14dccec, 10.2 min at b756d8f (3.4 min at 2072f4b) | met |
 | projection for release 1 at most 40 minutes | about 47 min from 14dccec (35 min from 2072f4b) | missed, as a projection |
 
 ## Not run
