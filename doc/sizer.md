@@ -350,7 +350,7 @@ A row past its limit at tt is a miss, listed under the table and in the result's
 | supply current (uA) | 37.08 / 37.08 (-0.0 %) | 37.14 / 37.18 (+0.1 %) | 36.97 / 36.94 (-0.1 %) |
 | offset sigma (mV) | 1.279 / 1.365 (+6.8 %) | 1.132 / 1.220 (+7.8 %) | 1.478 / 1.566 (+6.0 %) |
 
-No row misses at tt, and none is beyond its limit at ss or ff. The solve reads HD3 about 1 dB better than the bench at every corner and the offset sigma 6 to 8 % low. As a second method for the DC path, `fvf-dc-against-1khz` holds the DC solve's HD3 to core_hd3 slowed to 1 kHz: -73.14 against -73.70 dB at tt (-6.2 %), -73.99 against -74.03 dB at ss (-0.4 %) and -65.14 against -63.85 dB at ff (+16.0 %), each within 20 %. `fvf-headroom-ngspice` holds each device's V_DS - 2 I_D / gm at the peak at tt to ngspice's own operating point (tests/cases/fvf/headroom.sp) within 5 mV.
+No row misses at tt, and none is beyond its limit at ss or ff. The solve reads HD3 about 1 dB better than the bench at every corner and the offset sigma 6 to 8 % low. In probes of the fvf solve at 096f6ef (2026-12-26, not kept), the d1 capacitances scaled to ngspice's own C_gg of M2 and M3 (80.5 and 240 fF at tt, against the tables' 86 and 254 fF at 2 um fingers) moved HD3 0.2 to 0.5 dB further from the bench, 93 fF of source junctions on each s1 moved it by 0.02 dB, and 1.2 times the d1 capacitances gave -62.7 dB at tt. The gap is therefore not in the size of the capacitances. The likeliest cause is that C_gg is held at its quiescent value while d1 swings by about 75 mV, since the solve has no nonlinear charge. As a second method for the DC path, `fvf-dc-against-1khz` holds the DC solve's HD3 to core_hd3 slowed to 1 kHz: -73.14 against -73.70 dB at tt (-6.2 %), -73.99 against -74.03 dB at ss (-0.4 %) and -65.14 against -63.85 dB at ff (+16.0 %), each within 20 %. `fvf-headroom-ngspice` holds each device's V_DS - 2 I_D / gm at the peak at tt to ngspice's own operating point (tests/cases/fvf/headroom.sp) within 5 mV.
 
 The simulated side is `fs::stage::simulate`, which can also be run alone. It runs core_gm, core_hd3 and mismatch_core on the netlist through fs::ngspice, and `fs::stage::report` prints them as a table with one column a corner:
 
