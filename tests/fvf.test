@@ -207,6 +207,13 @@ test fvf-tune-out-of-reach {a Gm the string cannot reach up to the supply is an 
     set fs::fvf::target 100e-6
 } -match glob -result "Gm stays below 1 mS up to vdeg * V*"
 
+test fvf-tune-out-of-reach-low {a Gm the string passes even at the benches' lowest gate is an error} -body {
+    set fs::fvf::target 1e-6
+    failure {fs::fvf::tune [fs::fvf::circuit [fs::fvf::read $stage] tt 0.9] 100e3}
+} -cleanup {
+    set fs::fvf::target 100e-6
+} -match glob -result "Gm stays above 1 uS down to vdeg * V*"
+
 # LIMITS OF THE COMPARE
 test fvf-limits-vdeg {20 mV apart in either sense: 19.9 mV holds, 20.1 mV misses} -body {
     set limit [dict get $fs::predicted::stage_limits "vdeg V"]

@@ -129,6 +129,11 @@ test pass2-untabled-length {an L between the tabled ones is refused by pass 2} -
     quiet -topology basic -gm 100u -ibias 20u -lmin 1.2
 } -returnCodes error -result {-lmin 1.2: pass 2 has tables at L 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 um only}
 
+# L 3.55 um is in the nfet's saturation grid alone, and the degeneration reads the triode grid
+test pass2-length-every-grid {an L of one grid alone is refused, and the lengths named are those of every grid} -body {
+    quiet -topology basic -gm 100u -ibias 20u -lmin 3.55
+} -returnCodes error -result {-lmin 3.55: pass 2 has tables at L 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 um only}
+
 test pass2-passes-garbled {-passes takes 1 or 2} -body {
     quiet -topology basic -gm 100u -passes 3
 } -returnCodes error -result {-passes 3: 1 (square law only) or 2 (square law, then the tables)}

@@ -248,7 +248,7 @@ From `fvf-compare-drawn` and `fvf-dc-against-1khz` in tests/fvf.test at 69495e2 
 | HD3 at DC (dB) | -73.1 | -74.0 | -65.1 |
 | offset sigma (mV) | 1.279 | 1.132 | 1.478 |
 
-The least headroom is 43 mV, M2's at ss at the trough of its side, then 109 mV of the followers at ss. The fvf solve takes about 4 s a corner.
+In the same run the least headroom is 43 mV, M2's at ss at the trough of its side, then 109 mV of the followers at ss. The fvf solve took 4.0 to 4.9 s a corner in a timing script at 4b08cbb (2026-12-26, not kept).
 
 ## Predicted against simulated
 
