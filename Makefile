@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE_GDS := build/ota_degen_core/ota_degen_core.gds
 STUDY := plain fvf reuse
 
-.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long crosscheck compare notch chapter stage clean
+.PHONY: all build deps layout guard original thick core shares test signoff study tuning squarelaw tables hd3long crosscheck compare notch chapter stage readme clean
 
 all: build signoff
 
@@ -17,7 +17,9 @@ TABLES := $(foreach device,nfet_01v8 pfet_01v8 nfet_03v3_nvt,$(foreach corner,tt
 SHORT_KLU := core_gm core_hd3 core_tune mismatch_core
 SPARSE := $(SHORT_KLU:%=build/sparse/%_sparse.sp)
 
-build: deps layout build/tables/sky130/squarelaw.csv $(TABLES) $(HD3_LONG) $(SPARSE)
+SIZED := build/sized/ota_degen/ota_degen_core.spice
+
+build: deps layout build/tables/sky130/squarelaw.csv $(TABLES) $(HD3_LONG) $(SPARSE) $(SIZED)
 
 deps:
 	@tools/deps
@@ -28,6 +30,14 @@ $(CORE_GDS): designs/ota_degen/ota_degen_core.spice layout/ota_degen_core.tcl la
 	@mkdir -p $(@D)
 	$(MAGIC) layout/ota_degen_core.tcl </dev/null > build/ota_degen_core/magic.log 2>&1 || { tail -n 30 build/ota_degen_core/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# The stage's netlist as fs::size writes it for the user's request, which signoff's
+# rebuilt check holds the committed designs/ota_degen/ota_degen_core.spice to
+$(SIZED): designs/ota_degen/size.tcl $(wildcard tcl/faradsizer/*.tcl) $(wildcard tables/sky130/*.csv)
+	@mkdir -p build/sized
+	tclsh designs/ota_degen/size.tcl -out build/sized > build/sized/size.txt 2>&1 || { tail -n 30 build/sized/size.txt; exit 1; }
+	@tail -n 1 build/sized/size.txt
+	@test -s $@ || { echo "sized: $@ was not written"; exit 1; }
 
 guard: $(CORE_GDS)
 	$(PYTHON_EXE) checks/guard_ring.py $(CORE_GDS) --cell ota_degen_core
@@ -82,6 +92,10 @@ chapter:
 stage:
 	nice tclsh benches/stage.tcl build/stage/100khz -corners 'tt ss ff' -samples 40 -jobs 4
 	nice tclsh benches/stage.tcl build/stage/1khz -corners 'tt ss ff' -samples 0 -jobs 4 -frequency 1k
+
+# The README's example commands as written, in one tclsh session and in two
+readme:
+	nice tclsh benches/readme.tcl
 
 test: deps layout $(HD3_LONG)
 	tclsh tests/all.tcl

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), the review of the block step around the drawn input stage adds five more (DR-11 to DR-15), the review of the block around the re-sized stage adds four (DR-16 to DR-19), and the review of the sizer's form for the drawn stage, the crossed notch check and the solver cross-check adds seven (DR-20 to DR-26), of which this table holds DR-20, DR-21 and DR-23 to DR-26 so far (DR-22 comes with the fvf form's sizing rules). Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
+The design review of the plan has ten findings (DR-1 to DR-10), the second review of the plan adds four cases (R2-1 to R2-4), the review of the block step around the drawn input stage adds five more (DR-11 to DR-15), the review of the block around the re-sized stage adds four (DR-16 to DR-19), and the review of the sizer's form for the drawn stage, the crossed notch check and the solver cross-check adds seven (DR-20 to DR-26), all of which this table holds. Each row names the case, the test or run that covers it, or the part of the plan that will, and its state. A state of *covered* means that the named test or run exists and runs in CI or in the named study; *open* means that the part is not built yet, and the case stands in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +110,10 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
    * - DR-21
      - A solver setting can misread an extracted figure, and nothing in CI held the KLU benches to another solver.
      - ``make crosscheck`` in .ci/run, after ``make build``: core_gm, core_hd3, core_tune and two samples of mismatch_core run once at tt on the extracted netlist with KLU and again in their Sparse forms, which make build writes without the ``.option klu`` line and checks to differ by that line alone. benches/crosscheck.tcl holds every figure to its limit (HD3 0.3 dB, Gm 0.1 %, gate voltages 1 mV, vos 0.05 mV, psrr 0.5 dB, and the others in doc/ci_time.md), fails on an error line, a missing, unknown or garbled figure, a missing form or a log that names the other solver, and is tested on written run folders in tests/crosscheck.test. The planted tests/faults/klu_pivot_0p01.patch and its [[fault]] entry run the cross-check scoped to core_hd3, which signoff counts caught. On today's layout the patched KLU transient at tt stops at 12.48 us with "Timestep too small" and the deck reads -6.25 dB from the partial window, so the error line shows too; at ss and ff the same patch runs to the end within 0.06 dB of the clean deck. The case of a silent misread was therefore not reproduced here.
+     - covered
+   * - DR-22
+     - The fvf rules do not determine the drawn stage: its lengths were untabled, string counts of 2, 4 and 6 all meet the room, sizing areas to the 7 mV offset share would shrink every device to 0.40 of drawn, the I_B rule gave only a bound and k had no rule.
+     - Every L, k, the string's count and L, and each gm/ID are options of ``fs::size`` with the drawn stage's values as defaults and their reasons in doc/sizer.md; the tool sizes I_B (1.38 Gm v_pk / k, whose margin leaves M2 about 4 % of I_B at the top of the code's span) and every width from its current and gm/ID on the tables, in whole fingers, and the string's fingers for the tuning room; the offset is a check against 7 mV at 3 sigma. ``fvfsize-drawn-current`` and ``fvfsize-drawn-widths`` in tests/fvfsize.test hold the user's command to the stage as drawn (tests/cases/fvfsize/drawn.spice): I_B 4.6 uA against 4.6, every width within 20 % or at its finger count. M2 and M3 came back in 2 um fingers (4 and 12 um against 4.4 and 13.2 um in 2.2 um fingers), so the cell was re-sized to the tool's output, which still meets every stage row in ``signoff run``. ``fs::size`` writes designs/ota_degen/ota_degen_core.spice, and signoff's rebuilt check holds it to the copy that ``make build`` sizes.
      - covered
    * - DR-23
      - A DC half-circuit solve misses the drawn stage's HD3: holding the string's midpoint moved the DC HD3 by 8.3 dB at tt, and at 100 kHz the follower loop's gain falls with the 340 fF of M2's and M3's gates on d1, so even an exact DC solve misses the 100 kHz bench by 10 to 13 dB.

@@ -7,6 +7,8 @@ set cases [file join $root tests cases compare]
 set work [file join $root build tests compare]
 file delete -force $work
 file mkdir $work
+set fs::store::sizes [file join $work kept]
+set fs::store::netlists [file join $work designs]
 set requests [fs::simulated::requests [file join $root benches sizer requests.txt]]
 
 # SCRIPT with what it prints to stdout sent to CHANNEL, or dropped; files are still written
@@ -30,7 +32,8 @@ proc quiet {script {channel ""}} {
 
 proc size {topology} {
     global requests
-    return [quiet [list fs::size ota -topology $topology {*}[dict get $requests $topology]]]
+    quiet [list fs::size ota -topology $topology {*}[dict get $requests $topology]]
+    return [fs::design ota $topology]
 }
 
 proc close_to {value expected tolerance} {
@@ -163,18 +166,19 @@ test bad-topology {an unknown topology} -body {
 test bad-unsized {a topology not sized in this session} -body {
     fs::simulated::forget adaptive
     list [catch {fs::bench ota adaptive} a] $a [catch {fs::compare ota adaptive} b] $b
-} -result {1 {ota adaptive is not sized: run fs::size ota -topology adaptive first, with pass 2} 1 {ota adaptive is not sized: run fs::size ota -topology adaptive first, with pass 2}}
+} -result {1 {ota adaptive is not sized: run fs::size ota -topology adaptive first} 1 {ota adaptive is not sized: run fs::size ota -topology adaptive first}}
 
-test bad-size-forgets {a request that fails, or one of pass 1 only, leaves no design from before it} -body {
-    set saved [dict get $fs::simulated::designs basic]
+test bad-size-forgets {a request that fails leaves no design from before it, and one of pass 1 alone is refused by the benches} -body {
+    set saved [fs::design ota basic]
     set failed [catch {quiet {fs::size ota -topology basic -gm 100u -ibias 20u -vin_pk 50m -kit nokit}}]
-    set after_failure [dict exists $fs::simulated::designs basic]
+    set after_failure [file exists [fs::store::path ota_basic]]
     fs::simulated::record $saved
     set sized [catch {quiet {fs::size ota -topology basic -gm 100u -ibias 20u -vin_pk 50m -passes 1}}]
-    set after_pass1 [dict exists $fs::simulated::designs basic]
+    set kept [dict get [fs::design ota basic] pass2]
+    set refused [catch {fs::bench ota basic} message]
     fs::simulated::record $saved
-    list $failed $after_failure $sized $after_pass1
-} -result {1 0 0 0}
+    list $failed $after_failure $sized $kept $refused $message
+} -result {1 0 0 {not run} 1 {ota basic is sized by pass 1 alone: run fs::size ota -topology basic first, with pass 2}}
 
 test bad-block {a block other than ota} -body {
     list [catch {fs::bench filter basic} a] $a
@@ -183,7 +187,7 @@ test bad-block {a block other than ota} -body {
 test bad-nokit {a design of the kit nokit stops before ngspice} -body {
     set design $basic
     dict set design pass2 sizes kit nokit
-    set saved [dict get $fs::simulated::designs basic]
+    set saved [fs::design ota basic]
     fs::simulated::record $design
     set code [catch {fs::compare ota basic -dir [file join $work nokit]} message]
     fs::simulated::record $saved

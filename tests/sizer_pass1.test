@@ -8,17 +8,23 @@ set constants [file join $root tables sky130 squarelaw.csv]
 set nfet sky130_fd_pr__nfet_01v8
 set scratch [file join $root build tests sizer]
 file mkdir $scratch
+set fs::store::sizes [file join $scratch kept]
+set fs::store::netlists [file join $scratch designs]
 
 proc close_to {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# fs::size prints its table; the tests keep only the dict
+# fs::size prints its table; the tests keep only the design it kept
 proc quiet {args} {
     rename ::puts ::puts_saved
-    proc ::puts {args} {}
+    proc ::puts {args} {
+        if {[llength $args] >= 2 && [lindex $args end-1] ni {stdout -nonewline}} {
+            ::puts_saved {*}$args
+        }
+    }
     try {
-        return [fs::size ota {*}$args -passes 1]
+        return [fs::design ota [string range [fs::size ota {*}$args -passes 1] 4 end]]
     } finally {
         rename ::puts {}
         rename ::puts_saved ::puts
@@ -269,7 +275,9 @@ foreach line $requests {
         cd $folder
     } -body {
         set code [catch {quiet {*}$arguments} result]
-        set script "lappend auto_path [list [file join $root tcl]]; package require faradsizer; fs::size ota $arguments"
+        set script "lappend auto_path [list [file join $root tcl]]; package require faradsizer
+            set fs::store::sizes [list $fs::store::sizes]; set fs::store::netlists [list $fs::store::netlists]
+            fs::size ota $arguments"
         set status [catch {exec [info nameofexecutable] << $script} output]
         set written [glob -nocomplain -directory $folder *]
         list $code [string match $message $result] [string first \n $result] $written $status \
@@ -358,6 +366,7 @@ test sizer-suffixes {SPICE suffixes} -body {
 # THE USER'S COMMANDS
 test sizer-user-commands {the user's two commands print both designs of pass 1} -body {
     set script "lappend auto_path [list [file join $root tcl]]; package require faradsizer
+        set fs::store::sizes [list $fs::store::sizes]; set fs::store::netlists [list $fs::store::netlists]
         fs::size ota -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1 -passes 1
         fs::size ota -topology crossed -gm 100u -ratio 2 -passes 1"
     set output [exec [info nameofexecutable] << $script]

@@ -1,35 +1,28 @@
 namespace eval fs::simulated {
     variable frequency 100e3        ;# Hz, the specification's HD3 frequency
-    variable designs [dict create]  ;# topology -> design, as fs::size left it
     variable topologies {basic crossed degen adaptive}
     variable figures {gm_us io_dc_ua offset_mv fundamental_ua hd3_db}
     variable tolerance 0.2          ;# relative error of Gm and of the linear HD3 ratio
 }
 
 # DESIGNS
+# Kept by fs::size under build/designs, so a later tclsh session finds them
 proc fs::simulated::record {design} {
-    variable designs
-    dict set designs [dict get $design topology] $design
+    fs::store::keep ota_[dict get $design topology] $design
 }
 
 proc fs::simulated::forget {topology} {
-    variable designs
-    dict unset designs $topology
+    fs::store::drop ota_$topology
 }
 
 proc fs::simulated::design {block topology} {
-    variable designs
-    variable topologies
-    if {$block ne "ota"} {
-        error "unknown block '$block' (known: ota)"
+    set design [fs::design $block $topology]
+    if {![dict exists $design form] || [dict get $design form] ne "fvf"} {
+        if {![dict exists $design pass2] || [catch {dict get $design pass2 sizes}]} {
+            error "ota $topology is sized by pass 1 alone: run fs::size ota -topology $topology first, with pass 2"
+        }
     }
-    if {$topology ni $topologies} {
-        error "unknown topology '$topology' (known: [join $topologies {, }])"
-    }
-    if {![dict exists $designs $topology]} {
-        error "ota $topology is not sized: run fs::size ota -topology $topology first, with pass 2"
-    }
-    return [dict get $designs $topology]
+    return $design
 }
 
 # Requests of a file of lines 'TOPOLOGY -option value ...'; # starts a comment

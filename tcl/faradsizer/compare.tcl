@@ -81,20 +81,37 @@ proc fs::compare {what args} {
         error "fs::compare: ota TOPOLOGY ?-dir DIR? ?-frequency F? ?-jobs N? or chapter"
     }
     set args [lassign $args topology]
+    set stage ""
     if {[llength $args] % 2 == 0 && [dict exists $args -stage]} {
         if {$topology ne "degen"} {
             error "fs::compare: -stage is an option of degen only"
         }
         set stage [dict get $args -stage]
         set args [dict remove $args -stage]
-        if {$stage eq "fvf"} {
-            return [fs::predicted::stage $what $args]
-        }
-        if {$stage ne "pair"} {
+        if {$stage ni {pair fvf}} {
             error "fs::compare: -stage '$stage' is neither pair nor fvf"
         }
     }
-    set design [fs::simulated::design $what $topology]
+
+    # DESIGN
+    # degen's kept design is its drawn stage or the pair, and holds the other form
+    # as its alternative where fs::size sized both
+    if {$stage eq "fvf"} {
+        return [fs::predicted::stage $what $args]
+    }
+    set design ""
+    if {$what eq "ota" && $topology eq "degen" && ![catch {fs::design ota degen} kept] && [dict get $kept form] eq "fvf"} {
+        if {$stage eq ""} {
+            return [fs::predicted::stage $what $args]
+        }
+        if {![dict exists $kept alternative] || [catch {dict get $kept alternative pass2 sizes}]} {
+            error "fs::compare: ota degen is kept as the drawn stage without a pair; run fs::size ota -topology degen -stage pair first"
+        }
+        set design [dict get $kept alternative]
+    }
+    if {$design eq ""} {
+        set design [fs::simulated::design $what $topology]
+    }
     set options [fs::simulated::options fs::compare $args [list -dir "" \
         -frequency $fs::simulated::frequency -jobs [fs::ngspice::cores]]]
     set frequency [fs::simulated::frequency_of fs::compare [dict get $options -frequency]]
@@ -216,22 +233,30 @@ proc fs::predicted::stage {what arguments} {
     if {$what ne "ota"} {
         error "unknown block '$what' (known: ota)"
     }
+    # The kept drawn stage's netlist, bias and request, else the committed stage
     set netlist [file join $fs::root designs ota_degen ota_degen_core.spice]
+    set setting [fs::fvf::setting]
+    if {![catch {fs::design ota degen} kept] && [dict get $kept form] eq "fvf"} {
+        set netlist [dict get $kept netlist]
+        set setting [fs::fvf::setting [dict create target [dict get $kept request gm] \
+            amplitude [dict get $kept amplitude] bias [dict get $kept bias]]]
+    }
     set options [fs::simulated::options "fs::compare ota degen -stage fvf" $arguments [list -netlist $netlist \
         -dir [file join $fs::root build compare ota_degen_fvf] -jobs [fs::ngspice::cores] -samples 40 -seed 1]]
     dict with options {}
     set corners $fs::fvf::corners
 
-    set predicted [fs::fvf::run ${-netlist} $corners]
+    set predicted [fs::fvf::run ${-netlist} $corners "" $setting]
     set simulated [fs::stage::simulate ${-netlist} ${-dir} -corners $corners -samples ${-samples} \
-        -seed ${-seed} -jobs ${-jobs}]
+        -seed ${-seed} -jobs ${-jobs} -bias [dict get $setting bias] -gm [dict get $setting target] \
+        -amplitude [dict get $setting amplitude]]
     set read [fs::fvf::read ${-netlist}]
 
     set rows {}
     foreach corner $corners {
         set solved [dict get $predicted corners $corner]
         set bench [dict get $simulated $corner]
-        set retuned [fs::fvf::gm_at $read $corner [dict get $bench vdeg_v]]
+        set retuned [fs::fvf::gm_at $read $corner [dict get $bench vdeg_v] "" $setting]
         set pairs [list \
             "Gm uS" [dict get $bench gm_us] [expr {[dict get $retuned gm] * 1e6}] \
             "vdeg V" [dict get $bench vdeg_v] [dict get $solved vdeg] \
@@ -254,7 +279,7 @@ proc fs::predicted::stage {what arguments} {
             lappend beyond "[dict get $row name] at [dict get $row corner]"
         }
     }
-    set comparison [dict create stage fvf netlist ${-netlist} predicted $predicted simulated $simulated \
+    set comparison [dict create stage fvf netlist ${-netlist} setting $setting predicted $predicted simulated $simulated \
         rows $rows misses $misses beyond $beyond samples ${-samples}]
     puts [stage_report $comparison]
     return $comparison
@@ -282,7 +307,8 @@ proc fs::predicted::stage_report {comparison} {
     set predicted [dict get $comparison predicted]
     set corners [dict keys [dict get $predicted corners]]
     set lines [list "fs::compare ota degen -stage fvf: the fvf solve of [file tail [dict get $comparison netlist]]\
-        on the tables against its core benches in ngspice, Gm tuned to 100 uS at 100 kHz,\
+        on the tables against its core benches in ngspice, Gm tuned to\
+        [fs::squarelaw::engineering [dict get $comparison setting target] S] at 100 kHz,\
         [dict get $comparison samples] mismatch samples a corner; $stage_target is the target"]
     lappend lines [format "  %-18s %-4s %12s %12s %10s %10s" figure corner predicted simulated error limit]
     foreach row [dict get $comparison rows] {

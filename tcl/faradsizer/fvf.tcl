@@ -25,9 +25,20 @@ namespace eval fs::fvf {
 # tables: a model without a table or an untabled L is an error naming the line.
 proc fs::fvf::read {path} {
     variable cell
+    set fh [expr {[file readable $path] ? [open $path] : ""}]
+    if {$fh eq ""} {
+        error "no netlist $path"
+    }
+    set text [::read $fh]
+    close $fh
+    return [parse $text $path]
+}
+
+proc fs::fvf::parse {text path} {
+    variable cell
     variable ports
     variable kit
-    set read [fs::netlist::read_cell $path $cell]
+    set read [fs::netlist::parse_cell $text $cell $path]
     if {[lsort [dict get $read ports]] ne [lsort $ports]} {
         error "$path: .subckt $cell has ports [join [dict get $read ports]], not [join $ports]"
     }
@@ -82,10 +93,12 @@ proc fs::fvf::model {corner model l where} {
 # The stage as the core benches drive it: inputs at 0.9 V +/- dV/2, outputs held
 # at 0.9 V, vdeg given, and vbp from the bench's diode on a supply of its own.
 # Every net inside the cell is an unknown.
-proc fs::fvf::circuit {read corner vdeg} {
+proc fs::fvf::circuit {read corner vdeg {bias ""}} {
     variable common
-    variable bias
     variable guesses
+    if {$bias eq ""} {
+        set bias $fs::fvf::bias
+    }
     set vdd [dict get [fs::ngspice::corner $corner] vdd]
     set map [dict create inp inp inn inn outp outp outn outn vdeg vdeg vbp vbp vdd vdd vss 0]
     set path [dict get $read path]
@@ -160,11 +173,13 @@ proc fs::fvf::capacitors {circuit read corner x} {
 # vdeg for the real part of Gm at FREQUENCY, by regula falsi with the Illinois
 # step from a bracket that widens in 0.1 V steps between the benches' 0.3 V and
 # the supply. Returns {vdeg x gm}.
-proc fs::fvf::tune {circuit frequency} {
-    variable target
+proc fs::fvf::tune {circuit frequency {target ""}} {
     variable tunes_most
     variable gm_aim
     variable vdeg_least
+    if {$target eq ""} {
+        set target $fs::fvf::target
+    }
     set vdd [dict get $circuit fixed vdd]
     set x {}
     set evaluate {{vdeg} {
@@ -234,11 +249,13 @@ proc fs::fvf::supply {circuit x} {
 
 # HD3 from one period of the output, DC or periodic at FREQUENCY, on the
 # sine's own sample times
-proc fs::fvf::hd3 {circuit x frequency} {
-    variable amplitude
+proc fs::fvf::hd3 {circuit x frequency {amplitude ""}} {
     variable points
     variable periods_most
     variable settle
+    if {$amplitude eq ""} {
+        set amplitude $fs::fvf::amplitude
+    }
     if {$frequency == 0} {
         set samples {}
         set guess $x
@@ -294,8 +311,10 @@ proc fs::fvf::margins {read circuit x corner dv} {
 }
 
 # Each device's least margin over the trough, the quiescent point and the peak
-proc fs::fvf::headroom {read circuit x corner} {
-    variable amplitude
+proc fs::fvf::headroom {read circuit x corner {amplitude ""}} {
+    if {$amplitude eq ""} {
+        set amplitude $fs::fvf::amplitude
+    }
     set least [dict create]
     foreach dv [list [expr {-$amplitude}] 0.0 $amplitude] {
         dict for {name margin} [margins $read $circuit $x $corner $dv] {
@@ -307,14 +326,33 @@ proc fs::fvf::headroom {read circuit x corner} {
     return $least
 }
 
+# SETTING
+# The Gm that vdeg is tuned for, the peak differential input and the bench's vbp
+# diode, each the stage's own unless GIVEN names it
+proc fs::fvf::setting {{given {}}} {
+    variable target
+    variable amplitude
+    variable bias
+    set setting [dict create target $target amplitude $amplitude bias $bias]
+    dict for {key value} $given {
+        if {![dict exists $setting $key]} {
+            error "fvf setting: unknown key '$key' (known: [join [dict keys $setting] {, }])"
+        }
+        dict set setting $key $value
+    }
+    return $setting
+}
+
 # ONE CORNER
 # vdeg tuned for Gm at the frequency asked, then the figures there. With VDEG
 # given, the figures at that gate instead.
-proc fs::fvf::corner {read corner {at ""} {vdeg ""}} {
+proc fs::fvf::corner {read corner {at ""} {vdeg ""} {given {}}} {
     set frequency [expr {$at eq "" ? $fs::fvf::frequency : $at}]
-    set circuit [circuit $read $corner 0.9]
+    set setting [setting $given]
+    set amplitude [dict get $setting amplitude]
+    set circuit [circuit $read $corner 0.9 [dict get $setting bias]]
     if {$vdeg eq ""} {
-        lassign [tune $circuit $frequency] vdeg x
+        lassign [tune $circuit $frequency [dict get $setting target]] vdeg x
     } else {
         set x [fs::solve::stamped [with_vdeg $circuit $vdeg] 0.0 {}]
     }
@@ -322,20 +360,20 @@ proc fs::fvf::corner {read corner {at ""} {vdeg ""}} {
     dict set circuit capacitors [capacitors $circuit $read $corner $x]
     lassign [fs::solve::small_signal $circuit $x $frequency] real imaginary
     set gm_dc [lindex [fs::solve::small_signal $circuit $x 0.0] 0]
-    lassign [hd3 $circuit $x $frequency] hd3 periods
+    lassign [hd3 $circuit $x $frequency $amplitude] hd3 periods
     set offset [offset $read $circuit $x $gm_dc]
     return [dict create corner $corner frequency $frequency vdeg $vdeg gm $real gm_imaginary $imaginary \
         gm_dc $gm_dc idd [supply $circuit $x] hd3 $hd3 hd3_db [fs::fit::db $hd3] periods $periods \
         offset_sigma [dict get $offset sigma] offset [dict remove $offset sigma] \
-        headroom [headroom $read $circuit $x $corner] nodes [dict create {*}[concat {*}[lmap node \
+        headroom [headroom $read $circuit $x $corner $amplitude] nodes [dict create {*}[concat {*}[lmap node \
         [dict keys [dict get $circuit unknowns]] value $x {list $node $value}]]]]
 }
 
 # The figures at a given vdeg without the distortion and offset runs: Gm at
 # FREQUENCY and the supply current
-proc fs::fvf::gm_at {read corner vdeg {at ""}} {
+proc fs::fvf::gm_at {read corner vdeg {at ""} {given {}}} {
     set frequency [expr {$at eq "" ? $fs::fvf::frequency : $at}]
-    set circuit [circuit $read $corner $vdeg]
+    set circuit [circuit $read $corner $vdeg [dict get [setting $given] bias]]
     set x [fs::solve::stamped $circuit 0.0 {}]
     dict set circuit capacitors [capacitors $circuit $read $corner $x]
     lassign [fs::solve::small_signal $circuit $x $frequency] real imaginary
@@ -377,27 +415,32 @@ proc fs::fvf::least {corners} {
 # ENTRY
 # The stage of the netlist PATH at each corner, vdeg tuned for Gm at FREQUENCY
 # (0 for the DC solve)
-proc fs::fvf::run {path {corners ""} {at ""}} {
+proc fs::fvf::run {path {corners ""} {at ""} {given {}}} {
+    return [evaluate [read $path] $corners $at $given]
+}
+
+proc fs::fvf::evaluate {read {corners ""} {at ""} {given {}}} {
     if {$corners eq ""} {
         set corners $fs::fvf::corners
     }
+    set path [dict get $read path]
     set frequency [expr {$at eq "" ? $fs::fvf::frequency : $at}]
-    set read [read $path]
+    set setting [setting $given]
     set figures [dict create]
     foreach corner $corners {
-        if {[catch {corner $read $corner $frequency} found]} {
+        if {[catch {corner $read $corner $frequency "" $setting} found]} {
             error "fvf solve of $path at $corner: $found"
         }
         dict set figures $corner $found
     }
-    return [dict create path $path frequency $frequency corners $figures \
+    return [dict create path $path frequency $frequency setting $setting corners $figures \
         worst [worst $figures] least [least $figures]]
 }
 
 # REPORT
 proc fs::fvf::report {run} {
-    variable amplitude
-    variable target
+    set amplitude [dict get $run setting amplitude]
+    set target [dict get $run setting target]
     set corners [dict get $run corners]
     set names [dict keys $corners]
     set frequency [dict get $run frequency]

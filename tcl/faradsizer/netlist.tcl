@@ -105,8 +105,14 @@ proc fs::netlist::read_cell {path cell} {
         error "no netlist $path"
     }
     set fh [open $path]
-    set lines [split [read $fh] \n]
+    set text [read $fh]
     close $fh
+    return [parse_cell $text $cell $path]
+}
+
+# The cell CELL of netlist TEXT; PATH names it in errors
+proc fs::netlist::parse_cell {text cell path} {
+    set lines [split $text \n]
 
     # Logical lines, each with the number of its first physical line
     set logical {}

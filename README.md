@@ -13,15 +13,34 @@ Two commands do all of it on a fresh machine, from the project's root:
 
 Both start with `make deps` (tools/deps), which installs the Debian packages the project uses (tcllib, patch, rsync) with apt-get when they are missing, says so, and stops with a clear message when a tool outside Debian is missing.
 
-To load the package from tclsh, in the project's root:
+To size, simulate and compare the release's input stage from tclsh, in the project's root:
 
     lappend auto_path tcl
     package require faradsizer
     fs::size ota -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1
+    fs::size ota -topology crossed -gm 100u -ratio 2
+    fs::bench ota degen -corners {tt ss ff sf fs} -mc 40 -seed 7
+    fs::compare ota degen
 
-`fs::size` prints the sizes and predicted figures of its two passes side by side and returns them as a dict: pass 1 is the chapter's square-law design, and pass 2 corrects it with gm/ID tables of the kit swept in ngspice (doc/sizer.md).
+`fs::size` keeps each design under build/designs/ as a Tcl dict and returns its name (`ota_degen`), so the same commands can be split over two sessions:
 
-After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's. The drawn input stage is evaluated from its own netlist by pass 2's fvf solve (`fs::fvf::run designs/ota_degen/ota_degen_core.spice`), and `fs::compare ota degen -stage fvf` holds that solve to the stage's core benches at tt, ss and ff (doc/sizer.md). The tool does not yet size the stage, so `fs::size ota -topology degen` still sizes the chapter's pair alone.
+    # first session
+    lappend auto_path tcl
+    package require faradsizer
+    fs::size ota -topology degen -gm 100u -vin_pk 100m -hd3 -50 -ibias 20u -lmin 1
+    fs::size ota -topology crossed -gm 100u -ratio 2
+
+    # second session
+    lappend auto_path tcl
+    package require faradsizer
+    fs::bench ota degen -corners {tt ss ff sf fs} -mc 40 -seed 7
+    fs::compare ota degen
+
+`make readme` runs these commands as written, once in one session and once in two (benches/readme.tcl). `fs::design ota degen` returns the kept dict.
+
+For `degen`, `fs::size` sizes two forms and prints both: the chapter's degenerated pair, from square law (pass 1) corrected on gm/ID tables of the kit swept in ngspice (pass 2), and the drawn stage, a flipped voltage follower a side, sized by its own rules on the same tables and evaluated by a solve of its netlist (doc/sizer.md). `-stage pair` or `-stage fvf` sizes one form. The drawn stage is kept when it meets the request, and `fs::size` then writes its netlist, designs/ota_degen/ota_degen_core.spice, from which the layout is drawn. A form that misses is printed with its best figures, and the command fails only when no form meets the request. On the user's request the pair misses -50 dB at ss and ff, and the drawn stage is kept. The other topologies (basic, crossed, adaptive) have the chapter's form alone.
+
+`fs::bench ota T -corners {...} -mc N -seed S` simulates a kept design with ngspice at each corner and over N mismatch samples and prints a table of design figures. For the drawn stage it runs the stage's own benches (Gm, HD3, offset, supply current and PSRR). `fs::compare ota T` prints the prediction beside the simulated figures with the list of misses: for the pair, pass 1 and pass 2 against Gm and HD3 at tt, and for the drawn stage, the solve against its benches at tt, ss and ff. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's.
 
 ## Tools
 
@@ -57,6 +76,7 @@ After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -see
 | `make compare` | sizes each request of benches/sizer/requests.txt, simulates it at tt and prints predicted against simulated Gm and HD3 (benches/sizer/compare.tcl); it fails on any miss, and every miss stands in signoff/pending (doc/sizer.md) |
 | `make notch` | holds the beta ratio of eq. 2.10 to the notch of the crossed pairs' cubic term that ngspice finds over pair 2's width, on the fixed pair 1 of tests/cases/notch/pair1.txt (benches/sizer/notch.tcl, doc/sizer.md); it is the command of the eq210_exponents_swapped fault |
 | `make stage` | runs core_gm, core_hd3 and 40 mismatch samples on the drawn stage at tt, ss and ff, then core_gm and core_hd3 slowed to 1 kHz, and prints the tables that the sizer's prediction of the stage is compared with (benches/stage.tcl, doc/sizer.md) |
+| `make readme` | runs the example commands above as written, in one tclsh session and then in two, from the project's root, and fails when a session fails (benches/readme.tcl); the bench's 210 ngspice runs make it a long target, so CI runs the first session's two commands alone, in tests/fvfsize.test |
 | `make chapter` | recomputes the chapter's worked values at its own sizes on the kit and prints them beside the chapter's (benches/chapter/run.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 

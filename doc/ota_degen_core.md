@@ -1,6 +1,6 @@
 # ota_degen_core
 
-ota_degen_core is the input stage of ota_degen: a flipped voltage follower on each side, with the degeneration between the two follower sources and the signal current mirrored out at a ratio of 3. The input stage study (doc/input_stage_study.md) chose the topology. The first sizes missed the block's offset row by a wide margin (DR-11), so the stage was re-sized against offset, HD3, supply current, headroom and the degeneration gate together. The tuning study (doc/tuning_study.md) then replaced the degeneration by four native thick-oxide devices, so that the gate has room at every point (DR-12). This note describes the cell as it now stands. The sizes it was first drawn with are kept in study/input_stage/core_before.spice.
+ota_degen_core is the input stage of ota_degen: a flipped voltage follower on each side, with the degeneration between the two follower sources and the signal current mirrored out at a ratio of 3. The input stage study (doc/input_stage_study.md) chose the topology. The first sizes missed the block's offset row by a wide margin (DR-11), so the stage was re-sized against offset, HD3, supply current, headroom and the degeneration gate together. The tuning study (doc/tuning_study.md) then replaced the degeneration by four native thick-oxide devices, so that the gate has room at every point (DR-12). Since then the netlist, designs/ota_degen/ota_degen_core.spice, is written by the sizer (`fs::size ota -topology degen` on the user's request, doc/sizer.md), whose rules gave the drawn cell back except for M2 and M3, now in whole 2 um fingers (see "Re-size by the sizer"). This note describes the cell as it now stands. The sizes it was first drawn with are kept in study/input_stage/core_before.spice, and the cell as drawn before the sizer wrote it in tests/cases/fvfsize/drawn.spice.
 
 ## Circuit
 
@@ -18,9 +18,9 @@ On each side the nfet_01v8 follower M1 carries a fixed current I_B from the pfet
 |---|---|---|---|---|
 | xm1a, xm1b (follower) | nfet_01v8 | 160 / 1 | 80 | 4.6 uA |
 | xiba, xibb (follower source) | pfet_01v8 | 6 / 9 | 3 | 4.6 uA |
-| xm2a, xm2b (feedback) | nfet_01v8 | 4.4 / 3.55 | 2 | 4.6 uA |
+| xm2a, xm2b (feedback) | nfet_01v8 | 4 / 3.55 | 2 | 4.6 uA |
 | xdega1, xdega2, xdegb2, xdegb1 (degeneration) | nfet_03v3_nvt | 1.8 / 0.9 | 1 | signal only |
-| xm3a, xm3b (output mirror) | nfet_01v8 | 13.2 / 3.55 | 6 | 13.9 uA |
+| xm3a, xm3b (output mirror) | nfet_01v8 | 12 / 3.55 | 6 | 13.9 uA |
 | xloadp, xloadn (load) | pfet_01v8 | 12 / 6 | 6 | 13.9 uA |
 
 ## Sizing for offset
@@ -139,9 +139,27 @@ idd at the nine points is 36.8 to 37.2 uA, 43.7 uA at ss_rlow and 32.2 to 32.4 u
 
 ## Layout
 
-layout/ota_degen_core.tcl reads the cell's netlist and draws it in Magic with the kit's device generators. The follower pair is a common-centroid array (ABBA over BAAB) with a dummy at each end of each row, inside a p-tap guard ring on vss, now 20 fingers a slot. M2 and M3 of each side are one array of 8 fingers with M2's two fingers at its ends and M3's six between them, so both centroids fall at the middle of the array; the two sides' arrays are translated copies, not mirror images, so a gradient moves both sides' ratios alike. The four degeneration devices are one diffusion of four fingers with strips s1a, da, mid, db and s1b, so the two halves are mirror images about mid and the inner nodes need no wiring. The generator finds such a series string in the netlist (three or more single-finger devices of one size and gate joined by nets that nothing else touches) and places it at the far end of the nfet row. It is drawn by the kit's own Magic generator for nfet_03v3_nvt, which keeps the 1.8 V contact and poly extension sizes, and it sits on a thick-oxide substrate tap of its own, so that the thick-oxide region grown round the tap merges with the one round the device and covers the gate poly out to its contacts. The thin-oxide tap of the rest of the row stops 0.8 um short of it, which keeps the 0.18 um that the kit's rules ask between thick oxide and thin diffusion or tap. The follower sources and the loads are each one interdigitated array with the drains alternating, and the pfet row now ends over the nfet row instead of starting at it. The generator prints a drawn area of 3383.4 um2 (`make layout`, 2026-12-25) (3849.7 um2 with the nfet_01v8_lvt degeneration), and signoff's figure ota_degen_core.area_um2 is 3387.1 um2, because the thick-oxide region that Magic grows reaches 0.02 um past the vss rail. The block has 20,000 um2. Finger widths of 2.2 um on M2 and M3 are flagged by the generator as not the tabled 2 um. The degeneration's 1.8 um is the width at which the sizer's nfet_03v3_nvt table is swept, and is not flagged (`make layout` at b756d8f, 2026-12-26).
+layout/ota_degen_core.tcl reads the cell's netlist and draws it in Magic with the kit's device generators. The follower pair is a common-centroid array (ABBA over BAAB) with a dummy at each end of each row, inside a p-tap guard ring on vss, now 20 fingers a slot. M2 and M3 of each side are one array of 8 fingers with M2's two fingers at its ends and M3's six between them, so both centroids fall at the middle of the array; the two sides' arrays are translated copies, not mirror images, so a gradient moves both sides' ratios alike. The four degeneration devices are one diffusion of four fingers with strips s1a, da, mid, db and s1b, so the two halves are mirror images about mid and the inner nodes need no wiring. The generator finds such a series string in the netlist (three or more single-finger devices of one size and gate joined by nets that nothing else touches) and places it at the far end of the nfet row. It is drawn by the kit's own Magic generator for nfet_03v3_nvt, which keeps the 1.8 V contact and poly extension sizes, and it sits on a thick-oxide substrate tap of its own, so that the thick-oxide region grown round the tap merges with the one round the device and covers the gate poly out to its contacts. The thin-oxide tap of the rest of the row stops 0.8 um short of it, which keeps the 0.18 um that the kit's rules ask between thick oxide and thin diffusion or tap. The follower sources and the loads are each one interdigitated array with the drains alternating, and the pfet row now ends over the nfet row instead of starting at it. The generator prints a drawn area of 3383.4 um2 (`make layout`, 2026-12-25) (3849.7 um2 with the nfet_01v8_lvt degeneration), and signoff's figure ota_degen_core.area_um2 is 3387.1 um2, because the thick-oxide region that Magic grows reaches 0.02 um past the vss rail. The block has 20,000 um2. M2 and M3 were drawn in fingers of 2.2 um, which the generator flagged as not the tabled 2 um. Since the re-size every finger is at its table's width (2 um, and 1.8 um for nfet_03v3_nvt), nothing is flagged, and the drawn area is still 3383.4 um2, because the narrower M2 and M3 arrays do not set the row's height (`make layout` on 2026-12-26, in the run of "Re-size by the sizer").
 
 checks/guard_ring.py finds the follower pair by the gates on inp and inn and passes with all 160 gates inside the ring (`make guard` on 2026-12-25). checks/original.py found no kit cell equal to the cell (`make original` on 2026-12-25). checks/thick_oxide.py runs the kit's full KLayout deck, sky130A.lydrc, with its FEOL rules on and finds none of its 32 thick-oxide rules broken (`make thick` on 2026-12-25). It stands in because signoff's drc leaves those rules out (layout:thick_oxide in signoff/pending). `signoff run` passes drc, lvs and pex on the cell and catches the planted guard_ring_removed fault.
+
+## Re-size by the sizer
+
+The sizer's rules for this stage (DR-22, doc/sizer.md) give every device back at its drawn size, except that M2 and M3 come out in whole fingers of the tables' 2 um: 4 um and 12 um in 2 and 6 fingers, against 4.4 and 13.2 um in fingers of 2.2 um. The cell was re-sized to the tool's output, and the figures of the Results table above are of the cell before it. M2's current density rose by 10 %, its gm/ID fell from 10.7 to 10.3 /V at tt, and its least headroom in the sizer's solve fell from 43 to 26 mV at ss at the trough. The tighter M2 is a weakness for the crossings, where M2 was already the tightest device (see Weaknesses).
+
+`signoff run signoff/ota_degen.toml` on a copy of the re-sized project (2026-12-26, with 40 samples a corner) gives, after extraction:
+
+| figure | tt | ss | ff | before the re-size, tt / ss / ff |
+|---|---|---|---|---|
+| Gm (uS) | 100.00 | 100.00 | 100.00 | 100.00 / 100.00 / 99.99 |
+| idd (uA) | 36.78 | 36.80 | 36.74 | 36.78 / 36.80 / 36.74 |
+| HD3 (dB) | -59.5 | -57.9 | -58.7 | -59.8 / -57.4 / -59.4 |
+| offset, mean + 3 sigma (mV) | 4.81 | 4.23 | 5.60 | 4.76 / 4.19 / 5.54 |
+| least PSRR of 40 samples (dB) | 70.2 | 68.6 | 71.2 | 70.1 / 68.5 / 71.1 |
+| vdd - vdeg for 121 uS (V) | 0.947 | 0.523 | 1.294 | 0.946 / 0.522 / 1.294 |
+| vdeg for 80 uS (V) | 0.695 | 0.833 | 0.592 | 0.695 / 0.834 / 0.591 |
+
+Every stage row is still met. The same run passes drc, lvs and pex on the cell and the rebuilt check, which holds the committed netlist to the one that `make build` sizes.
 
 ## Second methods
 
@@ -158,7 +176,7 @@ tests/offset_methods.test holds:
 
 ## Weaknesses
 
-- M2 is again the tightest device: 0.058 V above V_dsat at ss_rlow and 0.060 V at ss_cold (doc/tuning_study.md).
+- M2 is again the tightest device: 0.058 V above V_dsat at ss_rlow and 0.060 V at ss_cold (doc/tuning_study.md), before the re-size to 4 um. The re-size took about 17 mV more from it in the sizer's solve at ss; the study points have not been run again on the re-sized cell.
 - M2 and M3 make up 70 % of the offset variance, and a further cut needs more gate on d1, which adds the dynamic part of HD3. On ss_rhigh the 100 kHz HD3 is 5.4 dB worse than the DC transfer's.
 - Every extracted sample has a PSRR of 68.5 to 84.4 dB against 89 to 130 dB on the schematic, an imbalance set by the layout, not by mismatch (see Results).
 - The loads are shorter than the follower sources at the same W/L, so the load-to-source ratio moves a few percent over the corners, and the outputs take 0.26 to 0.77 uA of common-mode current, which the CMFB must absorb.

@@ -1,6 +1,6 @@
 # Sizer
 
-`fs::size ota -topology T ...` sizes one of the four transconductors of the thesis chapter "Design of operational transconductance amplifiers" (chapter 2) and returns a dict of devices and predicted figures, printing a short table beside it. Pass 1 is the chapter's square-law design. Pass 2 keeps its topology and bias choices, sizes every device from gm/ID tables of the kit swept in ngspice, solves the large-signal transfer on those tables and adjusts the free choices against Gm and HD3. Pass 2 prints its figures beside pass 1's. `-passes 1` stops after pass 1.
+`fs::size ota -topology T ...` sizes one of the four transconductors of the thesis chapter "Design of operational transconductance amplifiers" (chapter 2), prints a short table of devices and predicted figures, keeps the design as a Tcl dict under build/designs/ and returns its name. Pass 1 is the chapter's square-law design. Pass 2 keeps its topology and bias choices, sizes every device from gm/ID tables of the kit swept in ngspice, solves the large-signal transfer on those tables and adjusts the free choices against Gm and HD3. Pass 2 prints its figures beside pass 1's. `-passes 1` stops after pass 1. For degen, pass 2 also sizes the drawn stage by its own rules, and keeps it when it meets the request (see "Sizing the drawn stage").
 
     lappend auto_path tcl
     package require faradsizer
@@ -25,7 +25,8 @@ out of each output, which is eq. 2.18a. The chapter's eq. 2.3 and 2.5c come out 
 | `-vin_pk` | peak of dV (V) | required for degen, else half the square-law range |
 | `-hd3` | HD3 in dB at v_pk | required for degen, else only compared |
 | `-ratio` | I_P1/I_P2 of the crossed pairs | required for crossed |
-| `-lmin` | L of every device (um) | 1 |
+| `-lmin` | L of every device (um); for the drawn stage, the least L of its 1.8 V devices and the follower's L | 1 |
+| `-stage` | degen only: pair, fvf, or both when not given | both |
 | `-kit` | process kit | sky130 |
 | `-passes` | 1 for square law only, 2 for square law and then the tables | 2 |
 
@@ -250,9 +251,78 @@ From `fvf-compare-drawn` and `fvf-dc-against-1khz` in tests/fvf.test at 69495e2 
 
 In the same run the least headroom is 43 mV, M2's at ss at the trough of its side, then 109 mV of the followers at ss. The fvf solve took 4.0 to 4.9 s a corner in a timing script at 4b08cbb (2026-12-26, not kept).
 
+### Sizing the drawn stage (DR-22)
+
+For `degen` pass 2 sizes two forms and prints both: the chapter's pair above (`-stage pair`) and the drawn stage (`-stage fvf`). With no `-stage` both run. The drawn stage is kept when it meets the request, else the pair when it does, and the command fails only when neither does, with each form's reason in its error. A form that misses is printed with its best figures. For the fvf form `-ibias` is the current of one side, follower and output branch together, so I_B (1 + k) must not exceed it. An `-ibias` below that is an error naming the least current, which on the user's request is 18.4 uA.
+
+The designer's choices are options of `fs::size`, each with the drawn stage's value as its default:
+
+| option | default | meaning and reason |
+|---|---|---|
+| `-k` | 3 | M3 over M2, in whole finger groups. For a fixed mismatch of M2, the gate on d1 grows as k + 1 and the follower's share of the offset as 1/k, and d1's capacitance adds the dynamic part of HD3, so the offset repair took the ratio from 6 to 3 (doc/ota_degen_core.md) |
+| `-l_follower` | the request's `-lmin` | M1, as short as the request allows, for the most gm per gate on the inputs |
+| `-l_feedback` | 3.55 um | M2 and M3, one L, because the mirror must stay linear over a current that swings by 70 % of its bias, and long because M2 and M3 carry most of the offset |
+| `-l_source` | 9 um | the follower sources, long and narrow, since a source's current error enters the offset times its gm/ID |
+| `-l_load` | 6 um | the loads, shorter than the sources at k times their W/L, which leaves about 0.5 uA of output common-mode current for the CMFB |
+| `-string_count` | 4 | native devices in series, even so that the midpoint lies between two. The tuning study found 2, 4 and 6 all within the room, and four keeps each channel's swing near 21 mV at the peak |
+| `-l_string` | 0.9 um | the string's L, the one its table holds |
+| `-follower_share` | 0.85 | M1's gm/ID as a share of the table's peak at its bias, the top of its gm/ID. From 0.85 to 0.9 of the peak the width triples at tt (161 to 466 um) for 6 % more gm |
+| `-gmid_feedback` | 11 /V | M2's gm/ID, held near 11 by its headroom, since its drain is the follower's source near 0.34 V |
+| `-gmid_source` | 4.2 /V | the follower sources' gm/ID. The loads share vbp, so theirs follows (4.2 /V at tt) |
+| `-peak_margin` | 1.38 | I_B over the peak string current Gm v_pk / k (3.33 uA on the user's request). At the top of the code's span, 133 uS at code 31 at ff, the peak is 4.43 uA, and 1.38 leaves M2 about 4 % of I_B there and 28 % at 100 uS. The output bias k I_B (13.8 uA) then lies above the peak signal current (10 uA) |
+
+`-lmin` binds the four 1.8 V devices, and a choice below it is a miss of the fvf form. The string is a resistor of the thick-oxide native device, whose table holds one L, so it is not bound.
+
+From the request and the choices the form is sized on the tt tables at the core benches' bias, inputs and outputs at 0.9 V:
+
+1. I_B = peak_margin Gm v_pk / k.
+2. M2 and M1 are sized together, because M1's source is M2's drain and M2's gate is M1's drain. From a guess of the source, M2's gate for its gm/ID at that drain gives its width for I_B, and M1's gate at follower_share of its peak gm/ID, at its drain and body, gives its width and a new source. The loop stops when the source moves less than 10 uV, in at most 20 steps.
+3. The follower sources take their gate for their gm/ID at vdd less d1, and the loads the same gate at 0.9 V of drain, for k I_B.
+4. Every width goes to whole fingers of the tabled width (2 um for nfet_01v8 and pfet_01v8, 1.8 um for nfet_03v3_nvt), the nearest count and at least one. M1 goes in steps of four fingers for the common-centroid array (ABBA over BAAB), and M3 is exactly k times M2's fingers at M2's L, so that the layout sets the ratio. No width is flagged, since each is whole fingers. The gate and gm/ID printed are those of the rounded width at its current.
+5. The string's fingers a device are set for the tuning room: vdeg for 80 and 121 uS (85 and 115 % of Gm with 5 % past each end) must stay 0.3 V above vss and 0.25 V below vdd at tt, ss and ff, as the core_tune rows ask. Counts from one are tried while the least margin still grows, and the best is kept. A gate that no vdeg between 0.3 V and vdd reaches counts as no room.
+6. The sized cell is solved as in "The drawn stage (fvf form)" above, with vbp from the benches' diode at I_B (one finger group of the sources), and held to the request: the worst HD3 of tt, ss and ff at or below `-hd3`, the room at every corner, and the offset's 3 sigma at or below the stage's 7 mV share at every corner. The offset is a check and sizes no area, since one sum cannot set five areas. While HD3 misses, I_B is raised in steps of 10 % inside `-ibias`, at most six times, and the best is kept.
+
+When the drawn stage is kept, `fs::size` writes designs/ota_degen/ota_degen_core.spice, whose first line names the command and the generator (tcl/faradsizer/fvfsize.tcl), with the drawn stage's instance and net names. `make build` sizes the user's request once more through designs/ota_degen/size.tcl into build/sized/, and signoff's rebuilt check holds the committed netlist to that copy byte for byte. The layout is drawn from the committed netlist. Every design is kept as a Tcl dict in build/designs/ota_T.tcl, and `fs::size` returns its name (`ota_degen`). `fs::design ota degen` reads it back, so `fs::bench` and `fs::compare` work in a later tclsh session. The kept dict of the drawn stage holds the request, the choices, the sizes, the room, the solve's figures, I_B and the benches' diode, the netlist's path and text, and the pair as its alternative. A request that fails drops the design kept before it, and one of pass 1 alone is kept but refused by the benches.
+
+On the user's command the rules give back the drawn stage (from `pass2-user-commands` and `fvfsize-drawn-widths` in tests/fvfsize.test, which runs the README's first session and keeps its output in build/tests/fvfsize/user_commands.txt):
+
+| device | drawn W / L um, nf | sized W / L um, nf | W exact um | gm/ID /V |
+|---|---|---|---|---|
+| follower M1 | 160 / 1, 80 | 160 / 1, 80 | 161.44 | 24.86 |
+| follower source | 6 / 9, 3 | 6 / 9, 3 | 6.08 | 4.17 |
+| feedback M2 | 4.4 / 3.55, 2 | 4 / 3.55, 2 | 4.63 | 10.28 |
+| output mirror M3 | 13.2 / 3.55, 6 | 12 / 3.55, 6 | 13.89 | 10.39 |
+| load | 12 / 6, 6 | 12 / 6, 6 | 11.87 | 4.19 |
+| string, 4 in series | 1.8 / 0.9, 1 | 1.8 / 0.9, 1 | | |
+
+I_B is 4.6 uA, the benches' own. M2 and M3 were drawn in fingers of 2.2 um, which the layout generator flagged as untabled, and the rules put them in whole 2 um fingers at the same counts, 9 % narrower. The stage was re-sized to the tool's output rather than the rule bent to 2.2 um, because a width between the tabled fingers is read from the table at a width it was not swept at. The re-sized stage still meets every row of the stage in signoff (see doc/ota_degen_core.md).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vdeg for 80 uS (V), room over 0.3 V | 0.693 (+0.393) | 0.831 (+0.531) | 0.590 (+0.290) |
+| vdeg for 121 uS (V), room under vdd less 0.25 V | 0.849 (+0.701) | 1.090 (+0.280) | 0.684 (+1.046) |
+| vdeg for 100 uS (V) | 0.767 | 0.951 | 0.635 |
+| supply current (uA) | 37.08 | 37.14 | 36.96 |
+| HD3 at 100 kHz (dB) | -63.3 | -63.2 | -62.0 |
+| offset 3 sigma (mV) | 3.86 | 3.41 | 4.47 |
+
+Two fingers a string device lower vdeg and leave less room at the low end at ff, so one is kept. The least headroom is M2's 26 mV at ss at the trough (43 mV before the re-size). The chapter's pair misses -50 dB at ss and ff on the same request and is printed beside it. The whole command took about 55 s on this machine in one tclsh (the pair's pass 2 about 33 s and the fvf form about 28 s).
+
+tests/fvfsize.test also holds the rules' parts:
+
+- `-ibias` just under I_B (1 + k) is refused with the least current named and just over it passes, `-stage fvf` on 18 uA fails with that message, and on 10 uA, where neither form is sized, the error gives both forms' reasons and nothing is kept.
+- With M2's gm/ID beyond the table's peak the fvf form is a miss and the pair, which meets -43 dB, is kept.
+- Unknown, garbled and out-of-range choices, a length just under `-lmin`, and `-stage` or a choice given where it does not belong are refused.
+- Finger counts either side of a half finger and of a half group of four, and the least count of one.
+- The least room and the roomier of two, with unequal values in both orders, and a failed tuning as the least.
+- HD3, room and offset each just past their limit and just inside.
+- The string's nets for counts of 2 and 6, and sizes on the 5 nm grid.
+- The kept file read back exactly, and a missing, empty, garbled or foreign one refused.
+- M2 as sized, at the gate the tables give for I_B, against ngspice's own operating point (tests/cases/fvfsize/device_op.sp): I_D within 2 % of I_B and gm/ID within 2 % of the tables'.
+
 ## Predicted against simulated
 
-`fs::size` keeps the design of each topology that pass 2 sized in this Tcl session, and `fs::bench` and `fs::compare` simulate that design with ngspice. A request that fails, or one sized with `-passes 1`, drops the design kept for its topology.
+`fs::bench` and `fs::compare` simulate the design that `fs::size` kept for a topology under build/designs/, in this tclsh session or a later one. A request that fails drops the design kept for its topology, and a design of `-passes 1` is refused. For degen the kept design is the drawn stage or the pair, and `fs::compare ota degen -stage pair` compares the pair kept beside the drawn stage. benches/sizer/requests.txt asks the pair alone (`-stage pair`) for degen, as its compare is the pair's.
 
     fs::size ota -topology crossed -gm 100u -ratio 2
     fs::bench ota crossed -corners {tt ss ff sf fs} -mc 20 -seed 1
