@@ -8,6 +8,9 @@ set stage [file join $root designs ota_degen ota_degen_core.spice]
 set work [file join $root build tests fvf]
 file delete -force $work
 file mkdir $work
+# No kept design, so the stage's compare takes the committed netlist and bias
+set fs::store::sizes [file join $work kept]
+set fs::store::netlists [file join $work designs]
 
 # SCRIPT with what it prints to stdout sent to CHANNEL
 proc quiet {script channel} {

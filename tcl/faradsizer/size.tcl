@@ -166,9 +166,12 @@ proc fs::size {block args} {
         error "-passes 1: the fvf form has no square-law pass"
     }
 
+    # A request that fails leaves no design from before it
     set name ota_$topology
+    if {$topology in $fs::simulated::topologies} {
+        fs::store::drop $name
+    }
     set request [fs::squarelaw::request $topology $rest]
-    fs::store::drop $name
     set forms [dict create]
     set whys [dict create]
     if {$topology eq "degen" && $stage ne "pair" && $passes == 2} {
