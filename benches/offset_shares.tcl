@@ -28,19 +28,14 @@ if {${-bias} ne ""} {
         exit 2
     }
     lassign [split ${-bias} ,] ip w l nf
-    set fh [open $deck]
-    set text [read $fh]
-    close $fh
-    set count [regsub -line {^\.param ip=\S+$} $text ".param ip=$ip" text]
-    incr count [regsub -line {^(xpref vbp vbp \S+ \S+ sky130_fd_pr__pfet_01v8) w=\S+ l=\S+ nf=\S+$} $text "\\1 w=$w l=$l nf=$nf" text]
-    if {$count != 2} {
-        puts stderr "offset_shares.tcl: the deck's bias lines were not found"
+    set bias [dict create current $ip model sky130_fd_pr__pfet_01v8 w $w l $l nf $nf]
+    if {[catch {
+        set settings [fs::stage::settings offset_shares.tcl $bias $fs::stage::target $fs::stage::amplitude]
+        set deck [fs::stage::write_deck mismatch_core ${-out} $fs::stage::frequency $settings]
+    } message]} {
+        puts stderr $message
         exit 2
     }
-    set deck [file join ${-out} mismatch_core.sp]
-    set fh [open $deck w]
-    puts -nonewline $fh $text
-    close $fh
 }
 
 # GATE STEPS

@@ -198,10 +198,13 @@ proc fs::simulated::count {command name value least} {
 
 # BENCH
 proc fs::bench {block topology args} {
+    set design [fs::simulated::design $block $topology]
+    if {[dict exists $design form] && [dict get $design form] eq "fvf"} {
+        return [fs::stage::bench $design $args]
+    }
     set options [fs::simulated::options fs::bench $args \
         [list -corners {tt ss ff sf fs} -mc none -seed 1 -jobs [fs::ngspice::cores] -dir "" \
             -frequency $fs::simulated::frequency]]
-    set design [fs::simulated::design $block $topology]
     dict with options {}
     if {![llength ${-corners}]} {
         error "fs::bench: -corners is empty"

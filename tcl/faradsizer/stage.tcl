@@ -3,7 +3,17 @@ namespace eval fs::stage {
     variable wanted {
         core_gm {gm_us vdeg_v idd_ua}
         core_hd3 {hd3_db vdeg_v gm_us fft_points fundamental_ua}
-        mismatch_core {vos_mv}
+        mismatch_core {vos_mv psrr_db}
+    }
+
+    # The decks' own bias, Gm and amplitude
+    variable bias {current 4.6e-6 model sky130_fd_pr__pfet_01v8 w 6 l 9 nf 3}
+    variable target 100e-6          ;# S
+    variable amplitude 0.1          ;# V, peak differential
+    variable limits {
+        current {1e-7 1e-3}
+        target {1e-6 1e-2}
+        amplitude {1e-3 1.8}
     }
 }
 
@@ -17,25 +27,15 @@ proc fs::stage::slowed {text frequency {deck "the deck"}} {
         error "$deck: '$frequency' is not a frequency to slow to"
     }
     set value [format %g $hertz]
-    set out {}
-    set control 0
+    set out [split $text \n]
     set fins 0
     set sines 0
     set sweeps 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
+    foreach row [statements $text] {
+        lassign $row index line control
+        set number [expr {$index + 1}]
         set trimmed [string trim $line]
         set lower [string tolower $trimmed]
-        if {$number == 1 || $trimmed eq "" || [string index $trimmed 0] in {* #}} {
-            lappend out $line
-            continue
-        }
-        if {$lower eq ".control"} {
-            set control 1
-        } elseif {$lower eq ".endc"} {
-            set control 0
-        }
         regexp {^\s*} $line indent
         set words [regexp -all -inline {\S+} $lower]
 
@@ -45,7 +45,7 @@ proc fs::stage::slowed {text frequency {deck "the deck"}} {
                     || ![at_100k [lindex $words 3]] || ![at_100k [lindex $words 4]]} {
                 error "$deck:$number: '$trimmed' is not an ac line at 100 kHz alone (ac lin 1 100k 100k)"
             }
-            lappend out "$indent[lindex [regexp -all -inline {\S+} $trimmed] 0] lin 1 $value $value"
+            lset out $index "$indent[lindex [regexp -all -inline {\S+} $trimmed] 0] lin 1 $value $value"
             incr sweeps
             continue
         }
@@ -75,7 +75,7 @@ proc fs::stage::slowed {text frequency {deck "the deck"}} {
                 error "$deck:$number: '$trimmed' names 100 kHz where this copy does not change it"
             }
         }
-        lappend out $changed
+        lset out $index $changed
     }
 
     if {!$sweeps} {
@@ -90,22 +90,190 @@ proc fs::stage::slowed {text frequency {deck "the deck"}} {
     return [join $out \n]
 }
 
+# A deck's lines as {index line control}, control 1 from .control to .endc; the
+# title line, blank lines and comments are left out
+proc fs::stage::statements {text} {
+    set rows {}
+    set control 0
+    set index -1
+    foreach line [split $text \n] {
+        incr index
+        set trimmed [string tolower [string trim $line]]
+        if {$index == 0 || $trimmed eq "" || [string index $trimmed 0] in {* #}} {
+            continue
+        }
+        if {$trimmed eq ".control"} {
+            set control 1
+        } elseif {$trimmed eq ".endc"} {
+            set control 0
+        }
+        lappend rows [list $index $line $control]
+    }
+    return $rows
+}
+
 proc fs::stage::at_100k {text} {
     expr {![catch {fs::squarelaw::spice_value $text} value] && $value == 100e3}
 }
 
-# The bench BENCH slowed to HERTZ, written under FOLDER; returns its path
-proc fs::stage::write_slowed {bench folder hertz} {
+# ADAPTED DECK
+# TEXT with the bench's bias current (ip), its vbp diode, its Gm target and, where
+# the deck sets one, its peak amplitude (vpk) moved to a design's. A value equal to
+# the deck's own keeps its text, so the deck's own settings give TEXT back. Every
+# line must be found once and read. The diode must stay a pfet_01v8, because it
+# stands for one finger group of the cell's follower sources.
+proc fs::stage::adapted {text bias target amplitude {deck "the deck"}} {
+    diode $deck [dict get $bias model]
+    set model [dict get $fs::stage::bias model]
+    set values [dict create]
+    dict for {key given} [dict create ip [dict get $bias current] w [dict get $bias w] l [dict get $bias l] \
+            nf [dict get $bias nf] target $target vpk $amplitude] {
+        if {[catch {fs::squarelaw::spice_value $given} value]} {
+            error "$deck: the new $key '$given' is not a value"
+        }
+        dict set values $key $value
+    }
+    set found [dict create]
+    set uses 0
+    set out [split $text \n]
+    foreach row [statements $text] {
+        lassign $row index line control
+        set number [expr {$index + 1}]
+        set trimmed [string trim $line]
+        set lower [string tolower $line]
+        set words [regexp -all -inline {\S+} $lower]
+
+        # lines that hold a setting
+        set keys {}
+        set needed 0
+        if {!$control && [lindex $words 0] eq ".param"} {
+            set keys {ip vpk}
+        } elseif {!$control && [lindex $words 0] eq "xpref"} {
+            if {[lindex $words 5] ne $model} {
+                error "$deck:$number: the vbp diode xpref is a [lindex $words 5], not a $model"
+            }
+            set keys {w l nf}
+            set needed 1
+        } elseif {$control && [regexp {^\s*let\s+target\s*=} $lower]} {
+            set keys target
+            set needed 1
+        } elseif {[regexp {\mvpk\M} $lower]} {
+            set uses 1
+        }
+
+        # new values, right to left
+        set edits {}
+        foreach key $keys {
+            set hits [regexp -all -inline -indices "(?:^|\\s)$key\\s*=\\s*(\\S*)" $lower]
+            if {![llength $hits]} {
+                if {$needed} {
+                    error "$deck:$number: '$trimmed' sets no $key"
+                }
+                continue
+            }
+            if {[llength $hits] > 2 || [dict exists $found $key]} {
+                set first [expr {[dict exists $found $key] ? [dict get $found $key] : $number}]
+                error "$deck:$number: $key is set again (first on line $first)"
+            }
+            dict set found $key $number
+            set where [lindex $hits 1]
+            set old [string range $line {*}$where]
+            if {[catch {fs::squarelaw::spice_value $old} value]} {
+                error "$deck:$number: $key is '$old', not a value this copy can read"
+            }
+            set new [dict get $values $key]
+            if {abs($value - $new) > 1e-9 * abs($new)} {
+                lappend edits [list {*}$where [format %.10g $new]]
+            }
+        }
+        foreach edit [lsort -integer -decreasing -index 0 $edits] {
+            lassign $edit start end value
+            set line [string replace $line $start $end $value]
+        }
+        lset out $index $line
+    }
+
+    foreach {key what} {ip ".param that sets ip" w "vbp diode xpref" target "'let target =' line"} {
+        if {![dict exists $found $key]} {
+            error "$deck: no $what"
+        }
+    }
+    if {$uses && ![dict exists $found vpk]} {
+        error "$deck: vpk is used but no .param sets it"
+    }
+    return [join $out \n]
+}
+
+proc fs::stage::diode {where model} {
+    set own [dict get $fs::stage::bias model]
+    if {[string tolower $model] ne $own} {
+        error "$where: the vbp diode must stay a $own, not $model"
+    }
+}
+
+# The deck of BENCH as one run takes it: the committed deck when it runs as it
+# stands, else a copy under FOLDER slowed to HERTZ and adapted to SETTINGS
+proc fs::stage::write_deck {bench folder hertz settings} {
+    variable frequency
     set path [file join $fs::root benches $bench.sp]
     set fh [open $path]
     set text [read $fh]
     close $fh
+    set copy $text
+    if {$hertz != $frequency} {
+        set copy [slowed $copy $hertz $path]
+    }
+    set copy [adapted $copy [dict get $settings bias] [dict get $settings target] \
+        [dict get $settings amplitude] $path]
+    if {$copy eq $text} {
+        return $path
+    }
     file mkdir $folder
-    set copy [file join $folder $bench.sp]
-    set fh [open $copy w]
-    puts -nonewline $fh [slowed $text $hertz $path]
+    set written [file join $folder $bench.sp]
+    set fh [open $written w]
+    puts -nonewline $fh $copy
     close $fh
-    return $copy
+    return $written
+}
+
+# SETTINGS
+# The bias, Gm and amplitude given to COMMAND, as numbers within the limits
+proc fs::stage::settings {command bias gm amplitude} {
+    variable limits
+    set keys [lsort [dict keys $fs::stage::bias]]
+    if {[catch {lsort [dict keys $bias]} given] || $given ne $keys || [llength $bias] != 2 * [llength $keys]} {
+        error "$command: the bias takes [join $keys {, }] once each, not '$bias'"
+    }
+    diode $command [dict get $bias model]
+    set checked [dict create model [dict get $bias model]]
+    dict set checked current [within $command "bias current" [dict get $bias current] \
+        {*}[dict get $limits current] A]
+    foreach key {w l} {
+        set text [dict get $bias $key]
+        if {[catch {fs::squarelaw::spice_value $text} value] || $value <= 0} {
+            error "$command: bias $key '$text' must be a size above 0 (um)"
+        }
+        dict set checked $key $value
+    }
+    set fingers [dict get $bias nf]
+    if {![string is entier -strict $fingers] || $fingers < 1} {
+        error "$command: bias nf '$fingers' must be a whole number of at least 1"
+    }
+    dict set checked nf [expr {int($fingers)}]
+    return [dict create bias $checked \
+        target [within $command Gm $gm {*}[dict get $limits target] S] \
+        amplitude [within $command amplitude $amplitude {*}[dict get $limits amplitude] V]]
+}
+
+# A limit holds to one part in 1e9, since 100n parses a rounding away from 1e-7
+proc fs::stage::within {command name text least most unit} {
+    if {[catch {fs::squarelaw::spice_value $text} value]} {
+        error "$command: $name '$text' is not a number"
+    }
+    if {$value < $least * (1 - 1e-9) || $value > $most * (1 + 1e-9)} {
+        error "$command: $name $text lies outside [format %g $least] to [format %g $most] $unit"
+    }
+    return $value
 }
 
 # READING RUN FOLDERS
@@ -185,13 +353,15 @@ proc fs::stage::collect {folder corners samples seed {frequency 100e3}} {
         }
 
         set offsets {}
+        set rejections {}
         for {set sample 0} {$sample < $samples} {incr sample} {
             set dir [sample_folder $folder $corner [expr {$seed + $sample}]]
-            lassign [read_run $dir vos_mv] found errors
+            lassign [read_run $dir [dict get $wanted mismatch_core]] found errors
             if {[llength $errors]} {
                 lappend failures "$dir: [join $errors {; }]"
             } else {
                 lappend offsets [dict get $found vos_mv]
+                lappend rejections [dict get $found psrr_db]
             }
         }
         if {$samples && [llength $offsets] == $samples} {
@@ -205,6 +375,10 @@ proc fs::stage::collect {folder corners samples seed {frequency 100e3}} {
             dict set figures vos_worst_mv [expr {abs([dict get $spread mean]) + [dict get $spread three_sigma]}]
             dict set figures vos_count [dict get $spread count]
             dict set figures vos_samples_mv $offsets
+            set rejection [rejection $rejections]
+            dict set figures psrr_least_db [dict get $rejection least]
+            dict set figures psrr_median_db [dict get $rejection median]
+            dict set figures psrr_samples_db $rejections
         }
         dict set result $corner $figures
     }
@@ -224,12 +398,29 @@ proc fs::stage::statistics {values} {
         three_sigma [expr {3.0 * [dict get $spread sigma]}] count [dict get $spread count]]
 }
 
+# The least PSRR of the samples, which is the worst, and their median
+proc fs::stage::rejection {values} {
+    set spread [fs::simulated::spread $values]
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+    }
+    return [dict create least [dict get $spread least] median $median]
+}
+
 # SIMULATE
 proc fs::stage::simulate {netlist folder args} {
     variable frequency
+    variable bias
+    variable target
+    variable amplitude
     set command fs::stage::simulate
     set options [fs::simulated::options $command $args [list -corners {tt ss ff} -samples 40 \
-        -seed 1 -jobs [fs::ngspice::cores] -frequency $frequency]]
+        -seed 1 -jobs [fs::ngspice::cores] -frequency $frequency -bias $bias -gm $target \
+        -amplitude $amplitude]]
     dict with options {}
     if {![file readable $netlist]} {
         error "$command: no netlist $netlist"
@@ -250,21 +441,19 @@ proc fs::stage::simulate {netlist folder args} {
     fs::simulated::count $command -seed ${-seed} 0
     fs::simulated::count $command -jobs ${-jobs} 1
     set hertz [fs::simulated::frequency_of $command ${-frequency}]
+    set settings [settings $command ${-bias} ${-gm} ${-amplitude}]
 
     # DECKS
+    # mismatch_core sweeps a decade from 100 kHz and is never slowed
     foreach corner ${-corners} {
         file delete -force [file join $folder $corner]
     }
-    file delete -force [file join $folder slowed]
+    file delete -force [file join $folder decks]
     set decks [dict create]
-    foreach bench {core_gm core_hd3} {
-        if {$hertz == $frequency} {
-            dict set decks $bench [file join $fs::root benches $bench.sp]
-        } else {
-            dict set decks $bench [write_slowed $bench [file join $folder slowed] $hertz]
-        }
+    foreach bench {core_gm core_hd3 mismatch_core} {
+        set at [expr {$bench eq "mismatch_core" ? $frequency : $hertz}]
+        dict set decks $bench [write_deck $bench [file join $folder decks] $at $settings]
     }
-    set mismatch [file join $fs::root benches mismatch_core.sp]
 
     # PREPARE
     set runs {}
@@ -281,7 +470,7 @@ proc fs::stage::simulate {netlist folder args} {
             dict set drawn process [dict get $point process]_mm
             dict set drawn seed $seed
             set dir [sample_folder $folder $corner $seed]
-            fs::ngspice::prepare $dir $mismatch $drawn [list $netlist]
+            fs::ngspice::prepare $dir [dict get $decks mismatch_core] $drawn [list $netlist]
             lappend runs $dir
         }
     }
@@ -303,9 +492,73 @@ proc fs::stage::simulate {netlist folder args} {
     set fh [open [file join $folder report.txt] w]
     puts $fh "fs::stage::simulate [file normalize $netlist] at [format %g $hertz] Hz,\
         [expr {${-samples} ? "${-samples} mismatch samples a corner from seed ${-seed}" : "no mismatch samples"}]"
+    puts $fh [describe $settings]
+    foreach bench [dict keys $decks] {
+        puts $fh "$bench: [dict get $decks $bench]"
+    }
     puts $fh [report $figures]
     close $fh
     return $figures
+}
+
+# BENCH
+# fs::bench of a design of the fvf form: the stage's core benches on the design's
+# netlist, bias, Gm and amplitude
+proc fs::stage::bench {design arguments} {
+    variable frequency
+    set command "fs::bench ota degen"
+    set options [fs::simulated::options fs::bench $arguments [list -corners {tt ss ff sf fs} -mc none \
+        -seed 1 -jobs [fs::ngspice::cores] -dir [file join $fs::root build bench ota_degen_fvf] \
+        -frequency $frequency]]
+    dict with options {}
+    set samples 0
+    if {${-mc} ne "none"} {
+        fs::simulated::count fs::bench -mc ${-mc} 2
+        set samples ${-mc}
+    }
+    set hertz [fs::simulated::frequency_of fs::bench ${-frequency}]
+
+    # DESIGN
+    foreach path {topology kit netlist bias amplitude {request gm}} {
+        if {![dict exists $design {*}$path]} {
+            error "$command: the design has no [join $path { }]"
+        }
+    }
+    if {[dict get $design topology] ne "degen"} {
+        error "$command: the fvf form is a degen stage, not [dict get $design topology]"
+    }
+    set kit [dict get $design kit]
+    if {![dict exists $fs::tables::kits $kit]} {
+        error "unknown kit '$kit' (known: [join [dict keys $fs::tables::kits] {, }])"
+    }
+    set netlist [dict get $design netlist]
+    set settings [settings $command [dict get $design bias] [dict get $design request gm] \
+        [dict get $design amplitude]]
+
+    # RUN
+    set figures [simulate $netlist ${-dir} -corners ${-corners} -samples $samples -seed ${-seed} \
+        -jobs ${-jobs} -frequency $hertz -bias [dict get $settings bias] -gm [dict get $settings target] \
+        -amplitude [dict get $settings amplitude]]
+    set result [dict create topology degen form fvf kit $kit netlist $netlist {*}$settings \
+        corners ${-corners} samples $samples seed ${-seed} frequency $hertz folder ${-dir} figures $figures]
+    puts [table $result]
+    return $result
+}
+
+proc fs::stage::table {result} {
+    set lines [list "fs::bench ota degen (fvf, [dict get $result kit]): [dict get $result netlist]"]
+    lappend lines "  [describe $result] at [format %g [expr {[dict get $result frequency] / 1e3}]] kHz"
+    set samples [dict get $result samples]
+    if {$samples} {
+        set first [dict get $result seed]
+        lappend lines "  mismatch, $samples samples a corner, seeds $first to [expr {$first + $samples - 1}]"
+    } else {
+        lappend lines "  no mismatch samples"
+    }
+    foreach line [split [report [dict get $result figures]] \n] {
+        lappend lines "  $line"
+    }
+    return [join $lines \n]
 }
 
 # REPORT
@@ -320,10 +573,15 @@ proc fs::stage::report {figures} {
         "vos 3 sigma mV" vos_3sigma_mv %.3f
         "vos worst mV" vos_worst_mv %.3f
         "vos samples" vos_count %d
+        "psrr least dB" psrr_least_db %.1f
+        "psrr median dB" psrr_median_db %.1f
     }
     set corners [dict keys $figures]
     set lines [list [format %-16s ""][join [lmap corner $corners {format %10s $corner}] ""]]
     foreach {label key form} $rows {
+        if {1 ni [lmap corner $corners {dict exists $figures $corner $key}]} {
+            continue
+        }
         set line [format %-16s $label]
         foreach corner $corners {
             if {[dict exists $figures $corner $key]} {
@@ -335,4 +593,13 @@ proc fs::stage::report {figures} {
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# The bias, Gm and amplitude of SETTINGS in words
+proc fs::stage::describe {settings} {
+    set bias [dict get $settings bias]
+    format "vbp from %s uA into %s w %g l %g nf %d, Gm tuned to %s uS, HD3 at %s mV peak" \
+        [format %.4g [expr {[dict get $bias current] * 1e6}]] [dict get $bias model] [dict get $bias w] \
+        [dict get $bias l] [dict get $bias nf] [format %.4g [expr {[dict get $settings target] * 1e6}]] \
+        [format %.4g [expr {[dict get $settings amplitude] * 1e3}]]
 }

@@ -21,7 +21,7 @@ To load the package from tclsh, in the project's root:
 
 `fs::size` prints the sizes and predicted figures of its two passes side by side and returns them as a dict: pass 1 is the chapter's square-law design, and pass 2 corrects it with gm/ID tables of the kit swept in ngspice (doc/sizer.md).
 
-After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's. The drawn input stage is evaluated from its own netlist by pass 2's fvf solve (`fs::fvf::run designs/ota_degen/ota_degen_core.spice`), and `fs::compare ota degen -stage fvf` holds that solve to the stage's core benches at tt, ss and ff (doc/sizer.md). The tool does not yet size the stage, so `fs::size ota -topology degen` still sizes the chapter's pair alone.
+After a topology is sized, `fs::bench ota T -corners {tt ss ff sf fs} -mc N -seed S` simulates it with ngspice at each corner and over N mismatch samples and prints a table of design figures, and `fs::compare ota T` prints pass 1 and pass 2 beside the simulated Gm and HD3 at tt with the list of misses. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's. The drawn input stage is evaluated from its own netlist by pass 2's fvf solve (`fs::fvf::run designs/ota_degen/ota_degen_core.spice`), and `fs::compare ota degen -stage fvf` holds that solve to the stage's core benches at tt, ss and ff (doc/sizer.md). The tool does not yet size the stage, so `fs::size ota -topology degen` still sizes the chapter's pair alone. A degen design of the fvf form, which names the stage's netlist, bias, Gm and amplitude, is benched by `fs::bench ota degen` on the stage's own core benches (core_gm, core_hd3 and mismatch_core) at each corner, with the offset and PSRR of the samples (Sizer note, section "The drawn stage").
 
 ## Tools
 

@@ -273,7 +273,7 @@ Both benches in benches/sizer/ drive dV from one source split evenly about the i
 
 The signal runs at the specification's 100 kHz unless `-frequency` says otherwise (1 kHz to 1 GHz), and both commands print it. For the four requests below the figures at 100 kHz lie within 0.1 dB and 0.1 % of those at 10 kHz, so the device capacitances still play almost no part and the figures are close to those of the static transfer that pass 2 solves. The drawn stage is another matter, since its HD3 at 100 kHz is mostly dynamic.
 
-`fs::bench ota T` runs figures.sp at each corner (`-corners`, all five by default) with the sizes of the tt design and the same bias. Degen takes the degeneration width that pass 2 retuned for Gm at tt, ss and ff, and keeps its tt width at sf and fs. `-mc N` adds N mismatch samples a corner, with the kit's mismatch sections (tt_mm and the like) and seeds S to S + N - 1 from `-seed S` (1 by default). The seed goes to ngspice as `.option seed`, because `set rndseed` in .spiceinit does not reach the kit's draws. `-jobs` sets the number of runs at once (the cores that `nproc` reports by default), each in its own folder under build/bench/ota_T/ with one ngspice thread. A run that exits non-zero, prints an error line or leaves out a figure stops the command with every failing folder named. The table gives design figures only, never a verdict: Gm, HD3 and offset at each corner, and for the samples the mean and sigma of Gm, the mean and worst HD3 and the sigma and 3-sigma of the offset.
+`fs::bench ota T` runs figures.sp at each corner (`-corners`, all five by default) with the sizes of the tt design and the same bias. Degen takes the degeneration width that pass 2 retuned for Gm at tt, ss and ff, and keeps its tt width at sf and fs. `-mc N` adds N mismatch samples a corner, with the kit's mismatch sections (tt_mm and the like) and seeds S to S + N - 1 from `-seed S` (1 by default). The seed goes to ngspice as `.option seed`, because `set rndseed` in .spiceinit does not reach the kit's draws. `-jobs` sets the number of runs at once (the cores that `nproc` reports by default), each in its own folder under build/bench/ota_T/ with one ngspice thread. A run that exits non-zero, prints an error line or leaves out a figure stops the command with every failing folder named. The table gives design figures only, never a verdict: Gm, HD3 and offset at each corner, and for the samples the mean and sigma of Gm, the mean and worst HD3 and the sigma and 3-sigma of the offset. A degen design of the fvf form runs the drawn stage's core benches instead, as "The drawn stage" below describes.
 
 `fs::compare ota T` runs figures.sp at tt once and sets it beside both passes. Pass 2's Gm is the slope of its table solve at dV = 0, as the .ac bench measures, and its HD3 is its DFT of the same sine as the bench's FFT. A miss is a relative error above 20 % on Gm or on the linear HD3 ratio against pass 2. For crossed, the command also sizes a basic pair of the same Gm, the same total current (I_P1 + I_P2 a side) and the same peak through both passes, simulates it, and holds the simulated cancellation gain (the basic pair's HD3 over the crossed pairs') to the gain that pass 1 predicts, again within 20 % on the linear ratio (DR-8). It also runs the notch finder of "The notch of eq. 2.10" below over pair 2's width on the request's own pair 1 and sets the notch beside pass 1's beta1/beta2, a miss when none is found. `make compare` (benches/sizer/compare.tcl) sizes and compares the requests of benches/sizer/requests.txt and fails on any miss. Every miss stands in signoff/pending as `sizer:predicted:T`, and `compare-four` in tests/compare.test fails when a miss has no row or a row has no miss.
 
@@ -366,6 +366,9 @@ At each corner core_gm and core_hd3 run once and mismatch_core once a sample, on
 | `-seed` | seed of the first sample | 1 |
 | `-jobs` | runs at once | the cores that `nproc` reports |
 | `-frequency` | where core_gm and core_hd3 tune Gm and measure HD3 (1 kHz to 1 GHz) | 100 kHz |
+| `-bias` | the bench's vbp diode and its current, a dict of current (A, 100 nA to 1 mA), model (sky130_fd_pr__pfet_01v8 only), w and l (um, above 0) and nf (1 or more) | current 4.6e-6 model sky130_fd_pr__pfet_01v8 w 6 l 9 nf 3 |
+| `-gm` | the Gm that every bench tunes the degeneration gate for (1 uS to 10 mS) | 100e-6 |
+| `-amplitude` | the peak differential input of core_hd3 (1 mV to 1.8 V) | 0.1 |
 
 The result is a dict from corner to figures:
 
@@ -377,10 +380,27 @@ The result is a dict from corner to figures:
 | vos_mean_mv, vos_sigma_mv, vos_3sigma_mv | mismatch_core | mean, sample sigma (n - 1) and 3 sigma of the offset |
 | vos_worst_mv | mismatch_core | the mean's magnitude plus 3 sigma, the worse side that doc/ota_degen_core.md tabulates |
 | vos_count, vos_samples_mv | mismatch_core | the number of samples and their offsets in seed order |
+| psrr_least_db, psrr_median_db | mismatch_core | the least PSRR of the samples, which is the worst, and their median |
+| psrr_samples_db | mismatch_core | the samples' PSRR in seed order |
 
-The vos keys are absent at `-samples 0`. The folders are read after the pool ends (`fs::stage::collect`). A non-zero exit, an error line, a missing or garbled figure, a missing sample, or samples that all give the same offset stop the command, and every failing folder is named. Each core_gm and core_hd3 log is also held to the frequency asked, from the .ac frequency on ngspice's progress line and from the span of the FFT window.
+The vos and psrr keys are absent at `-samples 0`, and so are their rows in the table. The folders are read after the pool ends (`fs::stage::collect`). A non-zero exit, an error line, a missing or garbled figure (vos_mv and psrr_db of every sample among them), a missing sample, or samples that all give the same offset stop the command, and every failing folder is named. Each core_gm and core_hd3 log is also held to the frequency asked, from the .ac frequency on ngspice's progress line and from the span of the FFT window.
 
-With `-frequency` other than 100 kHz, core_gm and core_hd3 run from copies in FOLDER/slowed/ that `fs::stage::slowed` writes. The copy changes the `.param` that sets fin and every `ac lin 1 100k 100k` line, and nothing else, so the title line still reads 100 kHz. It is refused, with the deck and line named, when fin is missing or not 100k while a sine source uses it, when a sine source takes its frequency from anything but {fin}, when an ac line has another form or there is none, and when any other line still names 100 kHz. mismatch_core sweeps a decade and is not slowed. Its offset is a DC figure, so its samples run at the bench's own frequencies whatever `-frequency` says.
+With `-frequency` other than 100 kHz, core_gm and core_hd3 run from copies in FOLDER/decks/ that `fs::stage::slowed` writes. The copy changes the `.param` that sets fin and every `ac lin 1 100k 100k` line, and nothing else, so the title line still reads 100 kHz. It is refused, with the deck and line named, when fin is missing or not 100k while a sine source uses it, when a sine source takes its frequency from anything but {fin}, when an ac line has another form or there is none, and when any other line still names 100 kHz. mismatch_core sweeps a decade and is not slowed. Its offset is a DC figure, so its samples run at the bench's own frequencies whatever `-frequency` says.
+
+With `-bias`, `-gm` or `-amplitude` away from the decks' own values, every deck runs from a copy in FOLDER/decks/ that `fs::stage::adapted` writes, slowed first where `-frequency` asks. The copy changes the ip value of the `.param` line, the w, l and nf of the xpref diode, the value of `let target` and, in core_hd3 alone, the vpk of the `.param` line. A value equal to the deck's own keeps its text, so at the defaults the committed decks run as they stand. The comments, the title line and the error texts of the decks still name 100 uS and 100 mV. The copy is refused, with the deck and line named, when the ip, the diode or the target line is missing or set twice, when a value there is not a plain SPICE number, when the diode is not a sky130_fd_pr__pfet_01v8 or lacks one of w, l and nf, when vpk is set twice, and when a sine source uses vpk that no line sets. A bias whose model is another device is refused as well, because the diode stands for one finger group of the cell's follower sources. FOLDER/report.txt gives the bias, Gm and amplitude and the deck each bench ran from.
+
+`fs::bench ota degen` runs these benches when the design kept for degen has the form fvf. The design then gives the netlist, the bias (its `bias` dict), the Gm (`gm` of its request) and the amplitude (its `amplitude`), and the command's own options are those of the other topologies:
+
+| option | meaning | default |
+|---|---|---|
+| `-corners` | corners of fs::ngspice::corner | tt ss ff sf fs |
+| `-mc` | mismatch samples a corner, at least 2; none runs no samples | none |
+| `-seed` | seed of the first sample | 1 |
+| `-jobs` | runs at once | the cores that `nproc` reports |
+| `-dir` | the run folder | build/bench/ota_degen_fvf |
+| `-frequency` | as `fs::stage::simulate` | 100 kHz |
+
+It prints the bias, Gm, amplitude, frequency and seeds above the table of `fs::stage::report`, one column a corner, and returns a dict of the design's settings, the options and the figures of each corner under `figures`. A design without a netlist, a bias, an amplitude or a Gm in its request, a kit other than sky130 (nokit is refused by name), or any value outside the limits above stops the command before ngspice runs. The table gives design figures only. Nothing in it is held to the specification. At sf and fs the samples run on the kit's sf_mm and fs_mm sections.
 
 From `make stage` (benches/stage.tcl) at 9e382d1 on 2026-12-26, on the schematic, 4 runs at once beside other work on 8 cores:
 
@@ -399,7 +419,8 @@ From `make stage` (benches/stage.tcl) at 9e382d1 on 2026-12-26, on the schematic
 
 The 100 kHz run of 126 ngspice runs took 137 s of wall time, and the 1 kHz run of 6 took 9 s. The 100 kHz figures agree with those of `make core` in doc/ota_degen_core.md, and the worse side of the offset with its 4.33, 3.88 and 4.97 mV. At 1 kHz the .ac phase of core_gm falls from about -0.5 deg to -0.005 deg, as a tuning at a hundredth of the frequency must, and every log shows its .ac at 1 kHz and an FFT window of 0.992 ms. A copy of the tt deck that printed its time axis ran the window from 1.000 to 1.992 ms. HD3 at 1 kHz at tt equals the FFT at 1 kHz of tests/core_methods.test (-73.70 dB), whose odd fit of the DC transfer gives -73.44 dB. The stage is quasi-static at 1 kHz, so its HD3 there is 10 to 13 dB better than at 100 kHz at tt and ss and 2 dB better at ff.
 
-tests/stage.test holds `fs::stage::slowed` to the changed lines of core_gm and core_hd3 and to the refused decks of tests/cases/stage/decks/, the reader to the written run folders of tests/cases/stage/, and the statistics to the hand value of 1, 2 and 4 in both orders. It also runs the stage at tt with two samples, which must give Gm of 99 to 101 uS, idd of 36 to 38 uA and HD3 below -55 dB, and once at 1 kHz, where HD3 must lie within 1 dB of -73.7 dB.
+tests/stage.test holds `fs::stage::slowed` to the changed lines of core_gm and core_hd3 and to the refused decks of tests/cases/stage/decks/, the reader to the written run folders of tests/cases/stage/, and the statistics to the hand value of 1, 2 and 4 in both orders. It also runs the stage at tt with two samples, which must give Gm of 99 to 101 uS, idd of 36 to 38 uA and HD3 below -55 dB, and once at 1 kHz, where HD3 must lie within 1 dB of -73.7 dB. It holds `fs::stage::adapted` to the changed lines of all three decks, alone and after `fs::stage::slowed`, and to the refused decks of tests/cases/stage/adapted/. Each limit of the settings is tried just inside and just past, the least and median PSRR are taken from unequal samples in both orders, and a sample whose psrr_db is missing or reads inf fails on its folder. tests/bench_fvf.test refuses faulty designs and options before any run, then runs `fs::bench ota degen -corners tt -mc 2 -seed 7` once on a design with 5 uA in place of 4.6 uA. Every figure of its table must be a number in a plausible range, every deck of the run must carry ip=5e-06, and the supply current must lie between 39.5 and 41.5 uA, near the 40.3 uA that 37.08 uA scales to.
+
 
 ## The chapter's worked values on sky130
 
