@@ -40,8 +40,10 @@ xdut inp inn outp outn vdeg vbp ripple 0 ota_degen_core
 * supply and the inputs at ac 0. A matched cell gives no differential ripple
 * current at all, so it is floored at 1e-18 A/V to keep psrr_db finite.
 * The null takes a linear step from the tuned Gm, then secant steps, each an
-* operating point; the output current must fall below 1 pA within 8 points, and
-* vos_mv is printed only then.
+* operating point; the output current must fall below 10 pA within 8 points, and
+* vos_mv is printed only then. 10 pA is 0.1 uV of input at 100 uS. A sample on
+* the schematic at ff stalled at 1.1 pA, where the operating point's current
+* stops moving, so 1 pA was below what the solution resolves.
 
 *-----------------------------------------------------------------
 * CONTROL
@@ -146,7 +148,7 @@ while points < 8
   end
   let residual = abs(io)
   let points = points + 1
-  if residual < 1e-12
+  if residual < 1e-11
     break
   end
   let vid_last = vid
@@ -165,7 +167,7 @@ if abs(f) >= 1e-8
   echo "error: tuning stopped $&f A/V from 100 uS after $&steps steps"
 else
   echo "psrr_db = $&psrr_db"
-  if residual < 1e-12
+  if residual < 1e-11
     let vos_mv = vid*1e3
     echo "vos_mv = $&vos_mv"
     echo "iout_cm_null_ua = $&iocm"

@@ -7,6 +7,8 @@ set cell [file join $root designs ota_degen ota_degen_core.spice]
 set scratch [file join $root build tests bench_fvf]
 file delete -force $scratch
 file mkdir $scratch
+set fs::store::sizes [file join $scratch kept]
+set fs::store::netlists [file join $scratch designs]
 
 proc text_of {path} {
     set fh [open $path]

@@ -126,7 +126,7 @@ test fvf-read-stage {the drawn stage: its ports and fourteen devices, with nets,
     set read [fs::fvf::read $stage]
     list [dict get $read ports] [dict size [dict get $read devices]] [dict get $read devices xdegb2] \
         [dict get $read devices xm1a]
-} -result {{inp inn outp outn vdeg vbp vdd vss} 14 {mid vdeg db vss sky130_fd_pr__nfet_03v3_nvt 1.8 0.9 1 21} {d1a inp s1a vss sky130_fd_pr__nfet_01v8 160.0 1.0 80 5}}
+} -result {{inp inn outp outn vdeg vbp vdd vss} 14 {mid vdeg db vss sky130_fd_pr__nfet_03v3_nvt 1.8 0.9 1 18} {d1a inp s1a vss sky130_fd_pr__nfet_01v8 160.0 1.0 80 4}}
 
 test fvf-read-missing {a netlist that is not there} -body {
     failure {fs::fvf::read [file join $cases nothing.spice]}
@@ -167,7 +167,7 @@ test fvf-read-table-missing {a table file that is not there names the table} -bo
         rename ::fs::tables::path {}
         rename ::fs::tables::path_saved ::fs::tables::path
     }
-} -match glob -result "*/ota_degen_core.spice:5: xm1a: no table */missing_tt.csv"
+} -match glob -result "*/ota_degen_core.spice:4: xm1a: no table */missing_tt.csv"
 
 # WORST AND LEAST
 test fvf-worst-both-orders {the corner of the higher HD3, whichever comes first} -body {
@@ -196,7 +196,7 @@ test fvf-read-table-garbled {a garbled table names the table and its line} -body
         rename ::fs::tables::path {}
         rename ::fs::tables::path_saved ::fs::tables::path
     }
-} -match glob -result "*/ota_degen_core.spice:5: xm1a: */tables/garbled.csv:*"
+} -match glob -result "*/ota_degen_core.spice:4: xm1a: */tables/garbled.csv:*"
 
 test fvf-string-outside {the string's gates on vdd leave the native table: the error names the netlist's line and the table} -body {
     set read [fs::fvf::read [file join $cases string_on_vdd.spice]]

@@ -403,7 +403,9 @@ test stage-live-seeds {each sample ran tt_mm at its own seed} -body {
     }
 } -result {{1 1} {1 1}}
 
-# At 1 kHz the cell is quasi-static, and the DC transfer gives -73.7 dB at tt
+# At 1 kHz the cell is quasi-static. The DC transfer of the re-sized cell gives
+# -67.14 dB at tt by the odd fit of tests/core_methods.test and -67.20 dB by the
+# fvf DC solve (-73.7 dB before M2 and M3 went to 4 and 12 um).
 set slow [file join $scratch slow]
 set slow_status [catch {fs::stage::simulate $cell $slow -corners tt -samples 0 -jobs $jobs -frequency 1k} slow_figures]
 
@@ -416,7 +418,7 @@ test stage-live-slowed {core_gm and core_hd3 at 1 kHz from copies in the run fol
     list [lsort [glob -tails -directory [file join $slow decks] *]] \
         [regexp -all -line {^\s*ac lin 1 1000 1000$} $hd3] [regexp -all {100k} $hd3] \
         [regexp -line {^\.param ip=4\.6u vpk=0\.1 fin=1000$} $hd3] \
-        [expr {abs([dict get $figures hd3_db] + 73.7) < 1.0}] [dict exists $figures vos_count]
+        [expr {abs([dict get $figures hd3_db] + 67.2) < 1.0}] [dict exists $figures vos_count]
 } -result {{core_gm.sp core_hd3.sp} 3 0 1 1 0}
 
 test stage-live-benches {the benches are left at 100 kHz} -body {
