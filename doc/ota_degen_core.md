@@ -145,7 +145,7 @@ checks/guard_ring.py finds the follower pair by the gates on inp and inn and pas
 
 ## Re-size by the sizer
 
-The sizer's rules for this stage (DR-22, doc/sizer.md) give every device back at its drawn size, except that M2 and M3 come out in whole fingers of the tables' 2 um: 4 um and 12 um in 2 and 6 fingers, against 4.4 and 13.2 um in fingers of 2.2 um. The cell was re-sized to the tool's output, and the figures of the Results table above are of the cell before it. M2's current density rose by 10 %, its gm/ID fell from 10.7 to 10.3 /V at tt, and its least headroom in the sizer's solve fell from 43 to 26 mV at ss at the trough. The tighter M2 is a weakness for the crossings, where M2 was already the tightest device (see Weaknesses).
+The sizer's rules for this stage (DR-22, doc/sizer.md) give every device back at its drawn size, except that M2 and M3 come out in whole fingers of the tables' 2 um: 4 um and 12 um in 2 and 6 fingers, against 4.4 and 13.2 um in fingers of 2.2 um. The cell was re-sized to the tool's output, and the figures of the Results table above are of the cell before it. M2's current density rose by 10 %, its gm/ID fell from 10.7 to 10.3 /V at tt, and its least headroom in the sizer's solve fell from 43 to 26 mV at ss at the trough. The tighter M2 also costs quasi-static linearity: core_hd3 slowed to 1 kHz on the schematic at tt reads -67.3 dB against -73.7 dB before (tests/stage.test and tests/core_methods.test at 4150c29), while at 100 kHz, where the cell's dynamics set HD3, it moved by less than 1 dB. The tighter M2 is a weakness for the crossings, where M2 was already the tightest device (see Weaknesses).
 
 `signoff run signoff/ota_degen.toml` on a copy of the re-sized project (2026-12-26, with 40 samples a corner) gives, after extraction:
 
@@ -163,7 +163,7 @@ Every stage row is still met. The same run passes drc, lvs and pex on the cell a
 
 ## Second methods
 
-tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic against a DC sweep of the same cell at the tuned gate (tests/cases/core/transfer.sp): the .ac Gm must lie within 2 % of the DC slope (100.007 against 99.974 uS when `tclsh tests/core_methods.test` ran on 2026-12-25 on the native degeneration) and the FFT HD3 of the bench slowed to 1 kHz within 1 dB of an odd fit of the DC transfer (-73.70 against -73.44 dB). With the nfet_01v8_lvt degeneration the same run gave -61.79 against -61.82 dB. The native string has made the quasi-static transfer about 12 dB more linear at tt, while HD3 at 100 kHz improved by 3.7 dB only (core_hd3 on the schematic in `make core`, -63.4 dB now against -59.7 dB with the nfet_01v8_lvt degeneration), so the cell's own dynamics now set HD3 at 100 kHz. The transfer deck used to carry a default gate of its own, which overrode the tuned gate passed by the test; the old cell tuned to 1.300 V, so the comparison agreed by chance. The default is gone, and a test checks that the deck fails without the gate.
+tests/core_methods.test runs core_gm and core_hd3 at tt on the schematic against a DC sweep of the same cell at the tuned gate (tests/cases/core/transfer.sp): the .ac Gm must lie within 2 % of the DC slope (100.007 against 99.974 uS when `tclsh tests/core_methods.test` ran on 2026-12-25 on the native degeneration) and the FFT HD3 of the bench slowed to 1 kHz within 1 dB of an odd fit of the DC transfer (-73.70 against -73.44 dB; on the re-sized cell, -67.28 against -67.14 dB and Gm 100.000 against a slope of 99.967 uS, when `tclsh tests/core_methods.test` ran on 2026-12-26 at 4150c29). With the nfet_01v8_lvt degeneration the same run gave -61.79 against -61.82 dB. The native string has made the quasi-static transfer about 12 dB more linear at tt, while HD3 at 100 kHz improved by 3.7 dB only (core_hd3 on the schematic in `make core`, -63.4 dB now against -59.7 dB with the nfet_01v8_lvt degeneration), so the cell's own dynamics now set HD3 at 100 kHz. The transfer deck used to carry a default gate of its own, which overrode the tuned gate passed by the test; the old cell tuned to 1.300 V, so the comparison agreed by chance. The default is gone, and a test checks that the deck fails without the gate.
 
 tests/core_tune.test runs core_tune at tt and the DC transfer at each gate it found. The DC slope must lie within 2 % of the target (80.03 and 120.89 uS at gates of 0.6929 and 0.8489 V when `tclsh tests/core_tune.test` ran on 2026-12-25), and the tuning study's own deck must find the same gates within 2 mV and give the HD3 of core_hd3 within 0.5 dB.
 

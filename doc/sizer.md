@@ -239,17 +239,17 @@ The solve is damped Newton with a Jacobian built from each device's partial deri
 
 Each device's tabled C_gg at the quiescent point lies between its gate and its source, or half to each side of the channel for a device in the triode grid. On d1 this gives 86 fF of M2's gate and 254 fF of M3's at tt, the 340 fF that lowers the follower loop's gain at 100 kHz. 64 steps a period read HD3 within 0.05 dB of 256 on a probe copy of the stage with L 4 um in place of its 3.55, 6 and 9 um (2026-12-26, not kept). A period limit that does not settle is an error, never the last samples.
 
-From `fvf-compare-drawn` and `fvf-dc-against-1khz` in tests/fvf.test at 69495e2 on 2026-12-26 (build/tests/fvf/compare.txt and dc_against_1khz.txt):
+From `fvf-compare-drawn` and `fvf-dc-against-1khz` in tests/fvf.test on the re-sized stage at 4150c29 on 2026-12-26 (build/tests/fvf/compare.txt and dc_against_1khz.txt):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| vdeg for 100 uS (V) | 0.7669 | 0.9516 | 0.6353 |
-| supply current (uA) | 37.08 | 37.14 | 36.97 |
-| HD3 at 100 kHz (dB) | -64.1 | -62.2 | -62.9 |
-| HD3 at DC (dB) | -73.1 | -74.0 | -65.1 |
-| offset sigma (mV) | 1.279 | 1.132 | 1.478 |
+| vdeg for 100 uS (V) | 0.7668 | 0.9512 | 0.6353 |
+| supply current (uA) | 37.08 | 37.14 | 36.96 |
+| HD3 at 100 kHz (dB) | -63.3 | -63.2 | -62.0 |
+| HD3 at DC (dB) | -67.2 | -76.8 | -63.4 |
+| offset sigma (mV) | 1.286 | 1.138 | 1.489 |
 
-In the same run the least headroom is 43 mV, M2's at ss at the trough of its side, then 109 mV of the followers at ss. The fvf solve took 4.0 to 4.9 s a corner in a timing script at 4b08cbb (2026-12-26, not kept).
+In the same run the least headroom is 26 mV, M2's at ss at the trough of its side, then 116 mV of the followers at ss. Before the re-size of M2 and M3 (at 69495e2) the same tests gave HD3 at 100 kHz of -64.1, -62.2 and -62.9 dB, HD3 at DC of -73.1, -74.0 and -65.1 dB, and 43 mV of headroom for M2: the narrower M2 costs about 6 dB of the quasi-static HD3 at tt and less than 1 dB at 100 kHz, where the dynamics set it. The fvf solve took 4.0 to 4.9 s a corner in a timing script at 4b08cbb (2026-12-26, not kept).
 
 ### Sizing the drawn stage (DR-22)
 
@@ -410,17 +410,17 @@ The figures come from a run of the same procedures on 2026-12-25. Pass 2 itself 
 | supply current | simulated over predicted less one | 5 % |
 | offset sigma | the sample sigma of 40 samples over the predicted | 25 % |
 
-A row past its limit at tt is a miss, listed under the table and in the result's misses. At ss and ff it is printed as beyond the limit. From `fvf-compare-drawn` in tests/fvf.test at 69495e2 on 2026-12-26 (build/tests/fvf/compare.txt):
+A row past its limit at tt is a miss, listed under the table and in the result's misses. At ss and ff it is printed as beyond the limit. When fs::size has kept the drawn stage, `fs::compare ota degen` (with or without `-stage fvf`) takes the kept netlist, I_B, bench diode, Gm and amplitude, and the benches run from copies adapted to them. With no design kept it takes the committed netlist and the benches' own bias. From `fvf-compare-drawn` in tests/fvf.test on the re-sized stage at 4150c29 on 2026-12-26 (build/tests/fvf/compare.txt):
 
 | row | tt | ss | ff |
 |---|---|---|---|
-| Gm (uS), predicted / simulated | 99.97 / 100.00 (+0.0 %) | 99.99 / 100.00 (+0.0 %) | 99.46 / 100.00 (+0.5 %) |
-| vdeg (V) | 0.7669 / 0.7668 (-0.1 mV) | 0.9516 / 0.9516 (-0.0 mV) | 0.6353 / 0.6341 (-1.2 mV) |
-| HD3 (dB) | -64.1 / -63.4 (+8.9 %) | -62.2 / -61.1 (+12.9 %) | -62.9 / -61.7 (+14.0 %) |
-| supply current (uA) | 37.08 / 37.08 (-0.0 %) | 37.14 / 37.18 (+0.1 %) | 36.97 / 36.94 (-0.1 %) |
-| offset sigma (mV) | 1.279 / 1.365 (+6.8 %) | 1.132 / 1.220 (+7.8 %) | 1.478 / 1.566 (+6.0 %) |
+| Gm (uS), predicted / simulated | 99.97 / 100.00 (+0.0 %) | 99.99 / 100.00 (+0.0 %) | 99.48 / 100.00 (+0.5 %) |
+| vdeg (V) | 0.7668 / 0.7667 (-0.1 mV) | 0.9512 / 0.9511 (-0.1 mV) | 0.6353 / 0.6342 (-1.2 mV) |
+| HD3 (dB) | -63.3 / -62.7 (+7.6 %) | -63.2 / -62.0 (+15.6 %) | -62.0 / -60.8 (+15.4 %) |
+| supply current (uA) | 37.08 / 37.08 (-0.0 %) | 37.14 / 37.18 (+0.1 %) | 36.96 / 36.94 (-0.1 %) |
+| offset sigma (mV) | 1.286 / 1.370 (+6.6 %) | 1.138 / 1.225 (+7.7 %) | 1.489 / 1.573 (+5.6 %) |
 
-No row misses at tt, and none is beyond its limit at ss or ff. The solve reads HD3 about 1 dB better than the bench at every corner and the offset sigma 6 to 8 % low. In probes of the fvf solve at 096f6ef (2026-12-26, not kept), the d1 capacitances scaled to ngspice's own C_gg of M2 and M3 (80.5 and 240 fF at tt, against the tables' 86 and 254 fF at 2 um fingers) moved HD3 0.2 to 0.5 dB further from the bench, 93 fF of source junctions on each s1 moved it by 0.02 dB, and 1.2 times the d1 capacitances gave -62.7 dB at tt. The gap is therefore not in the size of the capacitances. The likeliest cause is that C_gg is held at its quiescent value while d1 swings by about 75 mV, since the solve has no nonlinear charge. As a second method for the DC path, `fvf-dc-against-1khz` holds the DC solve's HD3 to core_hd3 slowed to 1 kHz: -73.14 against -73.70 dB at tt (-6.2 %), -73.99 against -74.03 dB at ss (-0.4 %) and -65.14 against -63.85 dB at ff (+16.0 %), each within 20 %. `fvf-headroom-ngspice` holds each device's V_DS - 2 I_D / gm at the peak at tt to ngspice's own operating point (tests/cases/fvf/headroom.sp) within 5 mV.
+No row misses at tt, and none is beyond its limit at ss or ff. The solve reads HD3 0.6 to 1.2 dB better than the bench and the offset sigma 6 to 8 % low, as it did on the cell before the re-size (-64.1 against -63.4 dB at tt at 69495e2). In probes of the fvf solve on that cell at 096f6ef (2026-12-26, not kept), the d1 capacitances scaled to ngspice's own C_gg of M2 and M3 (80.5 and 240 fF at tt, against the tables' 86 and 254 fF at 2 um fingers) moved HD3 0.2 to 0.5 dB further from the bench, 93 fF of source junctions on each s1 moved it by 0.02 dB, and 1.2 times the d1 capacitances gave -62.7 dB at tt. The gap is therefore not in the size of the capacitances. The likeliest cause is that C_gg is held at its quiescent value while d1 swings by about 75 mV, since the solve has no nonlinear charge. As a second method for the DC path, `fvf-dc-against-1khz` holds the DC solve's HD3 to core_hd3 slowed to 1 kHz: -67.20 against -67.27 dB at tt (-0.8 %), -76.76 against -75.95 dB at ss (+9.8 %) and -63.39 against -62.09 dB at ff (+16.2 %), each within 20 %. `fvf-headroom-ngspice` holds each device's V_DS - 2 I_D / gm at the peak at tt to ngspice's own operating point (tests/cases/fvf/headroom.sp) within 5 mV.
 
 The simulated side is `fs::stage::simulate`, which can also be run alone. It runs core_gm, core_hd3 and mismatch_core on the netlist through fs::ngspice, and `fs::stage::report` prints them as a table with one column a corner:
 
@@ -472,7 +472,7 @@ With `-bias`, `-gm` or `-amplitude` away from the decks' own values, every deck 
 
 It prints the bias, Gm, amplitude, frequency and seeds above the table of `fs::stage::report`, one column a corner, and returns a dict of the design's settings, the options and the figures of each corner under `figures`. A design without a netlist, a bias, an amplitude or a Gm in its request, a kit other than sky130 (nokit is refused by name), or any value outside the limits above stops the command before ngspice runs. The table gives design figures only. Nothing in it is held to the specification. At sf and fs the samples run on the kit's sf_mm and fs_mm sections.
 
-From `make stage` (benches/stage.tcl) at 9e382d1 on 2026-12-26, on the schematic, 4 runs at once beside other work on 8 cores:
+From `make stage` (benches/stage.tcl) at 9e382d1 on 2026-12-26, on the schematic of the stage before the re-size of M2 and M3, 4 runs at once beside other work on 8 cores:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -489,7 +489,7 @@ From `make stage` (benches/stage.tcl) at 9e382d1 on 2026-12-26, on the schematic
 
 The 100 kHz run of 126 ngspice runs took 137 s of wall time, and the 1 kHz run of 6 took 9 s. The 100 kHz figures agree with those of `make core` in doc/ota_degen_core.md, and the worse side of the offset with its 4.33, 3.88 and 4.97 mV. At 1 kHz the .ac phase of core_gm falls from about -0.5 deg to -0.005 deg, as a tuning at a hundredth of the frequency must, and every log shows its .ac at 1 kHz and an FFT window of 0.992 ms. A copy of the tt deck that printed its time axis ran the window from 1.000 to 1.992 ms. HD3 at 1 kHz at tt equals the FFT at 1 kHz of tests/core_methods.test (-73.70 dB), whose odd fit of the DC transfer gives -73.44 dB. The stage is quasi-static at 1 kHz, so its HD3 there is 10 to 13 dB better than at 100 kHz at tt and ss and 2 dB better at ff.
 
-tests/stage.test holds `fs::stage::slowed` to the changed lines of core_gm and core_hd3 and to the refused decks of tests/cases/stage/decks/, the reader to the written run folders of tests/cases/stage/, and the statistics to the hand value of 1, 2 and 4 in both orders. It also runs the stage at tt with two samples, which must give Gm of 99 to 101 uS, idd of 36 to 38 uA and HD3 below -55 dB, and once at 1 kHz, where HD3 must lie within 1 dB of -73.7 dB. It holds `fs::stage::adapted` to the changed lines of all three decks, alone and after `fs::stage::slowed`, and to the refused decks of tests/cases/stage/adapted/. Each limit of the settings is tried just inside and just past, the least and median PSRR are taken from unequal samples in both orders, and a sample whose psrr_db is missing or reads inf fails on its folder. tests/bench_fvf.test refuses faulty designs and options before any run, then runs `fs::bench ota degen -corners tt -mc 2 -seed 7` once on a design with 5 uA in place of 4.6 uA. Every figure of its table must be a number in a plausible range, every deck of the run must carry ip=5e-06, and the supply current must lie between 39.5 and 41.5 uA, near the 40.3 uA that 37.08 uA scales to.
+tests/stage.test holds `fs::stage::slowed` to the changed lines of core_gm and core_hd3 and to the refused decks of tests/cases/stage/decks/, the reader to the written run folders of tests/cases/stage/, and the statistics to the hand value of 1, 2 and 4 in both orders. It also runs the stage at tt with two samples, which must give Gm of 99 to 101 uS, idd of 36 to 38 uA and HD3 below -55 dB, and once at 1 kHz, where HD3 must lie within 1 dB of -67.2 dB, the DC transfer's HD3 of the re-sized stage by the odd fit of tests/core_methods.test (-67.14 dB) and by the fvf DC solve (-67.20 dB). Before the re-size it was -73.7 dB. It holds `fs::stage::adapted` to the changed lines of all three decks, alone and after `fs::stage::slowed`, and to the refused decks of tests/cases/stage/adapted/. Each limit of the settings is tried just inside and just past, the least and median PSRR are taken from unequal samples in both orders, and a sample whose psrr_db is missing or reads inf fails on its folder. tests/bench_fvf.test refuses faulty designs and options before any run, then runs `fs::bench ota degen -corners tt -mc 2 -seed 7` once on a design with 5 uA in place of 4.6 uA. Every figure of its table must be a number in a plausible range, every deck of the run must carry ip=5e-06, and the supply current must lie between 39.5 and 41.5 uA, near the 40.3 uA that 37.08 uA scales to.
 
 
 ## The chapter's worked values on sky130
