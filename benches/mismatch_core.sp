@@ -40,10 +40,10 @@ xdut inp inn outp outn vdeg vbp ripple 0 ota_degen_core
 * supply and the inputs at ac 0. A matched cell gives no differential ripple
 * current at all, so it is floored at 1e-18 A/V to keep psrr_db finite.
 * The null takes a linear step from the tuned Gm, then secant steps, each an
-* operating point; the output current must fall below 10 pA within 8 points, and
-* vos_mv is printed only then. 10 pA is 0.1 uV of input at 100 uS. A sample on
-* the schematic at ff stalled at 1.1 pA, where the operating point's current
-* stops moving, so 1 pA was below what the solution resolves.
+* operating point; the output current must fall below 1 pA within 8 points, and
+* vos_mv is printed only then. The input sources are altered from the vectors
+* themselves, because $& prints six digits, which at a few mV of offset leaves
+* steps of 10 nV (1 pA at 100 uS) and stalled a sample at 1.1 pA.
 
 *-----------------------------------------------------------------
 * CONTROL
@@ -134,9 +134,9 @@ let residual = 1
 let points = 0
 while points < 8
   let half = vid/2
-  alter vinp dc = $&half
+  alter vinp dc = half
   let half = -vid/2
-  alter vinn dc = $&half
+  alter vinn dc = half
   op
   let io = (i(vop) - i(von))/2
   let iocm = (i(vop) + i(von))*1e6
@@ -148,7 +148,7 @@ while points < 8
   end
   let residual = abs(io)
   let points = points + 1
-  if residual < 1e-11
+  if residual < 1e-12
     break
   end
   let vid_last = vid
@@ -167,7 +167,7 @@ if abs(f) >= 1e-8
   echo "error: tuning stopped $&f A/V from 100 uS after $&steps steps"
 else
   echo "psrr_db = $&psrr_db"
-  if residual < 1e-11
+  if residual < 1e-12
     let vos_mv = vid*1e3
     echo "vos_mv = $&vos_mv"
     echo "iout_cm_null_ua = $&iocm"

@@ -69,7 +69,7 @@ benches/core_tune.sp tunes the gate for 80 and 121 uS and prints the gate and vd
 The benches are benches/core_gm.sp, core_hd3.sp, core_bias.sp and core_margins.sp, one that runs over 40 fixed-seed mismatch samples, and core_tune. Their forms and run times are in doc/ci_time.md.
 
 - core_hd3 tunes vdeg to 100 uS and runs one settling period and one measured period of 128 points at 100 kHz. It refuses a window that is not a whole number of the input's periods.
-- mismatch_core tunes vdeg to 100 uS, then measures PSRR and offset in the same run, so each sample loads its models once. It puts a 1 V ac source in series with the cell's supply, with the bench's bias diode on that same rippled supply, and prints psrr_db, the Gm at 1 MHz over the differential output current per volt of ripple. A matched cell gives no differential ripple current, so that transconductance is floored at 1e-18 A/V. It then searches the differential input for a differential output current below 10 pA (0.1 uV of input; 1 pA until a schematic sample of the re-sized cell stalled at 1.1 pA), by a linear step from the tuned Gm and secant steps after it, each an operating point, and prints vos_mv and the output common-mode current at the null. It prints no vos_mv when either search fails. Before 2026-12-25 the offset and the PSRR were two decks, offset_core and psrr_core; the one deck gives the same vos_mv and psrr_db to every printed digit on five extracted samples at tt (doc/ci_time.md).
+- mismatch_core tunes vdeg to 100 uS, then measures PSRR and offset in the same run, so each sample loads its models once. It puts a 1 V ac source in series with the cell's supply, with the bench's bias diode on that same rippled supply, and prints psrr_db, the Gm at 1 MHz over the differential output current per volt of ripple. A matched cell gives no differential ripple current, so that transconductance is floored at 1e-18 A/V. It then searches the differential input for a differential output current below 1 pA, by a linear step from the tuned Gm and secant steps after it, each an operating point, and prints vos_mv and the output common-mode current at the null. It prints no vos_mv when either search fails. The search alters the input sources from its vectors at full precision; until 2026-12-26 it passed them through `$&`, whose six digits left steps of 10 nV at a few mV of offset, and one schematic sample of the re-sized cell at ff stalled at 1.1 pA. Before 2026-12-25 the offset and the PSRR were two decks, offset_core and psrr_core; the one deck gives the same vos_mv and psrr_db to every printed digit on five extracted samples at tt (doc/ci_time.md).
 - core_tune, described above.
 
 The gm, hd3, idd and headroom figures come from `make core` on 2026-12-25, which runs `signoff sim` on the schematic and on the extracted RC netlist. The core_tune figures, and the offset and PSRR figures after extraction, come from `signoff run signoff/ota_degen.toml`. The schematic offset and PSRR figures come from the `signoff sim ... offset_core psrr_core --schematic` that `make core` ran then (build/core/samples), before the two decks became mismatch_core. All ran on 2026-12-25, with 40 samples at each corner.
