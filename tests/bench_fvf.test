@@ -15,8 +15,8 @@ proc text_of {path} {
     return $text
 }
 
-# A stage design as fs::size keeps it, with the follower current at 5 uA in
-# place of the benches' 4.6 uA so that the bias can be traced into the runs
+# A design of the fvf form, with the follower current at 5 uA in place of the
+# benches' 4.6 uA so that the bias can be traced into the runs
 set design [dict create block ota topology degen form fvf kit sky130 netlist $cell \
     bias {current 5e-6 model sky130_fd_pr__pfet_01v8 w 6 l 9 nf 3} \
     request {gm 1e-4 vin_pk 0.1 hd3 -50 ibias 2e-5 lmin 1 kit sky130} amplitude 0.1]
@@ -73,9 +73,9 @@ foreach {name arguments pattern} {
     } -returnCodes error -result $pattern
 }
 
-test bench_fvf-refused-no-runs {no refused call reached ngspice} -body {
-    glob -nocomplain -directory [file join $scratch refused] */*/run.log */*/*/*/run.log
-} -result {}
+test bench_fvf-refused-no-runs {no refused call wrote a run folder} -body {
+    file exists [file join $scratch refused]
+} -result 0
 
 # LIVE RUN AT TT
 set jobs [expr {min(4, [fs::ngspice::cores])}]
