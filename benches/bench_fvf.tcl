@@ -7,6 +7,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 package require faradsizer
 
+# Its own store, so that the design that fs::size kept is left alone
+set fs::store::sizes [file join $root build benchmark kept]
 fs::simulated::record [dict create block ota topology degen form fvf kit sky130 \
     netlist [file join $root designs ota_degen ota_degen_core.spice] bias $fs::stage::bias \
     request {gm 1e-4 vin_pk 0.1 hd3 -50 ibias 2e-5 lmin 1 kit sky130} amplitude 0.1]
