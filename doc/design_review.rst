@@ -113,7 +113,7 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - covered
    * - DR-22
      - The fvf rules do not determine the drawn stage: its lengths were untabled, string counts of 2, 4 and 6 all meet the room, sizing areas to the 7 mV offset share would shrink every device to 0.40 of drawn, the I_B rule gave only a bound and k had no rule.
-     - Every L, k, the string's count and L, and each gm/ID are options of ``fs::size`` with the drawn stage's values as defaults and their reasons in doc/sizer.md; the tool sizes I_B (1.38 Gm v_pk / k, whose margin leaves M2 about 4 % of I_B at the top of the code's span) and every width from its current and gm/ID on the tables, in whole fingers, and the string's fingers for the tuning room; the offset is a check against 7 mV at 3 sigma. ``fvfsize-drawn-current`` and ``fvfsize-drawn-widths`` in tests/fvfsize.test hold the user's command to the stage as drawn (tests/cases/fvfsize/drawn.spice): I_B 4.6 uA against 4.6, every width within 20 % or at its finger count. M2 and M3 came back in 2 um fingers (4 and 12 um against 4.4 and 13.2 um in 2.2 um fingers), so the cell was re-sized to the tool's output, which still meets every stage row in ``signoff run``. ``fs::size`` writes designs/ota_degen/ota_degen_core.spice, and signoff's rebuilt check holds it to the copy that ``make build`` sizes.
+     - Every L, k, the string's count and L, and each gm/ID are options of ``fs::size`` with the drawn stage's values as defaults and their reasons in the Sizer note, section "Sizing the drawn stage"; the tool sizes I_B (1.38 Gm v_pk / k, whose margin leaves M2 about 4 % of I_B at the top of the code's span) and every width from its current and gm/ID on the tables, in whole fingers, and the string's fingers for the tuning room; the offset is a check against 7 mV at 3 sigma. ``fvfsize-drawn-current`` and ``fvfsize-drawn-widths`` in tests/fvfsize.test hold the user's command to the stage as drawn (tests/cases/fvfsize/drawn.spice): I_B 4.6 uA against 4.6, every width within 20 % or at its finger count. M2 and M3 came back in 2 um fingers (4 and 12 um against 4.4 and 13.2 um in 2.2 um fingers), so the cell was re-sized to the tool's output, which still meets every stage row in ``signoff run``. ``fs::size`` writes designs/ota_degen/ota_degen_core.spice, and signoff's rebuilt check holds it to the copy that ``make build`` sizes.
      - covered
    * - DR-23
      - A DC half-circuit solve misses the drawn stage's HD3: holding the string's midpoint moved the DC HD3 by 8.3 dB at tt, and at 100 kHz the follower loop's gain falls with the 340 fF of M2's and M3's gates on d1, so even an exact DC solve misses the 100 kHz bench by 10 to 13 dB.

@@ -38,7 +38,7 @@ To size, simulate and compare the release's input stage from tclsh, in the proje
 
 `make readme` runs these commands as written, once in one session and once in two (benches/readme.tcl). `fs::design ota degen` returns the kept dict.
 
-For `degen`, `fs::size` sizes two forms and prints both: the chapter's degenerated pair, from square law (pass 1) corrected on gm/ID tables of the kit swept in ngspice (pass 2), and the drawn stage, a flipped voltage follower a side, sized by its own rules on the same tables and evaluated by a solve of its netlist (doc/sizer.md). `-stage pair` or `-stage fvf` sizes one form. The drawn stage is kept when it meets the request, and `fs::size` then writes its netlist, designs/ota_degen/ota_degen_core.spice, from which the layout is drawn. A form that misses is printed with its best figures, and the command fails only when no form meets the request. On the user's request the pair misses -50 dB at ss and ff, and the drawn stage is kept. The other topologies (basic, crossed, adaptive) have the chapter's form alone.
+For `degen`, `fs::size` sizes two forms and prints both: the chapter's degenerated pair, from square law (pass 1) corrected on gm/ID tables of the kit swept in ngspice (pass 2), and the drawn stage, a flipped voltage follower a side, sized by its own rules on the same tables and evaluated by a solve of its netlist (Sizer note, section "Sizing the drawn stage"). `-stage pair` or `-stage fvf` sizes one form. The drawn stage is kept when it meets the request, and `fs::size` then writes its netlist, designs/ota_degen/ota_degen_core.spice, from which the layout is drawn. A form that misses is printed with its best figures, and the command fails only when no form meets the request. On the user's request the pair misses -50 dB at ss and ff, and the drawn stage is kept. The other topologies (basic, crossed, adaptive) have the chapter's form alone.
 
 `fs::bench ota T -corners {...} -mc N -seed S` simulates a kept design with ngspice at each corner and over N mismatch samples and prints a table of design figures. For the drawn stage it runs the stage's own benches (Gm, HD3, offset, supply current and PSRR). `fs::compare ota T` prints the prediction beside the simulated figures with the list of misses: for the pair, pass 1 and pass 2 against Gm and HD3 at tt, and for the drawn stage, the solve against its benches at tt, ss and ff. Both run the signal at the specification's 100 kHz unless `-frequency` says otherwise. `fs::compare chapter` sets the chapter's worked values beside the kit's.
 

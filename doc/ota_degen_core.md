@@ -1,6 +1,6 @@
 # ota_degen_core
 
-ota_degen_core is the input stage of ota_degen: a flipped voltage follower on each side, with the degeneration between the two follower sources and the signal current mirrored out at a ratio of 3. The input stage study (doc/input_stage_study.md) chose the topology. The first sizes missed the block's offset row by a wide margin (DR-11), so the stage was re-sized against offset, HD3, supply current, headroom and the degeneration gate together. The tuning study (doc/tuning_study.md) then replaced the degeneration by four native thick-oxide devices, so that the gate has room at every point (DR-12). Since then the netlist, designs/ota_degen/ota_degen_core.spice, is written by the sizer (`fs::size ota -topology degen` on the user's request, doc/sizer.md), whose rules gave the drawn cell back except for M2 and M3, now in whole 2 um fingers (see "Re-size by the sizer"). This note describes the cell as it now stands. The sizes it was first drawn with are kept in study/input_stage/core_before.spice, and the cell as drawn before the sizer wrote it in tests/cases/fvfsize/drawn.spice.
+ota_degen_core is the input stage of ota_degen: a flipped voltage follower on each side, with the degeneration between the two follower sources and the signal current mirrored out at a ratio of 3. The input stage study (doc/input_stage_study.md) chose the topology. The first sizes missed the block's offset row by a wide margin (DR-11), so the stage was re-sized against offset, HD3, supply current, headroom and the degeneration gate together. The tuning study (doc/tuning_study.md) then replaced the degeneration by four native thick-oxide devices, so that the gate has room at every point (DR-12). Since then the netlist, designs/ota_degen/ota_degen_core.spice, is written by the sizer (`fs::size ota -topology degen` on the user's request, Sizer note, section "Sizing the drawn stage"), whose rules gave the drawn cell back except for M2 and M3, now in whole 2 um fingers (see "Re-size by the sizer"). This note describes the cell as it now stands. The sizes it was first drawn with are kept in study/input_stage/core_before.spice, and the cell as drawn before the sizer wrote it in tests/cases/fvfsize/drawn.spice.
 
 ## Circuit
 
@@ -145,7 +145,7 @@ checks/guard_ring.py finds the follower pair by the gates on inp and inn and pas
 
 ## Re-size by the sizer
 
-The sizer's rules for this stage (DR-22, doc/sizer.md) give every device back at its drawn size, except that M2 and M3 come out in whole fingers of the tables' 2 um: 4 um and 12 um in 2 and 6 fingers, against 4.4 and 13.2 um in fingers of 2.2 um. The cell was re-sized to the tool's output, and the figures of the Results table above are of the cell before it. M2's current density rose by 10 %, its gm/ID fell from 10.7 to 10.3 /V at tt, and its least headroom in the sizer's solve fell from 43 to 26 mV at ss at the trough. The tighter M2 also costs quasi-static linearity: core_hd3 slowed to 1 kHz on the schematic at tt reads -67.3 dB against -73.7 dB before (tests/stage.test and tests/core_methods.test at 4150c29), while at 100 kHz, where the cell's dynamics set HD3, it moved by less than 1 dB. The tighter M2 is a weakness for the crossings, where M2 was already the tightest device (see Weaknesses).
+The sizer's rules for this stage (DR-22, Sizer note, section "Sizing the drawn stage") give every device back at its drawn size, except that M2 and M3 come out in whole fingers of the tables' 2 um: 4 um and 12 um in 2 and 6 fingers, against 4.4 and 13.2 um in fingers of 2.2 um. The cell was re-sized to the tool's output, and the figures of the Results table above are of the cell before it. M2's current density rose by 10 %, its gm/ID fell from 10.7 to 10.3 /V at tt, and its least headroom in the sizer's solve fell from 43 to 26 mV at ss at the trough. The tighter M2 also costs quasi-static linearity: core_hd3 slowed to 1 kHz on the schematic at tt reads -67.3 dB against -73.7 dB before (tests/stage.test and tests/core_methods.test at 4150c29), while at 100 kHz, where the cell's dynamics set HD3, it moved by less than 1 dB. The tighter M2 is a weakness for the crossings, where M2 was already the tightest device (see Weaknesses).
 
 `signoff run signoff/ota_degen.toml` on a copy of the re-sized project (2026-12-26, with 40 samples a corner) gives, after extraction:
 

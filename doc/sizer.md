@@ -259,7 +259,7 @@ The designer's choices are options of `fs::size`, each with the drawn stage's va
 
 | option | default | meaning and reason |
 |---|---|---|
-| `-k` | 3 | M3 over M2, in whole finger groups. For a fixed mismatch of M2, the gate on d1 grows as k + 1 and the follower's share of the offset as 1/k, and d1's capacitance adds the dynamic part of HD3, so the offset repair took the ratio from 6 to 3 (doc/ota_degen_core.md) |
+| `-k` | 3 | M3 over M2, in whole finger groups. For a fixed mismatch of M2, the gate on d1 grows as k + 1 and the follower's share of the offset as 1/k, and d1's capacitance adds the dynamic part of HD3, so the offset repair took the ratio from 6 to 3 (ota_degen_core note, section "Sizing for offset") |
 | `-l_follower` | the request's `-lmin` | M1, as short as the request allows, for the most gm per gate on the inputs |
 | `-l_feedback` | 3.55 um | M2 and M3, one L, because the mirror must stay linear over a current that swings by 70 % of its bias, and long because M2 and M3 carry most of the offset |
 | `-l_source` | 9 um | the follower sources, long and narrow, since a source's current error enters the offset times its gm/ID |
@@ -295,7 +295,7 @@ On the user's command the rules give back the drawn stage (from `pass2-user-comm
 | load | 12 / 6, 6 | 12 / 6, 6 | 11.87 | 4.19 |
 | string, 4 in series | 1.8 / 0.9, 1 | 1.8 / 0.9, 1 | | |
 
-I_B is 4.6 uA, the benches' own. M2 and M3 were drawn in fingers of 2.2 um, which the layout generator flagged as untabled, and the rules put them in whole 2 um fingers at the same counts, 9 % narrower. The stage was re-sized to the tool's output rather than the rule bent to 2.2 um, because a width between the tabled fingers is read from the table at a width it was not swept at. The re-sized stage still meets every row of the stage in signoff (see doc/ota_degen_core.md).
+I_B is 4.6 uA, the benches' own. M2 and M3 were drawn in fingers of 2.2 um, which the layout generator flagged as untabled, and the rules put them in whole 2 um fingers at the same counts, 9 % narrower. The stage was re-sized to the tool's output rather than the rule bent to 2.2 um, because a width between the tabled fingers is read from the table at a width it was not swept at. The re-sized stage still meets every row of the stage in signoff (ota_degen_core note, section "Re-size by the sizer").
 
 | figure | tt | ss | ff |
 |---|---|---|---|
