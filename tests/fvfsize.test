@@ -143,6 +143,41 @@ test fvfsize-pair-kept {the fvf form missing leaves the pair as the design} -bod
     list $name [dict get $design form] [dict exists $design alternative]
 } -result {ota_degen pair 0}
 
+# RAISING I_B
+# The form with the room and the solve replaced by stand-ins whose HD3 falls by
+# 30 dB a doubling of I_B from -60 dB at 4.6 uA
+proc with_stand_ins {script} {
+    rename ::fs::fvf::string_width ::fs::fvf::string_width_saved
+    rename ::fs::fvf::evaluate ::fs::fvf::evaluate_saved
+    proc ::fs::fvf::string_width {sizes setting header} {
+        dict create nf 1 rows {} least {0.1 tt low}
+    }
+    proc ::fs::fvf::evaluate {read corners at given} {
+        set ib [dict get $given bias current]
+        set db [expr {-60.0 - 30.0 * log($ib / 4.6e-6) / log(2.0)}]
+        set corners [dict create tt [dict create hd3 [expr {10 ** ($db / 20.0)}] hd3_db $db offset_sigma 1e-3]]
+        dict create corners $corners worst tt
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::fs::fvf::string_width {}
+        rename ::fs::fvf::evaluate {}
+        rename ::fs::fvf::string_width_saved ::fs::fvf::string_width
+        rename ::fs::fvf::evaluate_saved ::fs::fvf::evaluate
+    }
+}
+
+proc raised {hd3 ibias} {
+    set request [fs::squarelaw::request degen [list -gm 100u -vin_pk 100m -hd3 $hd3 -ibias $ibias -lmin 1]]
+    with_stand_ins {set form [fs::fvf::form $request {} "* stand-in"]}
+    list [dict get $form status] [dict get $form raised] [format %.3f [expr {[dict get $form sizes ib] * 1e6}]]
+}
+
+test fvfsize-raise {a miss of HD3 raises I_B by 10 % while -ibias allows, at most six times, and keeps the best} -body {
+    list [raised -59 20u] [raised -62 25u] [raised -62 20u] [raised -75 25u] [raised -100 1m]
+} -result {{met 0 4.600} {met 1 5.060} {miss 0 4.600} {miss 3 6.123} {miss 6 8.149}}
+
 # CHOICES
 test fvfsize-choices-defaults {the defaults, with the follower at the request's least L} -body {
     fs::fvf::choices {} {lmin 1.0}
@@ -172,12 +207,13 @@ test fvfsize-options-bad {-stage and the fvf choices belong to degen, and to its
         {-topology degen -gm 100u -vin_pk 100m -hd3 -50 -stage folded}
         {-topology degen -gm 100u -vin_pk 100m -hd3 -50 -stage pair -k 3}
         {-topology degen -gm 100u -vin_pk 100m -hd3 -50 -stage fvf -passes 1}
+        {-topology degen -gm 100u -vin_pk 100m -hd3 -50 -passes 1 -k 3}
         {-topology degen -gm 100u -vin_pk 100m -hd3 -50 -k}
     } {
         catch {quiet [list fs::size ota {*}$arguments]} message
         set message
     }
-} -result {{-stage: an option of -topology degen alone} {-k: an option of -topology degen alone} {-stage folded: pair (the chapter's degenerated pair) or fvf (the drawn stage)} {-k: a choice of the fvf form, not of -stage pair} {-passes 1: the fvf form has no square-law pass} {-k: no value}}
+} -result {{-stage: an option of -topology degen alone} {-k: an option of -topology degen alone} {-stage folded: pair (the chapter's degenerated pair) or fvf (the drawn stage)} {-k: a choice of the fvf form, not of -stage pair} {-passes 1: the fvf form has no square-law pass} {-passes 1: the fvf form has no square-law pass} {-k: no value}}
 
 # FINGERS
 test fvfsize-fingers-edges {widths just either side of a half finger, the centroid's steps and the least count} -body {

@@ -10,15 +10,15 @@ xiba d1a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
 xibb d1b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=9 nf=3
 
 * feedback
-xm2a s1a d1a vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=3.55 nf=2
-xm2b s1b d1b vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=3.55 nf=2
+xm2a s1a d1a vss vss sky130_fd_pr__nfet_01v8 w=4 l=3.55 nf=2
+xm2b s1b d1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=3.55 nf=2
 
 * degeneration
 xdeg s1a s1b vdeg vss degeneration
 
 * output mirrors, 3 to 1
-xm3a outp d1a vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=3.55 nf=6
-xm3b outn d1b vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=3.55 nf=6
+xm3a outp d1a vss vss sky130_fd_pr__nfet_01v8 w=12 l=3.55 nf=6
+xm3b outn d1b vss vss sky130_fd_pr__nfet_01v8 w=12 l=3.55 nf=6
 
 * loads
 xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 nf=6

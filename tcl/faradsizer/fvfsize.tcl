@@ -379,11 +379,12 @@ proc fs::fvf::form {request arguments header} {
     enough $sizes $ibias $chosen
 
     set best ""
-    set margin [dict get $chosen peak_margin]
     for {set step 0} {$step <= $raises_most} {incr step} {
-        dict set chosen peak_margin $margin
-        set sizes [sizes $request $chosen]
-        if {[dict get $sizes least] > $ibias * (1 + 1e-9)} break
+        if {$step} {
+            dict set chosen peak_margin [expr {[dict get $chosen peak_margin] * $raise}]
+            set sizes [sizes $request $chosen]
+            if {[dict get $sizes least] > $ibias * (1 + 1e-9)} break
+        }
         set setting [setting [dict create target [dict get $request gm] amplitude [dict get $request vin_pk] \
             bias [bias_of $sizes]]]
         set room [string_width $sizes $setting $header]
@@ -398,7 +399,6 @@ proc fs::fvf::form {request arguments header} {
             set best $found
         }
         if {![llength $misses] || ![string match HD3* [lindex $misses 0]]} break
-        set margin [expr {$margin * $raise}]
     }
     dict set best status [expr {[llength [dict get $best misses]] ? "miss" : "met"}]
     return $best

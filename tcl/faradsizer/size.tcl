@@ -162,7 +162,7 @@ proc fs::size {block args} {
     if {$stage eq "pair" && [llength $choices]} {
         error "[lindex $choices 0]: a choice of the fvf form, not of -stage pair"
     }
-    if {$stage eq "fvf" && $passes == 1} {
+    if {$passes == 1 && ($stage eq "fvf" || [llength $choices])} {
         error "-passes 1: the fvf form has no square-law pass"
     }
 

@@ -501,6 +501,20 @@ We timed `fs::bench ota degen -corners {tt ss ff sf fs} -mc 40 -seed 7` at 8f663
 
 Every command of the first round took 750 to 845 s of user time, against 620 to 645 s in the second, and got only 86 to 92 % of each of its cores, so the machine itself was slower then. The speed-up within the second round is the one to use. All six runs printed the same table to the last digit. At tt, ss and ff the nominal figures equal those of `make stage` above to the digits printed, and the least PSRR at ss (88.9 dB) equals the schematic's least PSRR in the stage's own note (ota_degen_core, section "Results"). The samples ran on sf_mm and fs_mm without a failure. HD3 is worst at fs (-58.3 dB), and the offset 3 sigma at ff (4.62 mV).
 
+`make readme` at 97dd585 on 2026-12-26 ran the README's example commands as written, pinned to four cores with `taskset -c 0-3` beside other work: the one session in 310 s, and the two sessions in 36 s and 263 s (build/readme/one.txt, first.txt and second.txt). The second session's `fs::bench ota degen -corners {tt ss ff sf fs} -mc 40 -seed 7` printed, for the re-sized stage that the first session kept:
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Gm (uS) | 100.00 | 100.00 | 100.00 | 100.00 | 100.00 |
+| vdeg (V) | 0.767 | 0.951 | 0.634 | 0.717 | 0.816 |
+| supply current (uA) | 37.08 | 37.18 | 36.94 | 37.11 | 37.05 |
+| HD3 (dB) | -62.7 | -62.0 | -60.8 | -62.8 | -56.2 |
+| offset sigma (mV) | 1.349 | 1.209 | 1.544 | 1.339 | 1.359 |
+| offset, mean's magnitude plus 3 sigma (mV) | 4.090 | 3.674 | 4.673 | 4.060 | 4.119 |
+| least PSRR of 40 samples (dB) | 96.2 | 88.8 | 97.6 | 96.3 | 96.0 |
+
+On the schematic HD3 is worst at fs, -56.2 dB against -58.3 dB before the re-size. fs is not a corner of the specification, whose rows bind at tt, ss and ff, and the bench judges nothing. Its `fs::compare ota degen` found no miss at tt.
+
 ## The chapter's worked values on sky130
 
 We simulate the two OTAs that the chapter works through, at its own sizes and currents, to set the kit's figures beside the chapter's. The single-output OTA of figure 2.2 is in benches/chapter/simple_ota.sp and the differential OTA of figure 2.12 in benches/chapter/differential_ota.sp. `fs::chapter::run ?-corner C? ?-dir D? ?-jobs J?` runs both at one corner (tt by default), each in its own folder under build/chapter/CORNER/ with one ngspice thread, and returns their figures. `fs::chapter::report` prints them as the table below. A run that fails, prints an error line or leaves out a figure stops `run` with an error that names its folder.

@@ -33,7 +33,7 @@ The points are the nine of the input stage study and tt at 1.8 V, -40 C (tt_cold
 
 ## Results
 
-All figures come from `make tuning` run on 2026-12-25 (results in build/study/tuning/CANDIDATE/results.csv; the summary lines are printed by study/tuning/summary.tcl). Room is vdd less the gate. The least saturation margin is that of the feedback device M2 at ss_rlow, 0.058 V as in the core note, in every row but two: 0.037 V with the bias following the poly law, and -0.639 V, of the follower, for poly at tt_cold, at the second operating point described below.
+All figures come from `make tuning` run on 2026-12-25 (results in build/study/tuning/CANDIDATE/results.csv; the summary lines are printed by study/tuning/summary.tcl), on the cell before the sizer re-sized M2 and M3 from 4.4 and 13.2 um to 4 and 12 um (ota_degen_core note, section "Re-size by the sizer"). study/tuning/core.spice, the study's copy of the cell, now carries the re-sized M2 and M3, and `make tuning` has not been run again on it. Room is vdd less the gate. The least saturation margin is that of the feedback device M2 at ss_rlow, 0.058 V as in the core note, in every row but two: 0.037 V with the bias following the poly law, and -0.639 V, of the follower, for poly at tt_cold, at the second operating point described below.
 
 | candidate | least room (V) | least gate (V) | worst HD3 at 100 uS (dB) | worst HD3 at 80 or 121 uS at tt, ss, ff (dB) | worst HD3 at 80 or 121 uS (dB) | meets |
 |---|---|---|---|---|---|---|
