@@ -9,10 +9,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # The README's indented blocks that load the package, split at blank lines: one
 # whole session, and a first and second session each headed by its comment.
 proc readme_sessions {path} {
-    if {![file readable $path]} {
+    if {[catch {open $path} fh]} {
         error "no README $path"
     }
-    set fh [open $path]
     set lines [split [read $fh] \n]
     close $fh
     set chunks {}

@@ -112,6 +112,19 @@ test fvfsize-later-session {a later tclsh finds the kept design and its netlist}
 } -result {0 {fvf 1 met
 }}
 
+# README SESSIONS
+test fvfsize-readme-bad {a README without a session, with a session twice, or whose sessions differ, and none at all} -body {
+    lmap name {no_second two_first differ absent} {
+        catch {readme_sessions [file join $root tests cases readme $name.md]} message
+        string map [list [file join $root tests cases readme] CASES] $message
+    }
+} -result {{CASES/no_second.md: no block of the second session} {CASES/two_first.md: two blocks of the first session} {CASES/differ.md: the two sessions' commands are not the one session's} {no README CASES/absent.md}}
+
+test fvfsize-readme-real {the README's sessions: four commands, split two and two} -body {
+    set sessions [readme_sessions [file join $root README.md]]
+    lmap name {one first second} {llength [lsearch -all -regexp [split [dict get $sessions $name] \n] {^fs::}]}
+} -result {4 2 2}
+
 # LEAST CURRENT
 # I_B (1 + k) of the user's request is 4.6 uA times 4
 proc sizes_of {ib k} {

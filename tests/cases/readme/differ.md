@@ -1,0 +1,16 @@
+# A README whose two sessions run another command
+
+    lappend auto_path tcl
+    package require faradsizer
+    fs::size ota -topology basic -gm 100u
+    fs::bench ota basic
+
+    # first session
+    lappend auto_path tcl
+    package require faradsizer
+    fs::size ota -topology basic -gm 90u
+
+    # second session
+    lappend auto_path tcl
+    package require faradsizer
+    fs::bench ota basic
