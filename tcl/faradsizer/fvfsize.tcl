@@ -154,9 +154,9 @@ proc fs::fvf::sizes {request chosen} {
     set follower [placed follower $nfet $l_follower [fingers $w1 $finger_n $centroid] $finger_n $ib $vds1 $s1 $w1]
 
     # MIRROR
-    # M3 is k fingers groups of M2 at its L, so the ratio is set by the layout
+    # M3 is k finger groups of M2 at its L, so the layout sets the ratio
     set fingers3 [expr {$k * [dict get $feedback nf]}]
-    set mirror [placed mirror $nfet $l_feedback $fingers3 $finger_n [expr {$k * $ib}] [expr {$common}] 0.0 \
+    set mirror [placed mirror $nfet $l_feedback $fingers3 $finger_n [expr {$k * $ib}] $common 0.0 \
         [expr {$k * [dict get $feedback exact]}]]
 
     # SOURCES AND LOADS

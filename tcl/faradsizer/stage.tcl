@@ -6,10 +6,10 @@ namespace eval fs::stage {
         mismatch_core {vos_mv psrr_db}
     }
 
-    # The decks' own bias, Gm and amplitude
-    variable bias {current 4.6e-6 model sky130_fd_pr__pfet_01v8 w 6 l 9 nf 3}
-    variable target 100e-6          ;# S
-    variable amplitude 0.1          ;# V, peak differential
+    # The decks' own bias, Gm and amplitude, the fvf solve's defaults
+    variable bias $fs::fvf::bias
+    variable target $fs::fvf::target
+    variable amplitude $fs::fvf::amplitude
     variable limits {
         current {1e-7 1e-3}
         target {1e-6 1e-2}
