@@ -80,7 +80,7 @@ For `degen`, `fs::size` sizes two forms and prints both: the chapter's degenerat
 | `make chapter` | recomputes the chapter's worked values at its own sizes on the kit and prints them beside the chapter's (benches/chapter/run.tcl) |
 | `make signoff` | `signoff run signoff/ota_degen.toml` alone |
 
-CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, `make crosscheck`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. At 316d325, with the sizer's compare and chapter tests and the eq. 2.10 fault, it took 10.1 minutes on two cores (2026-12-25): 6.2 minutes of tests, 20 s of build and 3.5 minutes of signoff run. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1. At a35a491, with the notch check, the solver cross-check and the klu_pivot_0p01 fault, it took 13.4 minutes on two cores (2026-12-25): 8.1 minutes of tests, 19 s of build, 36 s of `make crosscheck`, which holds the extracted KLU benches to ngspice's default solver, and 4.4 minutes of signoff run, 65 s of it in the three faults. At 14dccec, with the nine tables and the fvf solve of the drawn stage and its compare, it took about 21.5 minutes on two cores (2026-12-26): 14.5 minutes of tests, a third of them in tests/fvf.test, 34 s of build, 43 s of cross-check and 5.7 minutes of signoff run. The same run at b756d8f took 34.7 minutes, every step slower, the untouched spec check twice as long (doc/ci_time.md).
+CI (.ci/run) runs with an empty HOME: `make deps`, `make test`, `make build`, `make crosscheck`, prints signoff/pending and runs `signoff run signoff/ota_degen.toml` whole, printing the time of each step. On two cores (`CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 2072f4b, 2026-12-25) it took 6.6 minutes against its limit of 60: 3.2 minutes of tests and 3.3 minutes of signoff run, whose spec check makes 129 extracted runs. The same run at 1c9fd84, before the HD3 bench was shortened and the core benches moved to KLU, took 34.2 minutes. At 316d325, with the sizer's compare and chapter tests and the eq. 2.10 fault, it took 10.1 minutes on two cores (2026-12-25): 6.2 minutes of tests, 20 s of build and 3.5 minutes of signoff run. doc/ci_time.md has both runs step by step and bench by bench, and projects about 35 minutes for release 1. At a35a491, with the notch check, the solver cross-check and the klu_pivot_0p01 fault, it took 13.4 minutes on two cores (2026-12-25): 8.1 minutes of tests, 19 s of build, 36 s of `make crosscheck`, which holds the extracted KLU benches to ngspice's default solver, and 4.4 minutes of signoff run, 65 s of it in the three faults. At 14dccec, with the nine tables and the fvf solve of the drawn stage and its compare, it took about 21.5 minutes on two cores (2026-12-26): 14.5 minutes of tests, a third of them in tests/fvf.test, 34 s of build, 43 s of cross-check and 5.7 minutes of signoff run. The same run at b756d8f took 34.7 minutes, every step slower, the untouched spec check twice as long (doc/ci_time.md). At 442832c, with the drawn stage sized by `fs::size` and its netlist rebuilt in make build, it took 23.3 minutes on two cores (2026-12-26): 14.4 minutes of tests, 73 s of build, 39 s of cross-check and 7.1 minutes of signoff run.
 
 `make build` rebuilds the square-law constants and all nine gm/ID tables under build/tables/sky130/ (eleven ngspice runs, the tables' nine in about 25 s on two cores), and signoff's rebuilt check holds the committed files in tables/sky130/ to those copies byte for byte. The tables are swept whole in CI because the sweep is that short. It also writes the long form of core_hd3 for `make hd3long` and tests/hd3_form.test, and the Sparse forms of the short KLU benches for `make crosscheck`. Last, it runs the user's degen request through `fs::size` (designs/ota_degen/size.tcl) with the stage's netlist written to build/sized/, and the rebuilt check holds the committed designs/ota_degen/ota_degen_core.spice to it, so the signed-off stage is the sizer's output.
 

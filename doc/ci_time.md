@@ -143,6 +143,16 @@ The fvf solve of the drawn stage and its compare came with tests/fvf.test, and t
 | signoff run | about 345 | about 611 |
 | total | about 1290 | 2084 |
 
+At 442832c, with the drawn stage's sizing (tests/fvfsize.test, which runs the README's first session as written), the fvf bench's tests and the sized stage's netlist in make build, `.ci/run` on two cores took 1400 s, 23.3 minutes (`HOME` empty, `CI=true taskset -c 4,5 bash .ci/run` on a clean clone beside ../shared, 2026-12-26, with other work on the other cores): make test 863 s (633 passed, 0 failed, 6 listed misses), make build 73 s, of which about 40 s is `fs::size` on the user's request, make crosscheck 39 s, and signoff run from 975 s into the run, its spec check 198 s and its three faults 228 s. The klu_pivot_0p01 fault now runs its patched transient to the abort at 2.44 us, and the three faults took 228 s against 120 s at 14dccec.
+
+| step | 442832c (s) |
+|---|---|
+| make test | 863 |
+| make build | 73 |
+| make crosscheck | 39 |
+| signoff run | about 425 |
+| total | 1400 |
+
 Each test file alone on two cores, one after another with `taskset -c 4,5` (tests/fvf.test on `taskset -c 6,7` beside them) at 4b08cbb on 2026-12-26, with other work on the machine:
 
 | file | wall (s) |
@@ -186,7 +196,7 @@ The block's locked rows, its three faults and the stage's remaining rows, counte
 
 With make test at twice the 193 s of 2072f4b for the block's own tests, make build at 30 s and two minutes of installs on a fresh machine, release 1 came to about 35 minutes on two cores when this projection was made, against the target of 40 and the limit of 60. The mismatch samples are half of it and the spur bench a quarter. The spur's transient is the least certain line: its step count depends on how ngspice follows the counter's edges, and it has no short form yet.
 
-make test has since grown to 868 s on two cores at 14dccec, the sizer's compares (compare.test and fvf.test) taking about two thirds of it. Counted from there, with three more minutes of the block's own tests, the cross-check's 43 s and signoff run's 25.8 minutes, release 1 comes to about 47 minutes on two cores: past the target of 40, inside the limit of 60. On the slower run at b756d8f the same count reaches the limit, since every step there took 1.5 to 2.3 times as long. The compares' ngspice runs on the schematic are the first place to look, for example the 80 mismatch samples at ss and ff that fvf.test's compare prints beside tt.
+make test has since grown to 868 s on two cores at 14dccec, the sizer's compares (compare.test and fvf.test) taking about two thirds of it, and stayed there at 442832c (863 s) with the drawn stage's sizing, while make build grew by about 40 s for `fs::size`. Counted from there, with three more minutes of the block's own tests, the cross-check's 43 s and signoff run's 25.8 minutes, release 1 comes to about 47 minutes on two cores: past the target of 40, inside the limit of 60. On the slower run at b756d8f the same count reaches the limit, since every step there took 1.5 to 2.3 times as long. The compares' ngspice runs on the schematic are the first place to look, for example the 80 mismatch samples at ss and ff that fvf.test's compare prints beside tt.
 
 ## Targets
 
@@ -196,8 +206,8 @@ make test has since grown to 868 s on two cores at 14dccec, the sizer's compares
 | short form within 0.3 dB of the long form (schematic tt, ss, ff; extracted tt, ss) | 0.0195 dB at most | met |
 | numerical floor below -100 dB | -142.7 dB | met |
 | one-deck offset within 0.05 mV and PSRR within 0.1 dB of two decks, five samples | equal to every printed digit | met |
-| `.ci/run` at most 25 minutes on two cores | 21.5 min at 14dccec, 34.7 min at b756d8f on a slower machine (6.6 min at 2072f4b) | missed on the slower run |
-| `signoff run` at most 18 minutes of it | 5.7 min at 14dccec, 10.2 min at b756d8f (3.4 min at 2072f4b) | met |
+| `.ci/run` at most 25 minutes on two cores | 23.3 min at 442832c, 21.5 min at 14dccec, 34.7 min at b756d8f on a slower machine (6.6 min at 2072f4b) | missed on the slower run |
+| `signoff run` at most 18 minutes of it | 7.1 min at 442832c, 5.7 min at 14dccec, 10.2 min at b756d8f (3.4 min at 2072f4b) | met |
 | projection for release 1 at most 40 minutes | about 47 min from 14dccec (35 min from 2072f4b) | missed, as a projection |
 
 ## Not run
