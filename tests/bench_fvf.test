@@ -143,4 +143,19 @@ test bench_fvf-live-result {the returned dict names what was run} -body {
         [dict get $live_result amplitude] [lsort [dict keys [dict get $live_result figures tt]]]
 } -result {fvf tt 2 7 5e-06 0.0001 0.1 {gm_us hd3_db hd3_fft_points hd3_fundamental_ua hd3_gm_us hd3_vdeg_v idd_ua psrr_least_db psrr_median_db psrr_samples_db vdeg_v vos_3sigma_mv vos_count vos_mean_mv vos_samples_mv vos_sigma_mv vos_worst_mv}}
 
+# The kept design's bias reaches both sides of the stage's compare: the solve and
+# the benches each carry the design's 5 uA
+test bench_fvf-compare-kept {fs::compare ota degen on the kept 5 uA design predicts and simulates its supply current} -body {
+    fs::simulated::record $design
+    set comparison [fs::compare ota degen -samples 0 -dir [file join $scratch compare] -jobs [fs::ngspice::cores]]
+    set supply [lmap row [dict get $comparison rows] {
+        if {[dict get $row name] ne "supply uA" || [dict get $row corner] ne "tt"} continue
+        list [dict get $row predicted] [dict get $row simulated]
+    }]
+    lassign [lindex $supply 0] predicted simulated
+    list [format %g [dict get $comparison setting bias current]] [expr {$predicted > 39.5 && $predicted < 41.5}] \
+        [expr {$simulated > 39.5 && $simulated < 41.5}] [dict get $comparison misses] \
+        [regexp -all -line {^\.param ip=5e-06} [text_of [file join $scratch compare tt core_gm deck.sp]]]
+} -result {5e-06 1 1 {} 1}
+
 cleanupTests

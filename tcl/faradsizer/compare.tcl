@@ -234,16 +234,21 @@ proc fs::predicted::stage {what arguments} {
         error "unknown block '$what' (known: ota)"
     }
     # The kept drawn stage's netlist, bias and request, else the committed stage
+    # at the benches' own bias; a netlist given is taken at the benches' bias too
     set netlist [file join $fs::root designs ota_degen ota_degen_core.spice]
-    set setting [fs::fvf::setting]
-    if {![catch {fs::design ota degen} kept] && [dict get $kept form] eq "fvf"} {
+    set kept ""
+    if {![catch {fs::design ota degen} found] && [dict get $found form] eq "fvf"} {
+        set kept $found
         set netlist [dict get $kept netlist]
-        set setting [fs::fvf::setting [dict create target [dict get $kept request gm] \
-            amplitude [dict get $kept amplitude] bias [dict get $kept bias]]]
     }
     set options [fs::simulated::options "fs::compare ota degen -stage fvf" $arguments [list -netlist $netlist \
         -dir [file join $fs::root build compare ota_degen_fvf] -jobs [fs::ngspice::cores] -samples 40 -seed 1]]
     dict with options {}
+    set setting [fs::fvf::setting]
+    if {$kept ne "" && ${-netlist} eq [dict get $kept netlist]} {
+        set setting [fs::fvf::setting [dict create target [dict get $kept request gm] \
+            amplitude [dict get $kept amplitude] bias [dict get $kept bias]]]
+    }
     set corners $fs::fvf::corners
 
     set predicted [fs::fvf::run ${-netlist} $corners "" $setting]
