@@ -489,7 +489,7 @@ From `make stage` (benches/stage.tcl) at 9e382d1 on 2026-12-26, on the schematic
 
 The 100 kHz run of 126 ngspice runs took 137 s of wall time, and the 1 kHz run of 6 took 9 s. The 100 kHz figures agree with those of `make core` in doc/ota_degen_core.md, and the worse side of the offset with its 4.33, 3.88 and 4.97 mV. At 1 kHz the .ac phase of core_gm falls from about -0.5 deg to -0.005 deg, as a tuning at a hundredth of the frequency must, and every log shows its .ac at 1 kHz and an FFT window of 0.992 ms. A copy of the tt deck that printed its time axis ran the window from 1.000 to 1.992 ms. HD3 at 1 kHz at tt equals the FFT at 1 kHz of tests/core_methods.test (-73.70 dB), whose odd fit of the DC transfer gives -73.44 dB. The stage is quasi-static at 1 kHz, so its HD3 there is 10 to 13 dB better than at 100 kHz at tt and ss and 2 dB better at ff.
 
-tests/stage.test holds `fs::stage::slowed` to the changed lines of core_gm and core_hd3 and to the refused decks of tests/cases/stage/decks/, the reader to the written run folders of tests/cases/stage/, and the statistics to the hand value of 1, 2 and 4 in both orders. It also runs the stage at tt with two samples, which must give Gm of 99 to 101 uS, idd of 36 to 38 uA and HD3 below -55 dB, and once at 1 kHz, where HD3 must lie within 1 dB of -67.2 dB, the DC transfer's HD3 of the re-sized stage by the odd fit of tests/core_methods.test (-67.14 dB) and by the fvf DC solve (-67.20 dB). Before the re-size it was -73.7 dB. It holds `fs::stage::adapted` to the changed lines of all three decks, alone and after `fs::stage::slowed`, and to the refused decks of tests/cases/stage/adapted/. Each limit of the settings is tried just inside and just past, the least and median PSRR are taken from unequal samples in both orders, and a sample whose psrr_db is missing or reads inf fails on its folder. tests/bench_fvf.test refuses faulty designs and options before any run, then runs `fs::bench ota degen -corners tt -mc 2 -seed 7` once on a design with 5 uA in place of 4.6 uA. Every figure of its table must be a number in a plausible range, every deck of the run must carry ip=5e-06, and the supply current must lie between 39.5 and 41.5 uA, near the 40.3 uA that 37.08 uA scales to.
+tests/stage.test holds `fs::stage::slowed` to the changed lines of core_gm and core_hd3 and to the refused decks of tests/cases/stage/decks/, the reader to the written run folders of tests/cases/stage/, and the statistics to the hand value of 1, 2 and 4 in both orders. It also runs the stage at tt with two samples, which must give Gm of 99 to 101 uS, idd of 36 to 38 uA and HD3 below -55 dB, and once at 1 kHz, where HD3 must lie within 1 dB of -67.2 dB, the DC transfer's HD3 of the re-sized stage by the odd fit of tests/core_methods.test (-67.14 dB) and by the fvf DC solve (-67.20 dB). Before the re-size it was -73.7 dB. It holds `fs::stage::adapted` to the changed lines of all three decks, alone and after `fs::stage::slowed`, and to the refused decks of tests/cases/stage/adapted/. Each limit of the settings is tried just inside and just past, the least and median PSRR are taken from unequal samples in both orders, and a sample whose psrr_db is missing or reads inf fails on its folder. tests/bench_fvf.test refuses faulty designs and options before any run, then runs `fs::bench ota degen -corners tt -mc 2 -seed 7` once on a design with 5 uA in place of 4.6 uA. Every figure of its table must be a number in a plausible range, every deck of the run must carry ip=5e-06, and the supply current must lie between 39.5 and 41.5 uA, near the 40.3 uA that 37.08 uA scales to. With the same design kept, `fs::compare ota degen -samples 0` must predict and simulate that supply current at tt within the same range, with no miss at tt and the benches' copies at ip=5e-06 (`bench_fvf-compare-kept`).
 
 We timed `fs::bench ota degen -corners {tt ss ff sf fs} -mc 40 -seed 7` at 8f66399 on 2026-12-26 with benches/bench_fvf.tcl, which records the drawn stage as a design of the fvf form at the benches' own bias, Gm and amplitude (in a store of its own under build/benchmark/), on the stage before the re-size of M2 and M3. Each of the 210 ngspice runs (42 a corner) had one thread, and the command was pinned with `taskset -c` to as many cores as it ran jobs, among cores 4 to 7, while other work ran on cores 0 to 3. /usr/bin/time -v gave the wall times below. We ran the three counts twice, the second round right after the first.
 
