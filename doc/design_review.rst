@@ -109,7 +109,7 @@ The design review of the plan has ten findings (DR-1 to DR-10), the second revie
      - covered; the user's request stays open (sizer:predicted:crossed)
    * - DR-21
      - A solver setting can misread an extracted figure, and nothing in CI held the KLU benches to another solver.
-     - ``make crosscheck`` in .ci/run, after ``make build``: core_gm, core_hd3, core_tune and two samples of mismatch_core run once at tt on the extracted netlist with KLU and again in their Sparse forms, which make build writes without the ``.option klu`` line and checks to differ by that line alone. benches/crosscheck.tcl holds every figure to its limit (HD3 0.3 dB, Gm 0.1 %, gate voltages 1 mV, vos 0.05 mV, psrr 0.5 dB, and the others in doc/ci_time.md), fails on an error line, a missing, unknown or garbled figure, a missing form or a log that names the other solver, and is tested on written run folders in tests/crosscheck.test. The planted tests/faults/klu_pivot_0p01.patch and its [[fault]] entry run the cross-check scoped to core_hd3, which signoff counts caught. On the layout before the sizer re-sized M2 and M3 the patched KLU transient at tt stopped at 12.48 us with "Timestep too small" and the deck read -6.25 dB from the partial window; on the re-sized cell it stops at 2.44 us, before the FFT window, so the deck prints no HD3 and the cross-check reports hd3_db missing beside the error line. The fault's entry therefore looks for the cross-check naming core_hd3's hd3_db at tt, which it prints in both cases. At ss and ff the same patch ran to the end within 0.06 dB of the clean deck on the earlier layout. The case of a silent misread was therefore not reproduced here.
+     - ``make crosscheck`` in .ci/run, after ``make build``: core_gm, core_hd3, core_tune and two samples of mismatch_core run once at tt on the extracted netlist with KLU and again in their Sparse forms, which make build writes without the ``.option klu`` line and checks to differ by that line alone. benches/crosscheck.tcl holds every figure to its limit (HD3 0.3 dB, Gm 0.1 %, gate voltages 1 mV, vos 0.05 mV, psrr 0.5 dB, and the others in doc/ci_time.md), fails on an error line, a missing, unknown or garbled figure, a missing form or a log that names the other solver, and is tested on written run folders in tests/crosscheck.test. The planted tests/faults/klu_pivot_0p01.patch and its [[fault]] entry run the cross-check scoped to core_hd3, which signoff counts caught. On the layout before the sizer re-sized M2 and M3 the patched KLU transient at tt stopped at 12.48 us with "Timestep too small" and the deck read -6.25 dB from the partial window; on the re-sized cell it stops at 2.44 us, before the FFT window, so the deck prints no HD3 and the cross-check reports hd3_db missing beside the error line. The fault's entry therefore looks for the cross-check's line that core_hd3's hd3_db at tt is missing. At ss and ff the same patch ran to the end within 0.06 dB of the clean deck on the earlier layout. The case of a silent misread was therefore not reproduced here.
      - covered
    * - DR-22
      - The fvf rules do not determine the drawn stage: its lengths were untabled, string counts of 2, 4 and 6 all meet the room, sizing areas to the 7 mV offset share would shrink every device to 0.40 of drawn, the I_B rule gave only a bound and k had no rule.

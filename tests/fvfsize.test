@@ -229,6 +229,19 @@ test fvfsize-options-bad {-stage and the fvf choices belong to degen, and to its
 } -result {{-stage: an option of -topology degen alone} {-k: an option of -topology degen alone} {-stage folded: pair (the chapter's degenerated pair) or fvf (the drawn stage)} {-k: a choice of the fvf form, not of -stage pair} {-passes 1: the fvf form has no square-law pass} {-passes 1: the fvf form has no square-law pass} {-k: no value}}
 
 # FINGERS
+test fvfsize-table-width {the kit's tables give their finger widths, and a first line without one or with zero fails} -body {
+    set widths [lmap model {nfet_01v8 pfet_01v8 nfet_03v3_nvt} {
+        fs::tables::width [fs::tables::load [fs::tables::path sky130 sky130_fd_pr__$model tt]]
+    }]
+    set answers [list $widths]
+    foreach path [list [file join $root tests cases tables good.csv] [file join $cases zero_width.csv]] {
+        catch {fs::tables::width [fs::tables::load $path]} message
+        lappend answers [string map [list $root ROOT] $message]
+    }
+    set answers
+} -result {{2 2 1.8} {ROOT/tests/cases/tables/good.csv:1: no finger width 'W ... um' in the first line} {ROOT/tests/cases/fvfsize/zero_width.csv:1: no finger width 'W ... um' in the first line}}
+
+
 test fvfsize-fingers-edges {widths just either side of a half finger, the centroid's steps and the least count} -body {
     list [fs::fvf::fingers 4.99 2] [fs::fvf::fingers 5.01 2] [fs::fvf::fingers 0.3 2] \
         [fs::fvf::fingers 163.9 2 4] [fs::fvf::fingers 164.1 2 4] [fs::fvf::fingers 3 2 4]

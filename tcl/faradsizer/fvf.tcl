@@ -24,14 +24,7 @@ namespace eval fs::fvf {
 # The stage's netlist by the package's reader, every device checked against the
 # tables: a model without a table or an untabled L is an error naming the line.
 proc fs::fvf::read {path} {
-    variable cell
-    set fh [expr {[file readable $path] ? [open $path] : ""}]
-    if {$fh eq ""} {
-        error "no netlist $path"
-    }
-    set text [::read $fh]
-    close $fh
-    return [parse $text $path]
+    return [parse [fs::netlist::text_of $path] $path]
 }
 
 proc fs::fvf::parse {text path} {

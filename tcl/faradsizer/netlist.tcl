@@ -101,13 +101,17 @@ proc fs::netlist::write {sizes path} {
 # and devices, instance -> {drain gate source bulk model w l nf line}, sizes in um.
 # Continuation lines join their instance, and errors name the file and the line.
 proc fs::netlist::read_cell {path cell} {
+    return [parse_cell [text_of $path] $cell $path]
+}
+
+proc fs::netlist::text_of {path} {
     if {![file readable $path]} {
         error "no netlist $path"
     }
     set fh [open $path]
     set text [read $fh]
     close $fh
-    return [parse_cell $text $cell $path]
+    return $text
 }
 
 # The cell CELL of netlist TEXT; PATH names it in errors

@@ -129,7 +129,7 @@ The fault run executes the scoped command on a clean and on a patched copy, so t
 | core_tune | 4.4 | 13.6 |
 | mismatch_core, two samples | 2.0, 2.3 | 5.8, 11.4 |
 
-With the patch, KLU at a pivot ratio of 0.01 did not run core_hd3 to the end at tt. The transient stopped at 12.48 us with "Timestep too small" at node xdut.vss__label7xt108, the deck went on to its FFT over the partial window and printed hd3_db = -6.24818 and fundamental_ua = 2.94662, and ngspice then printed "Error: incomplete or empty netlist". The cross-check reported both error lines, fundamental_ua 70.5 % apart and hd3_db 53.5 dB apart. The same patched deck, run by `signoff sim signoff/ota_degen.toml core_hd3 --corner ss,ff` beside the clean one, ran to the end at ss and ff and read -57.4484 and -59.4458 dB, against -57.3897 and -59.4318 dB from the clean deck, so there it stays within the 0.3 dB that the cross-check allows. The -6.2 dB of the earlier probe above matches the figure of this aborted transient. On the cell as fs::size re-sized it (M2 and M3 in 2 um fingers, 2026-12-26), the patched transient at tt stops at 2.44 us at the same node, before the FFT window, so the deck prints no hd3_db at all and the cross-check reports it missing beside the error lines (signoff run on a copy of the re-sized project). The fault entry's `says` is "crosscheck: core_hd3 tt hd3_db", which the cross-check prints for a figure beyond its limit and for one missing.
+With the patch, KLU at a pivot ratio of 0.01 did not run core_hd3 to the end at tt. The transient stopped at 12.48 us with "Timestep too small" at node xdut.vss__label7xt108, the deck went on to its FFT over the partial window and printed hd3_db = -6.24818 and fundamental_ua = 2.94662, and ngspice then printed "Error: incomplete or empty netlist". The cross-check reported both error lines, fundamental_ua 70.5 % apart and hd3_db 53.5 dB apart. The same patched deck, run by `signoff sim signoff/ota_degen.toml core_hd3 --corner ss,ff` beside the clean one, ran to the end at ss and ff and read -57.4484 and -59.4458 dB, against -57.3897 and -59.4318 dB from the clean deck, so there it stays within the 0.3 dB that the cross-check allows. The -6.2 dB of the earlier probe above matches the figure of this aborted transient. On the cell as fs::size re-sized it (M2 and M3 in 2 um fingers, 2026-12-26), the patched transient at tt stops at 2.44 us at the same node, before the FFT window, so the deck prints no hd3_db at all and the cross-check reports it missing beside the error lines (signoff run on a copy of the re-sized project). The fault entry's `says` is now "crosscheck: core_hd3 tt hd3_db missing from core_hd3", the line the cross-check prints for this abort (the fault run of `.ci/run` at 6f3a9b0 printed it).
 
 ## The drawn stage in make test
 

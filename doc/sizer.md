@@ -284,7 +284,7 @@ From the request and the choices the form is sized on the tt tables at the core 
 
 When the drawn stage is kept, `fs::size` writes designs/ota_degen/ota_degen_core.spice, whose first line names the command and the generator (tcl/faradsizer/fvfsize.tcl), with the drawn stage's instance and net names. `make build` sizes the user's request once more through designs/ota_degen/size.tcl into build/sized/, and signoff's rebuilt check holds the committed netlist to that copy byte for byte. The layout is drawn from the committed netlist. Every design is kept as a Tcl dict in build/designs/ota_T.tcl, and `fs::size` returns its name (`ota_degen`). `fs::design ota degen` reads it back, so `fs::bench` and `fs::compare` work in a later tclsh session. The kept dict of the drawn stage holds the request, the choices, the sizes, the room, the solve's figures, I_B and the benches' diode, the netlist's path and text, and the pair as its alternative. A request that fails drops the design kept before it, and one of pass 1 alone is kept but refused by the benches.
 
-On the user's command the rules give back the drawn stage (from `pass2-user-commands` and `fvfsize-drawn-widths` in tests/fvfsize.test, which runs the README's first session and keeps its output in build/tests/fvfsize/user_commands.txt):
+On the user's command the rules give back the drawn stage (from `pass2-user-commands` and `fvfsize-drawn-widths` in tests/fvfsize.test, which runs the README's first session and keeps its output in build/tests/fvfsize/user_commands.txt, in the `.ci/run` at 6f3a9b0 on 2026-12-26):
 
 | device | drawn W / L um, nf | sized W / L um, nf | W exact um | gm/ID /V |
 |---|---|---|---|---|
@@ -306,7 +306,7 @@ I_B is 4.6 uA, the benches' own. M2 and M3 were drawn in fingers of 2.2 um, whic
 | HD3 at 100 kHz (dB) | -63.3 | -63.2 | -62.0 |
 | offset 3 sigma (mV) | 3.86 | 3.41 | 4.47 |
 
-Two fingers a string device lower vdeg and leave less room at the low end at ff, so one is kept. The least headroom is M2's 26 mV at ss at the trough (43 mV before the re-size). The chapter's pair misses -50 dB at ss and ff on the same request and is printed beside it. The whole command took about 55 s on this machine in one tclsh (the pair's pass 2 about 33 s and the fvf form about 28 s).
+Two fingers a string device lower vdeg and leave less room at the low end at ff, so one is kept. The least headroom is M2's 26 mV at ss at the trough (43 mV before the re-size). The chapter's pair misses -50 dB at ss and ff on the same request and is printed beside it. The whole command took about 55 s in one tclsh on this machine in a one-off timing on 2026-12-26 (not kept): the pair's pass 2 about 33 s and the fvf form about 28 s.
 
 tests/fvfsize.test also holds the rules' parts:
 
