@@ -11,7 +11,7 @@ On each side the nfet_01v8 follower M1 carries a fixed current I_B from the pfet
 | inp, inn | inputs, common mode 0.9 V |
 | outp, outn | output currents, held at 0.9 V by the bench or the CMFB |
 | vdeg | gate of the degeneration devices, from the replica loop in ota_degen |
-| vbp | gate of the follower sources and the loads, from a pfet diode carrying 4.6 uA with the follower source's size |
+| vbp | gate of the follower sources and the loads, from a pfet diode with the follower source's size carrying 4.6 uA. The stage's figures hold at that current. At a given Gm, HD3 falls steeply with less current, most at ff, 100 C, 1.62 V, so the block's bias must not let I_B fall relative to Gm. |
 | vdd, vss | supply |
 
 | device | type | W / L (um) | fingers | current at tt |
@@ -186,5 +186,6 @@ tests/offset_methods.test holds:
 - The cell is a strip of about 186 um by 18 um.
 - s1a and s1b reach the two ends of the degeneration string over different lengths of channel wiring; no run measures what that does apart from the extracted figures above.
 - HD3 at 121 uS falls to -40.2 dB at ss_rhigh and -44.4 dB at ff_hot, because the peak current through the degeneration nears I_B there (doc/tuning_study.md). The block's hd3_code_ends row is a stretch row and will show it.
+- HD3 depends steeply on I_B at a given Gm, and the stage's figures are for the full 4.6 uA. At ss, -40 C, 1.62 V little voltage is left below vbp for the sink that feeds the diode.
 - signoff's drc leaves out the thick-oxide rules that the native string depends on; checks/thick_oxide.py stands in (layout:thick_oxide in signoff/pending). Antenna rules are run by neither.
 - ngspice leaves out the xhigh_po temperature coefficients, as before, so the study's bias points are flat over temperature. The tuning study's bias_law run shows what a bias that followed the poly would cost: HD3 at 100 uS of -49.9 dB at ff_rhigh.
